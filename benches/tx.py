@@ -1,0 +1,71 @@
+"""Transmit bench"""
+
+import sys
+
+import numpy as np
+
+from wadrota import drift_and_slips, lock_time, power_figures, worst_of
+from wadrota import sim, transmit, trim
+from wadrota.errors import MeasurementError
+
+STOP_S = 510e-9
+DRIFT_SPAN_S = 400e-9
+
+
+def measure(corner, code, direction):
+    waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", save_pair=True)
+    time = waves.time
+
+    # lock, then drift and slips over the next 400 ns
+    lock = lock_time(time, output, transmit.ENABLE_S)
+    if np.isfinite(lock):
+        drift = drift_and_slips(time, output, transmit.ENABLE_S + lock, DRIFT_SPAN_S, clip=True)
+        if drift.span_s < DRIFT_SPAN_S:
+            print(f"  dir {direction}: late lock, drift taken over {drift.span_s * 1e9:.0f} ns only")
+        drift_deg, slips = drift.drift_deg, drift.slips
+    else:
+        print(f"  dir {direction}: no lock")
+        drift_deg, slips = np.inf, 1
+
+    # power over the last 100 ns of the quiet window
+    supplies = {
+        "vddpa": (waves["v(vddpa)"], waves["i(vddpa)"]),
+        "vdd": (waves["v(vdd)"], waves["i(vdd)"]),
+    }
+    power = power_figures(time, output, supplies, "vddpa", STOP_S)
+
+    # pair drain-source peak over the locked part
+    quiet = time >= transmit.ENABLE_S + min(lock, 100e-9)
+    source = waves["v(xtx.xcore.cs)"][quiet]
+    vds = max(np.max(waves["v(xtx.outp)"][quiet] - source), np.max(waves["v(xtx.outn)"][quiet] - source))
+
+    figures = {
+        "lock_ns": lock * 1e9,
+        "drift_deg": drift_deg,
+        "slips": slips,
+        **power.figures(),
+        "vds_peak_v": float(vds),
+    }
+    print(f"  dir {direction}: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()), flush=True)
+    return figures
+
+
+def main():
+    corner = sim.Corner.from_environment()
+    print(f"tx at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+
+    # find the tank code at 27 C
+    code, upper, lower = trim.search(corner)
+    print(f"  tank code {code}: {upper / 1e9:.4f} and {lower / 1e9:.4f} GHz free running", flush=True)
+
+    # one enable-and-lock run a direction
+    figures = worst_of(measure(corner, code, 0), measure(corner, code, 1))
+    transmit.print_figures({"tank_code": code, **figures})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"tx: {error}", file=sys.stderr)
+        sys.exit(1)

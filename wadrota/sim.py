@@ -1,0 +1,145 @@
+"""ngspice runs for the transmit benches"""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+BOLTZMANN = 1.380649e-23
+LOAD_OHM = 50.0
+F_LO = 4.8e9
+
+
+class SimulationError(MeasurementError):
+    """ngspice failed or reported an error."""
+
+
+@dataclass
+class Corner:
+    """Where a bench runs, as the sign-off tool sets it."""
+
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [
+            key
+            for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+            if not os.environ.get(key)
+        ]
+        if missing:
+            raise SimulationError(f"run this bench through signoff: {', '.join(missing)} not set")
+        return cls(
+            name=os.environ.get("SIGNOFF_CORNER", "unnamed"),
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            workdir=Path(os.environ["SIGNOFF_DIR"]),
+        )
+
+    def at(self, temp, vdd):
+        """The same process corner at another temperature and supply."""
+        text = self.header.read_text()
+        if not re.search(r"^\.temp\s", text, re.M):
+            raise SimulationError(f"{self.header}: no .temp line to replace")
+        text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.M)
+        text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd:g}", text, flags=re.M)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        header = self.workdir / f"header_{temp:g}C_{vdd:g}V.spice"
+        header.write_text(text)
+        return Corner(f"{self.name}@{temp:g}C", vdd, temp, header, self.netlist, self.workdir)
+
+
+def kit_cell(name):
+    """The SPICE text of one sky130_fd_sc_hd cell, taken from the kit."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise SimulationError(f"kit cell library not found: {library}")
+    text = library.read_text()
+    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError(f"{name} is not in {library}")
+    return match.group(0) + "\n"
+
+
+def noise_source(name, plus, minus, temp_c, step_s=10e-12):
+    """Seeded white current source with the thermal noise of the 50 ohm load.
+
+    trrandom holds each value for step_s, so its band is 1/(2 step_s) and its sigma
+    is sqrt(4kT/R) over that band.
+    """
+    density = math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) / LOAD_OHM)
+    sigma = density * math.sqrt(1 / (2 * step_s))
+    return f"{name} {plus} {minus} dc 0 trrandom(1 {step_s:.4g} 0 {sigma:.4g})\n"
+
+
+def driven_pin(node, points, vdd):
+    """A pin fed through 100 ohm from a piecewise-linear source; points are (s, level 0/1)."""
+    pwl = " ".join(f"{t:.6g} {vdd * level:.4g}" for t, level in points)
+    return f"v_{node} {node}_src 0 pwl({pwl})\nr_{node} {node}_src {node} 100\n"
+
+
+def static_pin(node, level, vdd):
+    return f"v_{node} {node}_src 0 {vdd * level:.4g}\nr_{node} {node}_src {node} 100\n"
+
+
+def edges(times, start_level, vdd_edge=100e-12):
+    """Piecewise-linear points of a logic signal toggling at the given times, 100 ps edges."""
+    level = start_level
+    points = [(0.0, level)]
+    for t in times:
+        points.append((t, level))
+        level = 1 - level
+        points.append((t + vdd_edge, level))
+    return points
+
+
+def includes(corner, extra=()):
+    files = [corner.header, corner.netlist]
+    files += [ROOT / "cells" / name for name in ("wadrota_tx.spice", "wadrota_xfmr.spice", "wireload.spice")]
+    files += [ROOT / name for name in extra]
+    return "".join(f'.include "{path}"\n' for path in files)
+
+
+def run(corner, stem, deck):
+    """Write and run one deck in the corner's folder; return the path of its raw file."""
+    workdir = corner.workdir
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deck_path = workdir / f"{stem}.sp"
+    log_path = workdir / f"{stem}.log"
+    raw_path = workdir / f"{stem}.raw"
+    if raw_path.exists():
+        raw_path.unlink()
+    deck_path.write_text(deck.replace("@RAW@", str(raw_path)))
+
+    print(f"  ngspice {deck_path.name}", flush=True)
+    result = subprocess.run(
+        ["ngspice", "-b", deck_path.name], cwd=workdir, capture_output=True, text=True
+    )
+    log_path.write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {result.returncode}"
+        raise SimulationError(f"{deck_path}: {detail} (see {log_path})")
+    if not raw_path.is_file():
+        raise SimulationError(f"{deck_path}: no raw file written (see {log_path})")
+    return raw_path

@@ -1,0 +1,60 @@
+"""Whole-transmitter runs"""
+
+import math
+
+from . import sim
+from .raw import read_raw
+from .trim import code_bits
+
+ENABLE_S = 10e-9
+LO_PEAK_V = 0.3
+SAVED = ("v(rf_p)", "v(rf_n)", "v(vddpa)", "i(vddpa)", "v(vdd)", "i(vdd)")
+PAIR = ("v(xtx.outp)", "v(xtx.outn)", "v(xtx.xcore.cs)")
+
+
+def deck(corner, code, direction, flips, stop, title, save_pair=False):
+    """Deck of the whole transmitter: LO through 50 ohm, pins through 100 ohm, 50 ohm load."""
+    vdd = corner.vdd
+    lines = [f"* Wadrota {title}, code {code}, dir {direction}\n", sim.includes(corner)]
+
+    # transmitter and load
+    tune = " ".join(f"tune{bit}" for bit in (4, 3, 2, 1, 0))
+    lines.append(f"xtx vdd vddpa 0 lo_p lo_n en dir {tune} pol rf_p rf_n wadrota_tx\n")
+    lines.append(f"rload rf_p rf_n {sim.LOAD_OHM}\n")
+    lines.append(sim.noise_source("inoise", "rf_p", "rf_n", corner.temp))
+
+    # supplies
+    lines.append(f"vdd vdd 0 {vdd}\nvddpa vddpa 0 {vdd}\n")
+
+    # differential LO, 0.3 V peak per side open circuit, through 50 ohm
+    lines.append(f"vlo_p lo_p_src 0 sin(0 {LO_PEAK_V} {sim.F_LO:.6g} 0 0 0)\nrlo_p lo_p_src lo_p 50\n")
+    lines.append(f"vlo_n lo_n_src 0 sin(0 {LO_PEAK_V} {sim.F_LO:.6g} 0 0 180)\nrlo_n lo_n_src lo_n 50\n")
+
+    # static pins, enable and the flip stream
+    for bit, level in zip((4, 3, 2, 1, 0), code_bits(code)):
+        lines.append(sim.static_pin(f"tune{bit}", level, vdd))
+    lines.append(sim.static_pin("dir", direction, vdd))
+    lines.append(sim.driven_pin("en", sim.edges([ENABLE_S], 0), vdd))
+    lines.append(sim.driven_pin("pol", sim.edges(list(flips), 0), vdd))
+
+    saved = SAVED + (PAIR if save_pair else ())
+    lines.append(".save " + " ".join(saved) + "\n")
+    lines.append(f".tran 2p {stop:.6g} 0 5p\n")
+    lines.append(".control\nrun\nwrite @RAW@ " + " ".join(saved) + "\n.endc\n.end\n")
+    return "".join(lines)
+
+
+def run(corner, code, direction, flips, stop, title, save_pair=False):
+    """Run one enable-and-lock record; return its waveforms and the differential output."""
+    stem = f"{title}_d{direction}"
+    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, save_pair))
+    required = ("time",) + SAVED + (PAIR if save_pair else ())
+    waves = read_raw(raw, required=required)
+    return waves, waves.differential("v(rf_p)", "v(rf_n)")
+
+
+def print_figures(figures):
+    """Print figures as the sign-off tool reads them, name = number."""
+    for name, value in figures.items():
+        text = "inf" if isinstance(value, float) and math.isinf(value) else f"{value:.6g}"
+        print(f"{name} = {text}", flush=True)
