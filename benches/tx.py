@@ -1,12 +1,8 @@
 """Transmit bench"""
 
-import sys
-
 import numpy as np
 
-from wadrota import drift_and_slips, lock_time, power_figures, worst_of
-from wadrota import sim, transmit, trim
-from wadrota.errors import MeasurementError
+from wadrota import drift_and_slips, lock_time, power_figures, worst_of, transmit
 
 STOP_S = 510e-9
 DRIFT_SPAN_S = 400e-9
@@ -50,22 +46,5 @@ def measure(corner, code, direction):
     return figures
 
 
-def main():
-    corner = sim.Corner.from_environment()
-    print(f"tx at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
-
-    # find the tank code at 27 C
-    code, upper, lower = trim.search(corner)
-    print(f"  tank code {code}: {upper / 1e9:.4f} and {lower / 1e9:.4f} GHz free running", flush=True)
-
-    # one enable-and-lock run a direction
-    figures = worst_of(measure(corner, code, 0), measure(corner, code, 1))
-    transmit.print_figures({"tank_code": code, **figures})
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"tx: {error}", file=sys.stderr)
-        sys.exit(1)
+    transmit.bench_main("tx", measure, lambda results: worst_of(*results))

@@ -1,12 +1,15 @@
 """Whole-transmitter runs"""
 
 import math
+import sys
 
-from . import sim
+from . import sim, trim
+from .errors import MeasurementError
 from .raw import read_raw
 from .trim import code_bits
 
 ENABLE_S = 10e-9
+FIRST_SYMBOL_S = 130e-9
 LO_PEAK_V = 0.3
 SAVED = ("v(rf_p)", "v(rf_n)", "v(vddpa)", "i(vddpa)", "v(vdd)", "i(vdd)")
 PAIR = ("v(xtx.outp)", "v(xtx.outn)", "v(xtx.xcore.cs)")
@@ -58,3 +61,21 @@ def print_figures(figures):
     for name, value in figures.items():
         text = "inf" if isinstance(value, float) and math.isinf(value) else f"{value:.6g}"
         print(f"{name} = {text}", flush=True)
+
+
+def bench_main(bench, measure, combine):
+    """Search the tank code, run each direction as its own lock, print the combined figures."""
+    try:
+        corner = sim.Corner.from_environment()
+        print(f"{bench} at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+
+        # find the tank code at 27 C
+        code, upper, lower = trim.search(corner)
+        print(f"  tank code {code}: {upper / 1e9:.4f} and {lower / 1e9:.4f} GHz free running", flush=True)
+
+        # one enable-and-lock run a direction
+        results = [measure(corner, code, direction) for direction in (0, 1)]
+        print_figures({"tank_code": code, **combine(results)})
+    except MeasurementError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)

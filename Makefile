@@ -1,0 +1,29 @@
+# Wadrota make targets
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/wadrota.toml
+EVM_RUN := build/signoff/wadrota.sim.evm/spec/evm/tt
+
+.PHONY: sim plots test pytest signoff clean
+
+# typical transmit run with its plots
+sim:
+	$(SIGNOFF) sim $(CONFIG) tx --corner tt
+	$(SIGNOFF) sim $(CONFIG) evm --corner tt
+	$(MAKE) plots
+
+plots:
+	PYTHONPATH=. $(PYTHON) -m wadrota.plots $(EVM_RUN) build/plots
+
+# what CI runs
+test: pytest signoff
+
+pytest:
+	PYTHONPATH=. $(PYTHON) -m pytest -v tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,77 @@
+Wadrota bias start-up and tail current testbench
+
+* enable step at 20 ns, supply held
+vdd_step vdd_step 0 {vdd}
+ven_step en_step_src 0 pulse(0 {vdd} 20n 100p 100p 1u 2u)
+ren_step en_step_src en_step 100
+xbias_step en_step nbias_step vdd_step 0 wadrota_bias
+vtail_step tail_step 0 0.3
+xtail_step tail_step nbias_step 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=125 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdecap_step nbias_step 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* supply ramp from 0 V over 10 to 110 ns, enable following the supply
+vdd_ramp vdd_ramp 0 pwl(0 0 10n 0 110n {vdd})
+ven_ramp en_ramp_src 0 pwl(0 0 10n 0 110n {vdd})
+ren_ramp en_ramp_src en_ramp 100
+xbias_ramp en_ramp nbias_ramp vdd_ramp 0 wadrota_bias
+vtail_ramp tail_ramp 0 0.3
+xtail_ramp tail_ramp nbias_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=125 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdecap_ramp nbias_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+.control
+save i(vtail_step) i(vtail_ramp) i(vdd_step) v(nbias_step) v(en_step) v(vdd_step)
+echo "bias: enable step and supply ramp, 300 ns"
+tran 0.1n 300n 0 0.1n
+
+* take the settled values from the last 20 ns
+let itail_step = -i(vtail_step)
+let itail_ramp = -i(vtail_ramp)
+meas tran final_step avg itail_step from=280n to=300n
+meas tran final_ramp avg itail_ramp from=280n to=300n
+meas tran idd_on avg i(vdd_step) from=280n to=300n
+meas tran idd_off avg i(vdd_step) from=10n to=19n
+meas tran itail_off avg itail_step from=10n to=19n
+meas tran nbias_off max v(nbias_step) from=10n to=19n
+meas tran nbias_on avg v(nbias_step) from=280n to=300n
+meas tran supply avg v(vdd_step) from=280n to=300n
+let en_level = v(en_step) / supply
+meas tran t_en when en_level=0.5 rise=1
+
+* find the last sample outside +/-5% of the final current
+* A vector search is used here because a meas that finds no crossing keeps
+* its old value; this one always yields a time and never passes by failing.
+let band_step = abs(itail_step / (final_step + 1e-12) - 1) gt 0.05
+let band_ramp = abs(itail_ramp / (final_ramp + 1e-12) - 1) gt 0.05
+let last_step = vecmax(time * band_step)
+let last_ramp = vecmax(time * band_ramp)
+
+* report
+let start_en_ns = (last_step - t_en) * 1e9
+let start_ramp_ns = (last_ramp - 110n) * 1e9
+if start_ramp_ns < 0
+  let start_ramp_ns = 0
+end
+let start_ns = start_en_ns
+if start_ramp_ns > start_en_ns
+  let start_ns = start_ramp_ns
+end
+let itail_ua = final_step * 1e6
+let itail_ramp_ua = final_ramp * 1e6
+let power_uw = -idd_on * supply * 1e6
+let off_na = abs(idd_off) * 1e9
+let itail_off_na = abs(itail_off) * 1e9
+let nbias_off_mv = nbias_off * 1e3
+let nbias_v = nbias_on
+echo "start_ns = $&start_ns"
+echo "start_en_ns = $&start_en_ns"
+echo "start_ramp_ns = $&start_ramp_ns"
+echo "itail_ua = $&itail_ua"
+echo "itail_ramp_ua = $&itail_ramp_ua"
+echo "power_uw = $&power_uw"
+echo "off_na = $&off_na"
+echo "itail_off_na = $&itail_off_na"
+echo "nbias_off_mv = $&nbias_off_mv"
+echo "nbias_v = $&nbias_v"
+.endc
+
+.end
