@@ -7,7 +7,7 @@ ren_step en_step_src en_step 100
 xbias_step en_step nbias_step vdd_step 0 wadrota_bias
 vtail_step tail_step 0 0.3
 xtail_step tail_step nbias_step 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=125 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdecap_step nbias_step 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xdecap_step nbias_step 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF at typical
 
 * supply ramp from 0 V over 10 to 110 ns, enable following the supply
 vdd_ramp vdd_ramp 0 pwl(0 0 10n 0 110n {vdd})
@@ -16,7 +16,7 @@ ren_ramp en_ramp_src en_ramp 100
 xbias_ramp en_ramp nbias_ramp vdd_ramp 0 wadrota_bias
 vtail_ramp tail_ramp 0 0.3
 xtail_ramp tail_ramp nbias_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=125 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdecap_ramp nbias_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xdecap_ramp nbias_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF at typical
 
 .control
 save i(vtail_step) i(vtail_ramp) i(vdd_step) v(nbias_step) v(en_step) v(vdd_step)
@@ -38,16 +38,24 @@ let en_level = v(en_step) / supply
 meas tran t_en when en_level=0.5 rise=1
 
 * find the last sample outside +/-5% of the final current
-* A vector search is used here because a meas that finds no crossing keeps
-* its old value; this one always yields a time and never passes by failing.
+* The vectors are searched directly, because a meas that finds no crossing
+* keeps its old value. This search always gives a time.
 let band_step = abs(itail_step / (final_step + 1e-12) - 1) gt 0.05
 let band_ramp = abs(itail_ramp / (final_ramp + 1e-12) - 1) gt 0.05
 let last_step = vecmax(time * band_step)
 let last_ramp = vecmax(time * band_ramp)
 
 * report
+* A block that never starts settles on its own leakage, so a final tail
+* current under 1 mA counts as no start and scores the whole window.
 let start_en_ns = (last_step - t_en) * 1e9
 let start_ramp_ns = (last_ramp - 110n) * 1e9
+if final_step < 1m
+  let start_en_ns = (300n - t_en) * 1e9
+end
+if final_ramp < 1m
+  let start_ramp_ns = 190
+end
 if start_ramp_ns < 0
   let start_ramp_ns = 0
 end
@@ -73,5 +81,4 @@ echo "itail_off_na = $&itail_off_na"
 echo "nbias_off_mv = $&nbias_off_mv"
 echo "nbias_v = $&nbias_v"
 .endc
-
 .end
