@@ -8,8 +8,11 @@ from .raw import read_raw
 
 F_OUT = sim.F_LO / 2
 CODES = 32
-SETTLE_S = 80e-9
-STOP_S = 100e-9
+FIRST_CODE = 15
+STEP_PER_CODE = -0.009
+MAX_CODES_TRIED = 8
+SETTLE_S = 40e-9
+STOP_S = 60e-9
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
@@ -85,14 +88,17 @@ def search(corner, log=print):
 
     The code is set once for each process corner, as a production trim would be, so the
     search runs at 27 C and the nominal 1.8 V whatever the corner's own temperature and
-    supply. The midpoint falls as the code rises, so a bisection over the 32 codes takes
-    five steps, and the two neighbours of its result are compared at the end.
+    supply. Tank capacitance is close to linear in the code, so 1/f^2 is too, and each
+    new code is predicted from the codes measured so far. The search ends once two
+    neighbouring codes bracket 2.4 GHz, and keeps the nearer of the two.
     """
     corner = corner.at(TRIM_TEMP, TRIM_VDD)
     measured = {}
 
     def midpoint(code):
         if code not in measured:
+            if len(measured) >= MAX_CODES_TRIED:
+                raise MeasurementError(f"no bracket of {F_OUT / 1e9:g} GHz after {MAX_CODES_TRIED} codes")
             upper = free_frequency(corner, code, 0)
             lower = free_frequency(corner, code, 1)
             measured[code] = (upper, lower)
@@ -100,14 +106,32 @@ def search(corner, log=print):
         upper, lower = measured[code]
         return (upper + lower) / 2
 
-    low, high = 0, CODES - 1
-    while low < high:
-        middle = (low + high) // 2
-        if midpoint(middle) > F_OUT:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [code for code in (low - 1, low) if 0 <= code < CODES]
-    best = min(candidates, key=lambda code: abs(midpoint(code) - F_OUT))
+    def predict():
+        codes = sorted(measured, key=lambda code: abs(midpoint(code) - F_OUT))[:2]
+        if len(codes) == 1:
+            code = codes[0]
+            return code + (F_OUT / midpoint(code) - 1) / STEP_PER_CODE
+        (first, second) = codes
+        inverse = [1 / midpoint(code) ** 2 for code in (first, second)]
+        slope = (inverse[1] - inverse[0]) / (second - first)
+        if slope <= 0:
+            raise MeasurementError(f"the output frequency does not fall from code {first} to {second}")
+        return first + (1 / F_OUT**2 - inverse[0]) / slope
+
+    # predict, then step to the neighbour on the far side of 2.4 GHz
+    code = FIRST_CODE
+    midpoint(code)
+    code = min(max(round(predict()), 0), CODES - 1)
+    while True:
+        above = midpoint(code) > F_OUT
+        neighbour = code + 1 if above else code - 1
+        if not 0 <= neighbour < CODES:
+            log(f"  code {code} is the end of the range, {midpoint(code) / 1e9:.4f} GHz")
+            best = code
+            break
+        if (midpoint(neighbour) > F_OUT) != above:
+            best = min((code, neighbour), key=lambda code: abs(midpoint(code) - F_OUT))
+            break
+        code = neighbour
     upper, lower = measured[best]
     return best, upper, lower
