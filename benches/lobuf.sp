@@ -1,0 +1,117 @@
+LO buffer loop stability and start-up
+
+* supplies, the buffer under test on its own
+Vdd vdd 0 {vdd}
+Vbuf vbuf 0 {vdd}
+Ven enx 0 DC {vdd} PWL(0 0 1n 0 1.1n {vdd})
+Ren enx en 100
+
+* LO through 50 ohm
+Vlop srcp 0 SIN(0 0.3 4.8G)
+Vlon srcn 0 SIN(0 0.3 4.8G 0 0 180)
+Rlop srcp lo_p 50
+Rlon srcn lo_n 50
+
+* buffer under test, opened at its feedback resistor
+* The probe is a Middlebrook/Tian pair: Vprobe carries the voltage injection and
+* Iprobe the current injection. Both are zero at DC, so the loop stays closed for
+* the operating point and the transient.
+X1 lo_p g fb a en vbuf 0 wadrota_lobuf_loop
+Vprobe g fb DC 0 AC 1
+Iprobe 0 g DC 0 AC 0
+
+* next stage: second buffer, selector and injection switch
+XB lo_n b en vdd 0 wadrota_lobuf
+XS a b pol y en vdd 0 wadrota_sel
+Vpol polx 0 0
+Rpol polx pol 100
+Vdrain drain 0 0.4
+Vsource source 0 0.3
+XMinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+
+.control
+* operating point
+op
+let vbias_v = v(g)
+let ibuf_ua = -i(vbuf)*1e6
+print vbias_v ibuf_ua
+
+* voltage injection, then current injection
+ac dec 20 1k 100g
+let vret = v(fb)
+let vfwd = v(g)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 20 1k 100g
+
+* combine the two runs into the loop gain
+let tv = -ac1.vret/ac1.vfwd
+let ti = i(vprobe)/(1 - i(vprobe))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loopmag = abs(loop)
+let loopphase = cph(loop)*180/pi
+let freq = real(frequency)
+let points = length(loopmag)
+let loop_gain_db = 20*log10(loopmag[0])
+
+* find the worst margin over every unity-gain crossing
+* A loop with no crossing, or with positive feedback at low frequency, keeps pm_deg = 0.
+let pm_deg = 0
+let ugf_ghz = 0
+let crossings = 0
+let k = 1
+while k < points
+  if (loopmag[k-1] - 1)*(loopmag[k] - 1) <= 0
+    let share = ln(loopmag[k-1])/(ln(loopmag[k-1]) - ln(loopmag[k]))
+    let crossing = exp(ln(freq[k-1]) + share*(ln(freq[k]) - ln(freq[k-1])))
+    let margin = 180 + loopphase[k-1] + share*(loopphase[k] - loopphase[k-1])
+    if crossings = 0
+      let pm_deg = margin
+      let ugf_ghz = crossing/1e9
+    end
+    if margin < pm_deg
+      let pm_deg = margin
+      let ugf_ghz = crossing/1e9
+    end
+    let crossings = crossings + 1
+  end
+  let k = k + 1
+end
+if real(loop[0]) <= 0
+  let pm_deg = 0
+end
+if crossings = 0
+  echo "no unity-gain crossing between 1 kHz and 100 GHz"
+end
+print loop_gain_db crossings pm_deg ugf_ghz
+
+* start-up: disabled for 1 ns, then enabled with the LO running
+save v(vdd) v(en) v(a) v(b) v(y) v(g) i(vbuf)
+tran 0.5p 26n 0 1p
+let supply = v(vdd)[0]
+let half = supply/2
+* four whole LO periods, so the coupled LO current averages out
+meas tran ioff avg i(vbuf) from=0.16667n to=1n
+meas tran y_off_v max v(y) from=0.16667n to=1n
+meas tran ten when v(en)=$&half rise=1
+meas tran tstart when v(a)=$&half fall=1 from=$&ten
+let ioff_ua = -ioff*1e6
+let start_ns = (tstart - ten)*1e9
+
+* steady output, selected (a) and idle (b)
+meas tran rise1 when v(a)=$&half rise=1 from=21n
+meas tran fall1 when v(a)=$&half fall=1 from=$&rise1
+meas tran rise2 when v(a)=$&half rise=2 from=21n
+meas tran idle1 when v(b)=$&half rise=1 from=21n
+meas tran idlefall when v(b)=$&half fall=1 from=$&idle1
+meas tran idle2 when v(b)=$&half rise=2 from=21n
+meas tran out_high_v max v(a) from=21n to=26n
+meas tran out_low_v min v(a) from=21n to=26n
+meas tran g_avg_v avg v(g) from=21n to=26n
+meas tran ion avg i(vbuf) from=21n to=26n
+let duty_pct = (fall1 - rise1)/(rise2 - rise1)*100
+let duty_idle_pct = (idlefall - idle1)/(idle2 - idle1)*100
+let buf_power_mw = -ion*supply*1e3
+print ioff_ua start_ns duty_pct duty_idle_pct buf_power_mw
+.endc
+.end
