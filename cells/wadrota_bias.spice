@@ -9,66 +9,75 @@ xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 * constant-gm core
 * The NMOS pair runs in weak inversion, so the core current is close to
 * n*Ut*ln(8)/R and carries the resistor spread without the 1/mobility term.
-xref_p1 nref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt for headroom at 1.62 V, -40 C
-xref_p2 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror unit, L = 1 for matching to the copies
-xref_n1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 20 puts 3.2 uA in weak inversion, short L keeps nref fast
-xref_n2a pref nref deg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ K = 8, eight separate units of xref_n1
-xref_n2b pref nref deg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of K
-xref_n2c pref nref deg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of K
-xref_n2d pref nref deg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of K
-xref_n2e pref nref deg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of K
-xref_n2f pref nref deg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of K
-xref_n2g pref nref deg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of K
-xref_n2h pref nref deg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of K
-xref_r deg vss vss sky130_fd_pr__res_high_po_0p35 l=21 $ 24.5 kohm sets 3.2 uA at 27 C
+* The loop settles with the pref pole slowed by its own positive feedback, so
+* every device on pref and nref is kept short.
+xref_p1 nref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ lvt for headroom at 1.62 V, -40 C
+xref_p2 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ mirror unit, L = 0.75 nearly halves the pref load of L = 1, L = 0.5 would raise the supply slope by half
+xref_n1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ W/L 20 puts 3.8 uA in weak inversion, L = 0.25 keeps nref fast
+xref_n2a pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ K = 8, eight separate units of xref_n1, two fingers halve the drain on pref
+xref_n2b pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2c pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2d pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2e pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2f pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2g pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2h pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_r deg vss vss sky130_fd_pr__res_high_po_0p35 l=21.8 $ 22.7 kohm sets 3.6 uA at 27 C
+* During a supply ramp pref lags vdd, because its drain and overlap
+* capacitance to ground is charged through xref_p2, and the core runs high.
+* The same slope fed into deg through this capacitor cancels that error.
+xref_ramp vdd deg sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, cancels most of the lag at every corner
 
 * Vgs over resistor
-xvgs_pa drive pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ core copy, two of them charge drive fast
-xvgs_pb drive pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ core copy
-xvgs_n drive vgs vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low density for a falling Vgs, lvt keeps drive low enough for the copies at 1.62 V
+xvgs_pa drive pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core copy, two of them charge drive fast
+xvgs_pb drive pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core copy
+xvgs_n drive vgs vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low density for a falling Vgs, small gate keeps the vgs pole above the loop crossover
 xvgs_f pvgs drive vgs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, small gate so drive slews quickly
-xvgs_r vgs vss vss sky130_fd_pr__res_high_po_0p35 l=43 $ 49 kohm, 10.5 uA at 27 C
-xvgs_da pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two units, so each copy carries half
-xvgs_db pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ second unit
+xvgs_r vgs vss vss sky130_fd_pr__res_high_po_0p35 l=44.7 $ 45 kohm, 12 uA at 27 C
+xvgs_da pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ two units, so each copy carries half
+xvgs_db pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ second unit
 
 * summed output
 * Four core copies and five half copies of the Vgs branch put a third of the
 * output on the constant-gm term, which cancels the temperature slope of both.
-xout_ra nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ core weight 4
-xout_rb nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ core weight
-xout_rc nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ core weight
-xout_rd nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ core weight
-xout_va nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Vgs weight 2.5
-xout_vb nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Vgs weight
-xout_vc nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Vgs weight
-xout_vd nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Vgs weight
-xout_ve nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Vgs weight
-xout_unit nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the core tail, 40 uA
+xout_ra nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight 4
+xout_rb nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight
+xout_rc nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight
+xout_rd nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight
+xout_va nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ Vgs weight 2.5
+xout_vb nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ Vgs weight
+xout_vc nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ Vgs weight
+xout_vd nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ Vgs weight
+xout_ve nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ Vgs weight
+xout_unit nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the core tail, 45 uA
 
 * output charge boost
-* The 40 uA diode alone needs about 70 ns to charge the tail gates and the
-* decoupling capacitor. The boost runs while xboost_sense, 0.42 of the unit,
-* carries less than the detector current of one core copy and one half Vgs
-* copy, so it stops near half the final current and the diode settles the rest.
-xboost_dr kick pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ detector current, core part
-xboost_dv kick pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ detector current, Vgs part
-xboost_sense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same L as the unit so the trip tracks it
-xboost_ip boostb kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverter, balanced edges
-xboost_in boostb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, minimum width
-xboost_p nbias boostb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the 3 pF load in about 10 ns, L = 0.5 limits its leakage when hot
+* The boost is a current, not a switch. What the detector copies deliver
+* beyond the sense device flows through xboost_k and is mirrored 16 times
+* into nbias, so the boost fades as nbias nears its trip point at about 80%
+* of the final current and cannot overshoot it. The diode settles the rest.
+xboost_dr kick pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ detector current, core part
+xboost_dv kick pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ detector current, Vgs part, same mix as the output
+xboost_sense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.28 of the unit within 4% at every corner, narrower devices spread 12%
+xboost_k kick kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ takes the excess, small so kick moves fast
+xboost_m boostg kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror gain 4
+xboost_g boostg boostg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt like xboost_p
+xboost_p nbias boostg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror gain 4, up to 150 uA, standard Vt leaks little when hot
+* Without a bleed boostg would float just under vdd after the trip and leak
+* a slowly falling 1-2% into nbias for tens of ns.
+xboost_bleed boostg pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ 6 uA, on pvgs so its swing does not disturb the core
+xoff_boostg boostg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 
 * start-up
-* alive is precharged while en is low, so the core is kicked as soon as en
-* rises. The weak pull-up covers a supply ramp with en already high.
-xstart_pre alive en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum size
-xstart_pu alive enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.8 to 5.4 uA, lvt rises early in a supply ramp
-xstart_sense alive nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice xref_n1, beats the pull-up at every corner
-xstart_bp middle alive vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ buffer, minimum size
-xstart_bn middle alive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ buffer, minimum size
-xstart_dp start middle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ buffer, balanced edges
-xstart_dn start middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ buffer, minimum size
-xstart_inj pref start inject vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the core overshoots little
-xstart_en inject en nref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the injection path while en is low
+* alive is held high while en is low, so xstart_inj ties pref to nref as soon
+* as en rises. The core leaves zero, xstart_sense pulls alive down once the core
+* carries about half its current, and the injection fades with alive instead of
+* after a buffer delay.
+xstart_pre alive en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast precharge after a short disable, minimum size
+xstart_pu alive vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.6 to 5.4 uA, gate on vss because a gate on enb kicks alive down as en rises
+xstart_sense alive nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice xref_n1, beats the pull-up at every corner
+xstart_inj pref alive inject vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate on alive itself, no buffer delay
+xstart_en inject en nref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks the injection path while en is low
 
 * disable
 xoff_pref pref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, no DC load
@@ -76,6 +85,6 @@ xoff_pvgs pvgs en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 xoff_nref nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 xoff_drive drive enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 xoff_kick kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-xoff_nbias nbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the 3 pF load at vss
+xoff_nbias nbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the 1 pF tail gate at vss
 
 .ends wadrota_bias

@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures name the run that gave them.
+
+Core and tank
+-------------
+
+**Mid-code tank at 3.95 GHz.** The first bank had only its switched units, so at code 16
+the tank held about 0.2 pF against the 0.55 pF that 8 nH needs at 2.4 GHz (scratch
+free-running deck at tt). A fixed 12 um MIM across the tank now puts code 15 at 2.40 GHz
+between the two directions.
+
+**Tank-code search read noise as frequency.** With a 2 pF decoupling capacitor on
+``nbias`` the 40 uA bias output took about 60 ns to bring the tail up, so the oscillation
+had not started when the search counted zero crossings, and direction 1 read above
+direction 0. The capacitor was removed (the tail's own 1 pF of gate decouples ``nbias``),
+and the search now refuses a record whose amplitude has not settled.
+
+Bias
+----
+
+These were met while the bias was designed, each in a single-block run of the ``bias``
+bench.
+
+**Process spread of the constant-gm current.** With the NMOS pair in moderate inversion the
+1/(mu R^2) law gave -20% and +29% across the process corners. The pair now runs in weak
+inversion, where the current is close to n Ut ln(8) / R and carries only the resistor's
+spread.
+
+**Slow start.** The first start-up charged its sense node through a weak pull-up and took
+55 ns at tt. The node is now precharged while ``en`` is low.
+
+**Boost stalled at the slow corner.** An lvt NMOS follower boost stopped near 0.8 V at ss,
+1.62 V because of body effect. A switched PMOS boost replaced it.
+
+**Start-up sense mismatched to the pair.** A sense device at L = 0.5 um against a pair at
+L = 1 um had a higher threshold and held the start-up on for 70 ns at ss. Every mirror and
+sense device now uses one length.
+
+**Vgs branch in triode at ss, 1.62 V, -40 C.** The branch copies had 73 mV across them.
+The Vgs device is now an lvt NMOS.
+
+**BSIM parameter error.** An nfet_01v8 at L = 20 um failed the model's parameter check at
+ss (negative Pclm). Lengths are kept at 8 um or less.
+
+**Tail overshoot into the real load.** The boost was sized for 3 pF on ``nbias``. With the
+tail's 1 pF alone the tail current reached 148% of its final value 5 ns after ``en`` and
+decayed with an 8 ns time constant (``bias`` bench at tt with the decoupling capacitor
+removed). In the ``tx`` run at tt the locked phase followed it and drifted 6.6 degrees in
+the 400 ns after lock (row ``drift``, limit 5 degrees).
+
+Measurement code
+----------------
+
+**Mirrored constellation for direction 1.** The first EVM code put symbol k at
+exp(-j k pi/2) when ``dir`` is 1, which would have hidden a core that turns the wrong
+way. Symbol k is now k times 90 degrees in both directions, and the flip count is
+s (k_next - k) mod 4.
+
+**Slips could never be counted.** Lock was first defined as staying within 5 degrees of
+the final phase until the record ends, so no slip could fall after it. Lock is now the
+start of the first 20 ns that hold within 5 degrees and 10% of their own mean, and the
+drift window after it can see a slip.
+
+Run time
+--------
+
+**Time step cut to 2 ps.** The start-up noise held each value for 10 ps, and ngspice
+limits its step to a fifth of that hold, so every full-circuit run took 2 ps steps
+(16 CPU-minutes for one ``tx`` run at one temperature, tt). The hold is now 50 ps, which
+still covers 10 GHz, and the source's sigma is sized to the load's thermal noise over
+that band.
+
+**Bisection search.** A bisection over the 32 codes took ten 100 ns core runs (5.5
+CPU-minutes). The search now predicts the code from 1/f^2, which is linear in the code,
+and stops once two neighbouring codes bracket 2.4 GHz (four 60 ns runs at tt).
