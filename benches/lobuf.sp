@@ -7,15 +7,15 @@ Ven enx 0 DC {vdd} PWL(0 0 1n 0 1.1n {vdd})
 Ren enx en 100
 
 * LO through 50 ohm
-Vlop srcp 0 SIN(0 0.3 4.8G)
+Vlop srcp 0 DC 0 AC 0 SIN(0 0.3 4.8G)
 Vlon srcn 0 SIN(0 0.3 4.8G 0 0 180)
 Rlop srcp lo_p 50
 Rlon srcn lo_n 50
 
 * buffer under test, opened at its feedback resistor
-* The probe is a Middlebrook/Tian pair: Vprobe carries the voltage injection and
-* Iprobe the current injection. Both are zero at DC, so the loop stays closed for
-* the operating point and the transient.
+* The probe follows Tian et al., Striving for Small-Signal Stability (2001).
+* Vprobe carries the voltage injection and Iprobe the current injection. Both are
+* zero at DC, so the loop stays closed for the operating point and the transient.
 X1 lo_p g fb a en vbuf 0 wadrota_lobuf_loop
 Vprobe g fb DC 0 AC 1
 Iprobe 0 g DC 0 AC 0
@@ -84,6 +84,14 @@ if crossings = 0
   echo "no unity-gain crossing between 1 kHz and 100 GHz"
 end
 print loop_gain_db crossings pm_deg ugf_ghz
+
+* LO coupling loss and stage gain at 4.8 GHz
+alter iprobe acmag = 0
+alter vlop acmag = 1
+ac lin 1 4.8g 4.8g
+let lo_loss_db = -20*log10(abs(v(g)/v(lo_p)))
+let stage_gain_db = 20*log10(abs(v(x1.mid)/v(g)))
+print lo_loss_db stage_gain_db
 
 * start-up: disabled for 1 ns, then enabled with the LO running
 save v(vdd) v(en) v(a) v(b) v(y) v(g) i(vbuf)

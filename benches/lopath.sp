@@ -26,7 +26,7 @@ Vsource source 0 0.3
 XMinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
-save v(vdd) v(lo_p) v(lo_n) v(a) v(b) v(y) v(xs.mx) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) i(vdd)
+save v(vdd) v(lo_p) v(lo_n) v(a) v(b) v(y) v(xs.mx) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) i(vdd)
 tran 0.5p 50n 0 1p
 
 let supply = v(vdd)[0]
@@ -41,21 +41,22 @@ let power_mw = -isupply*supply*1e3
 
 * Each y rising edge is traced back through the chain to the LO zero crossing
 * that caused it, one node at a time, so that a delay longer than an LO period
-* is still counted whole. Seven inversions lie between the LO and y, so y rises
-* after lo_p falls through lo_n with pol 0, and after it rises with pol 1.
+* is still counted whole. Eight inversions lie between the LO and y, so y rises
+* after lo_p rises through lo_n with pol 0, and after it falls with pol 1.
 
 * pol 0, a selected
-meas tran cross0 when lo=0 fall=1 from=32n
-meas tran in0 when v(a)=$&half fall=1 from=$&cross0
-meas tran mx0 when v(xs.mx)=$&half fall=1 from=$&in0
-meas tran n10 when v(xs.n1)=$&half rise=1 from=$&mx0
-meas tran n20 when v(xs.n2)=$&half fall=1 from=$&n10
-meas tran n30 when v(xs.n3)=$&half rise=1 from=$&n20
-meas tran n40 when v(xs.n4)=$&half fall=1 from=$&n30
-meas tran up0 when v(y)=$&half rise=1 from=$&n40
+meas tran cross0 when lo=0 rise=1 from=32n
+meas tran in0 when v(a)=$&half rise=1 from=$&cross0
+meas tran mx0 when v(xs.mx)=$&half rise=1 from=$&in0
+meas tran n10 when v(xs.n1)=$&half fall=1 from=$&mx0
+meas tran n20 when v(xs.n2)=$&half rise=1 from=$&n10
+meas tran n30 when v(xs.n3)=$&half fall=1 from=$&n20
+meas tran n40 when v(xs.n4)=$&half rise=1 from=$&n30
+meas tran n50 when v(xs.n5)=$&half fall=1 from=$&n40
+meas tran up0 when v(y)=$&half rise=1 from=$&n50
 meas tran down0 when v(y)=$&half fall=1 from=$&up0
 meas tran next0 when v(y)=$&half rise=1 from=$&down0
-meas tran r20 when v(y)=$&low rise=1 from=$&n30
+meas tran r20 when v(y)=$&low rise=1 from=$&n40
 meas tran r80 when v(y)=$&high rise=1 from=$&r20
 meas tran f80 when v(y)=$&high fall=1 from=$&up0
 meas tran f20 when v(y)=$&low fall=1 from=$&f80
@@ -65,17 +66,18 @@ let rise0_ps = (r80 - r20)*1e12
 let fall0_ps = (f20 - f80)*1e12
 
 * pol 1, b selected
-meas tran cross1 when lo=0 rise=1 from=37n
-meas tran in1 when v(b)=$&half fall=1 from=$&cross1
-meas tran mx1 when v(xs.mx)=$&half fall=1 from=$&in1
-meas tran n11 when v(xs.n1)=$&half rise=1 from=$&mx1
-meas tran n21 when v(xs.n2)=$&half fall=1 from=$&n11
-meas tran n31 when v(xs.n3)=$&half rise=1 from=$&n21
-meas tran n41 when v(xs.n4)=$&half fall=1 from=$&n31
-meas tran up1 when v(y)=$&half rise=1 from=$&n41
+meas tran cross1 when lo=0 fall=1 from=37n
+meas tran in1 when v(b)=$&half rise=1 from=$&cross1
+meas tran mx1 when v(xs.mx)=$&half rise=1 from=$&in1
+meas tran n11 when v(xs.n1)=$&half fall=1 from=$&mx1
+meas tran n21 when v(xs.n2)=$&half rise=1 from=$&n11
+meas tran n31 when v(xs.n3)=$&half fall=1 from=$&n21
+meas tran n41 when v(xs.n4)=$&half rise=1 from=$&n31
+meas tran n51 when v(xs.n5)=$&half fall=1 from=$&n41
+meas tran up1 when v(y)=$&half rise=1 from=$&n51
 meas tran down1 when v(y)=$&half fall=1 from=$&up1
 meas tran next1 when v(y)=$&half rise=1 from=$&down1
-meas tran r21 when v(y)=$&low rise=1 from=$&n31
+meas tran r21 when v(y)=$&low rise=1 from=$&n41
 meas tran r81 when v(y)=$&high rise=1 from=$&r21
 meas tran f81 when v(y)=$&high fall=1 from=$&up1
 meas tran f21 when v(y)=$&low fall=1 from=$&f81
