@@ -171,3 +171,44 @@ schematic.
      - 5857
      - 5765
      - +0.8%, -1.6%
+
+LO path edges and power (R2)
+----------------------------
+
+Both buffers, the selector and the driver into the injection switch, with ``pol``
+toggling every 5 ns, made by ``signoff sim signoff/wadrota.toml lopath --corner X`` on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Injection gate rise, 20 to 80% (ps)
+     - 70 at ss_cold
+     - 26.2
+     - 34.8
+     - 24.0
+   * - Injection gate fall, 20 to 80% (ps)
+     - 70 at ss_cold
+     - 20.8
+     - 21.7
+     - 21.1
+   * - LO path power (mW)
+     - 5 at tt
+     - 4.01
+     - 2.49
+     - 7.42
+   * - Delay difference between the two polarities (ps)
+     -
+     - 0.01
+     - 0.01
+     - 0.01
+
+The gate duty cycle is 53 to 57% because the driver's rise and fall differ, and both
+polarities see the same duty. At ss_cold the buffers still switch with 0.22 V of LO peak
+against the 0.3 V supplied, and stop at 0.20 V (plain ngspice runs of the ``lopath`` deck
+outside the sign-off tool).

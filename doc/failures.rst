@@ -50,6 +50,36 @@ decayed with an 8 ns time constant (``bias`` bench at tt with the decoupling cap
 removed). In the ``tx`` run at tt the locked phase followed it and drifted 6.6 degrees in
 the 400 ns after lock (row ``drift``, limit 5 degrees).
 
+LO path
+-------
+
+These were met while the buffers and the selector were designed, each in a run of the
+``lobuf`` or ``lopath`` bench.
+
+**Buffer swing at ss_cold.** The first buffer with standard-threshold devices swung only
+0.76 to 1.16 V at ss, 1.62 V, -40 C, because the pair left no headroom. Every inverter
+from the buffer stage to the injection gate now pairs an nfet_01v8_lvt with a pfet_01v8,
+and the buffer stage was enlarged to 8/24 um.
+
+**Driver chain died at ss_cold.** A four-stage chain with a fan-out of 2.5 and a NAND for
+the enable could not swing fully within a 104 ps half period at ss, 1.62 V. The chain now
+has six stages tapered by 1.5, and the enable acts on the select gates, out of the fast
+path.
+
+**Fatal model bins with several fingers.** nfet_01v8 and nfet_01v8_lvt with more than one
+finger and 5 to 7 um of total width stopped ngspice at ff, 105 C ("u0 not positive"), and a
+two-finger 5 um pfet drew less than half its current. The kit picks the model bin by total
+width and evaluates it at the finger width. Devices under 7 um keep one finger.
+
+**Lost pulses at ss, 1.62 V, 105 C.** A design that passed all three corners failed at this
+crossing, because a slow lvt pfet in the buffer and a trip-point mismatch with the chain
+swallowed the pulse. The same device pairing throughout the chain fixed it.
+
+**Polarity skew read from an unsettled bias.** A 1 to 2 ps delay difference between the
+two polarities came from measuring while the AC-coupled buffer bias was still settling.
+The bench now measures after 32 ns, and the bias time constant was cut to 5 ns (11 kohm
+and 0.4 pF).
+
 Measurement code
 ----------------
 

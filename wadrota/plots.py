@@ -33,7 +33,7 @@ def main(run_folder, out_folder):
 
         # symbol-end points with each lock's gain removed
         points = envelope(time, output, schedule.sample_times) / result.gain
-        label = f"dir {direction}: {result.evm_pct:.1f}% EVM"
+        label = f"dir {direction}: {result.evm_pct:.2f}% EVM"
         axes_c.plot(points.real, points.imag, "o", color=colour, label=label)
 
         # phase once per output period, relative to the lock's own gain
