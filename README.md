@@ -78,7 +78,7 @@ make test    # what CI runs: the pytest suite, then signoff run signoff/wadrota.
 
 `make sim` writes `build/plots/constellation.png` and `build/plots/phase.png`. The copies
 under `doc/` were made by `python3 -m wadrota.plots` from the records of the `evm` run at
-tt in the CI run that gave the table above.
+tt in a `signoff run signoff/wadrota.toml` whose figures equal the table above.
 
 The transmit benches (`tx`, `step` and `evm`) are Python commands. Each first searches the
 tank code at 27 C and the nominal 1.8 V on a core-only deck (core, transformer, bias and
@@ -114,15 +114,19 @@ needed beyond the tools above.
 ## CI run time
 
 CI runs the pytest suite and `signoff run signoff/wadrota.toml`, which simulates 27 bench
-runs and the planted bias fault. The CPU minutes of each run, from one CI run on 8 cores:
+runs and the planted bias fault. The minutes of each run, from one CI run on 8 cores:
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| `tx` | 7 | 7.1 to 8.9 | 55.7 |
-| `step` | 11 | 2.8 to 4.3 | 35.9 |
-| `evm` | 3 | 7.0 to 7.9 | 22.1 |
-| `bias` | 3 | under 0.1 | 0.1 |
-| `lobuf` | 3 | 0.1 to 0.2 | 0.4 |
+| `tx` | 7 | 9.7 to 11.9 | 72.8 |
+| `step` | 11 | 3.4 to 5.1 | 47.0 |
+| `evm` | 3 | 6.5 to 7.1 | 20.3 |
+| `bias` | 3 | 0.1 | 0.2 |
+| `lobuf` | 3 | 0.2 | 0.6 |
+
+That run took 21.6 minutes from a fresh clone with an empty HOME, 140 CPU-minutes in all.
+The minutes of each run are its wall time with eight runs sharing the machine, which is
+close to its CPU time because ngspice runs on one thread.
 
 ## Documents
 
