@@ -20,8 +20,8 @@ def measure(corner, code, direction):
             print(f"  dir {direction}: late lock, drift taken over {drift.span_s * 1e9:.0f} ns only")
         drift_deg, slips = drift.drift_deg, drift.slips
     else:
-        print(f"  dir {direction}: no lock")
-        drift_deg, slips = np.inf, 1
+        print(f"  dir {direction}: no lock, so no drift window")
+        drift_deg, slips = np.inf, np.inf
 
     # power over the last 100 ns of the quiet window
     supplies = {
