@@ -4,6 +4,7 @@ import numpy as np
 
 from wadrota import PATTERN, combine_locks, lock_evm, symbol_schedule, transmit
 
+
 def measure(corner, code, direction):
     schedule = symbol_schedule(PATTERN, direction, transmit.FIRST_SYMBOL_S)
     stop = schedule.sample_times[-1] + 1e-9

@@ -102,21 +102,29 @@ def static_pin(node, level, vdd):
     return f"v_{node} {node}_src 0 {vdd * level:.4g}\nr_{node} {node}_src {node} 100\n"
 
 
-def edges(times, start_level, vdd_edge=100e-12):
+def edges(times, start_level, edge_s=100e-12):
     """Piecewise-linear points of a logic signal toggling at the given times, 100 ps edges."""
     level = start_level
     points = [(0.0, level)]
     for t in times:
         points.append((t, level))
         level = 1 - level
-        points.append((t + vdd_edge, level))
+        points.append((t + edge_s, level))
     return points
 
 
-def includes(corner, extra=()):
+def load_and_supplies(corner):
+    """The 50 ohm load with its start-up noise, and the two supplies at the corner's voltage."""
+    return (
+        f"rload rf_p rf_n {LOAD_OHM}\n"
+        + noise_source("inoise", "rf_p", "rf_n", corner.temp)
+        + f"vdd vdd 0 {corner.vdd}\nvddpa vddpa 0 {corner.vdd}\n"
+    )
+
+
+def includes(corner):
     files = [corner.header, corner.netlist]
     files += [ROOT / "cells" / name for name in ("wadrota_tx.spice", "wadrota_xfmr.spice", "wireload.spice")]
-    files += [ROOT / name for name in extra]
     return "".join(f'.include "{path}"\n' for path in files)
 
 

@@ -6,7 +6,6 @@ import sys
 from . import sim, trim
 from .errors import MeasurementError
 from .raw import read_raw
-from .trim import code_bits
 
 ENABLE_S = 10e-9
 FIRST_SYMBOL_S = 130e-9
@@ -20,22 +19,16 @@ def deck(corner, code, direction, flips, stop, title, save_pair=False):
     vdd = corner.vdd
     lines = [f"* Wadrota {title}, code {code}, dir {direction}\n", sim.includes(corner)]
 
-    # transmitter and load
-    tune = " ".join(f"tune{bit}" for bit in (4, 3, 2, 1, 0))
-    lines.append(f"xtx vdd vddpa 0 lo_p lo_n en dir {tune} pol rf_p rf_n wadrota_tx\n")
-    lines.append(f"rload rf_p rf_n {sim.LOAD_OHM}\n")
-    lines.append(sim.noise_source("inoise", "rf_p", "rf_n", corner.temp))
-
-    # supplies
-    lines.append(f"vdd vdd 0 {vdd}\nvddpa vddpa 0 {vdd}\n")
+    # transmitter, load and supplies
+    lines.append(f"xtx vdd vddpa 0 lo_p lo_n en dir {trim.TUNE_PORTS} pol rf_p rf_n wadrota_tx\n")
+    lines.append(sim.load_and_supplies(corner))
 
     # differential LO, 0.3 V peak per side open circuit, through 50 ohm
     lines.append(f"vlo_p lo_p_src 0 sin(0 {LO_PEAK_V} {sim.F_LO:.6g} 0 0 0)\nrlo_p lo_p_src lo_p 50\n")
     lines.append(f"vlo_n lo_n_src 0 sin(0 {LO_PEAK_V} {sim.F_LO:.6g} 0 0 180)\nrlo_n lo_n_src lo_n 50\n")
 
     # static pins, enable and the flip stream
-    for bit, level in zip((4, 3, 2, 1, 0), code_bits(code)):
-        lines.append(sim.static_pin(f"tune{bit}", level, vdd))
+    lines.append(trim.tune_pins(code, vdd))
     lines.append(sim.static_pin("dir", direction, vdd))
     lines.append(sim.driven_pin("en", sim.edges([ENABLE_S], 0), vdd))
     lines.append(sim.driven_pin("pol", sim.edges(list(flips), 0), vdd))

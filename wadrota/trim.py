@@ -17,8 +17,13 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
 
-def code_bits(code):
-    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+TUNE_BITS = (4, 3, 2, 1, 0)
+TUNE_PORTS = " ".join(f"tune{bit}" for bit in TUNE_BITS)
+
+
+def tune_pins(code, vdd):
+    """The five tank-code pins, each held through 100 ohm."""
+    return "".join(sim.static_pin(f"tune{bit}", (code >> bit) & 1, vdd) for bit in TUNE_BITS)
 
 
 def core_deck(corner, code, direction):
@@ -32,8 +37,7 @@ def core_deck(corner, code, direction):
     lines.append(sim.kit_cell("sky130_fd_sc_hd__inv_1"))
 
     # core with its wiring estimate
-    tune = " ".join(f"tune{bit}" for bit in (4, 3, 2, 1, 0))
-    lines.append(f"xcore outp outn inj_g nbias {tune} dir vdd 0 wadrota_core\n")
+    lines.append(f"xcore outp outn inj_g nbias {TUNE_PORTS} dir vdd 0 wadrota_core\n")
     lines.append("xwire outp outn tank_p tank_n inj inj_g nbias 0 0 0 wadrota_wireload\n")
     lines.append("xxfmr tank_p tank_n vddpa rf_p rf_n wadrota_xfmr\n")
     lines.append("xbias en nbias vdd 0 wadrota_bias\n")
@@ -42,13 +46,10 @@ def core_deck(corner, code, direction):
     lines.append("xhold 0 0 0 vdd vdd inj sky130_fd_sc_hd__inv_1\n")
 
     # load, start-up noise and supplies
-    lines.append(f"rload rf_p rf_n {sim.LOAD_OHM}\n")
-    lines.append(sim.noise_source("inoise", "rf_p", "rf_n", corner.temp))
-    lines.append(f"vdd vdd 0 {vdd}\nvddpa vddpa 0 {vdd}\n")
+    lines.append(sim.load_and_supplies(corner))
 
     # static pins and enable
-    for bit, level in zip((4, 3, 2, 1, 0), code_bits(code)):
-        lines.append(sim.static_pin(f"tune{bit}", level, vdd))
+    lines.append(tune_pins(code, vdd))
     lines.append(sim.static_pin("dir", direction, vdd))
     lines.append(sim.driven_pin("en", sim.edges([1e-9], 0), vdd))
 
