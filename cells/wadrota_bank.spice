@@ -58,9 +58,10 @@ xu4p p4 tune4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xu4n n4 tune4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * direction offset
-* 10 um square MIM (205 fF a side) is the 8% step between the two directions
-xcdp outp pd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcdn outn nd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 7 um square MIM (about 100 fF a side) splits the two directions by 4.2% at tt, so each
+* sits about 2.1% from 2.4 GHz, a third of the 6 to 7% output lock range
+xcdp outp pd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdn outn nd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * 30 um switch, 14 ohm on, keeps this branch's Q near 50
 xsd pd dir nd vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
 xddp pd dir vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
