@@ -16,4 +16,4 @@ def measure(corner, code, direction):
 
 
 if __name__ == "__main__":
-    transmit.bench_main("step", measure, lambda results: worst_of(*results))
+    transmit.bench_main("step", measure, lambda corner, code, results: worst_of(*results))

@@ -2,10 +2,15 @@
 
 import numpy as np
 
-from wadrota import drift_and_slips, lock_time, power_figures, worst_of, transmit
+from wadrota import adler, drift_and_slips, lock_time, power_figures, read_raw, sim, transmit, trim, worst_of
 
 STOP_S = 510e-9
 DRIFT_SPAN_S = 400e-9
+PHASE_SPAN_S = 100e-9
+FREE_SETTLE_S = 40e-9
+FREE_STOP_S = 60e-9
+QUIESCENT_STOP_S = 100e-9
+QUIESCENT_SPAN_S = 20e-9
 
 
 def measure(corner, code, direction):
@@ -41,10 +46,64 @@ def measure(corner, code, direction):
         "slips": slips,
         **power.figures(),
         "vds_peak_v": float(vds),
+        "core_ma": power.core_mw / corner.vdd,
     }
     print(f"  dir {direction}: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()), flush=True)
+
+    # static lock phase and free-running frequency at this corner, for the lock range
+    phase = adler.static_phase(time, output, STOP_S - PHASE_SPAN_S, STOP_S)
+    free = trim.free_frequency(corner, code, direction, FREE_SETTLE_S, FREE_STOP_S, stem="free")
+    print(f"  dir {direction}: static phase {phase:.2f} deg, free running {free / 1e9:.4f} GHz", flush=True)
+    return figures, phase, adler.detuning(free, direction)
+
+
+def quiescent_deck(corner, code):
+    """Bias and core with the tank held at vddpa and the injection switch on, so the tail carries its DC current."""
+    lines = [f"* Wadrota quiescent tail current, code {code}\n", sim.includes(corner)]
+    lines.append(sim.kit_cell("sky130_fd_sc_hd__inv_1"))
+    lines.append(f"xcore vddpa vddpa inj_g nbias {trim.TUNE_PORTS} dir vdd 0 wadrota_core\n")
+    lines.append("xbias en nbias vdd 0 wadrota_bias\n")
+    lines.append("xhold 0 0 0 vdd vdd inj_g sky130_fd_sc_hd__inv_1\n")
+    lines.append(f"vdd vdd 0 {corner.vdd}\nvddpa vddpa 0 {corner.vdd}\n")
+    lines.append(trim.tune_pins(code, corner.vdd))
+    lines.append(sim.static_pin("dir", 0, corner.vdd))
+    lines.append(sim.driven_pin("en", sim.edges([1e-9], 0), corner.vdd))
+    lines.append(f".tran 0.1n {QUIESCENT_STOP_S:.4g} 0 0.1n\n")
+    lines.append(".control\nrun\nwrite @RAW@ i(vddpa)\n.endc\n.end\n")
+    return "".join(lines)
+
+
+def quiescent_current(corner, code):
+    raw = sim.run(corner, "tx_quiescent", quiescent_deck(corner, code))
+    waves = read_raw(raw, required=("time", "i(vddpa)"))
+    keep = waves.time >= QUIESCENT_STOP_S - QUIESCENT_SPAN_S
+    current = -np.trapezoid(waves["i(vddpa)"][keep], waves.time[keep]) / np.ptp(waves.time[keep])
+    print(f"  quiescent tail current {current * 1e3:.3f} mA", flush=True)
+    return current
+
+
+def combine(corner, code, results):
+    (advance, phase_advance, detuning_advance), (lag, phase_lag, detuning_lag) = results
+    core_ma = min(advance.pop("core_ma"), lag.pop("core_ma"))
+    figures = worst_of(advance, lag)
+
+    # lock range from the two static phases, and each direction's detuning over it
+    span = adler.lock_range(phase_advance, phase_lag, detuning_advance, detuning_lag)
+    figures.update(
+        {
+            "detuning0_pct": 100 * detuning_advance,
+            "detuning1_pct": 100 * detuning_lag,
+            "lock_range_pct": 100 * span,
+            "r0": detuning_advance / span,
+            "r1": detuning_lag / span,
+        }
+    )
+
+    # core current over the tail's DC current, a headroom diagnostic
+    tail = quiescent_current(corner, code)
+    figures["icore_ratio"] = core_ma * 1e-3 / tail
     return figures
 
 
 if __name__ == "__main__":
-    transmit.bench_main("tx", measure, lambda results: worst_of(*results))
+    transmit.bench_main("tx", measure, combine)

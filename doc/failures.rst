@@ -17,6 +17,31 @@ had not started when the search counted zero crossings, and direction 1 read abo
 direction 0. The capacitor was removed (the tail's own 1 pF of gate decouples ``nbias``),
 and the search now refuses a record whose amplitude has not settled.
 
+**Output power and efficiency missed at ss, 1.62 V, 105 C.** The first build gave -4.87 dBm
+and 8.42% with ``dir`` 1 and -3.34 dBm and 11.6% with ``dir`` 0 there (``signoff sim
+signoff/wadrota.toml tx --corner ss_cold --at temp=105``), against limits of -3 dBm and 12%
+and a budget of -2 dBm and 14% ahead of layout. Two causes were read from the records. The
+two locks sat 49.7 degrees apart, which with free-running detunings of 5.1% on each side
+fits an output lock range of 6.7%, so r = d/L was 0.76 in both directions and the locked
+amplitude fell as the cosine of the injection-referred Adler phase. And while the injection
+switch conducted, the tail node reached only 0.25 V, with another 0.25 V across the switch,
+so the tail ran in triode and the core drew 0.56 of the tail's DC current. Each attempt
+below is a 200 ns transmit run at ss, 1.62 V, 105 C with the power taken over its last
+40 ns (the tx deck run outside the sign-off tool, which matched the ``tx`` bench within
+0.01 dB where both were run). Figures are ``dir`` 0, then ``dir`` 1.
+
+1. Offset MIM 10 to 8 um: -2.50 and -2.86 dBm, 13.8 and 13.0%. Lock range 6.2%, r 0.46
+   and 0.56.
+2. Offset MIM 7 um: -2.22 and -2.42 dBm, 14.7 and 14.2%. Lock range 6.0%, r 0.31 and 0.48.
+3. Headroom, each on the 7 um offset. Pair 24 to 36 um (the common source rises 0.09 V):
+   -1.60 and -1.41 dBm, 15.7 and 16.4%. Injection switch 40 to 60 um: -1.74 and -1.94 dBm,
+   15.5 and 15.1%. Both: -1.16 and -1.01 dBm, 16.5 and 17.2%. A 48 um pair gave -1.37 and
+   -1.27 dBm but pulled the trimmed code at ss down to 8, too near the trim floor once the
+   layout adds its wiring.
+
+The design keeps the 7 um offset, the 36 um pair and the 60 um switch. The ``tx`` bench
+then gave -1.16 and -1.01 dBm, 16.5 and 17.2% at that point, on the schematic.
+
 Bias
 ----
 

@@ -73,6 +73,10 @@ def test_pattern_schedule(direction, counts, three_flip_symbol):
     assert np.allclose(schedule.sample_times, START + SYMBOL * np.arange(1, 17) - 0.1e-9)
     assert schedule.indices.tolist() == list(PATTERN * 2)
 
+    # Early samples fall 2 ns after each symbol's last flip, or after its start
+    last_flip = np.maximum(np.array(counts * 2) - 1, 0) * 5e-9
+    assert np.allclose(schedule.early_times, START + SYMBOL * np.arange(16) + last_flip + 2e-9)
+
 
 def test_schedule_rejects_bad_indices():
     with pytest.raises(MeasurementError, match="0 to 3"):

@@ -12,16 +12,18 @@ from .phase import FLIP_SPACING, GUARD
 
 PATTERN = (0, 1, 3, 2, 2, 1, 3, 0)
 SYMBOL_PERIOD = 40e-9
+EARLY = 2e-9
 
 
 @dataclass(frozen=True)
 class Schedule:
-    """Flips and symbol-end samples of one lock."""
+    """Flips, symbol-end samples and early samples of one lock."""
 
     flip_times: np.ndarray
     sample_times: np.ndarray
     indices: np.ndarray
     direction: int
+    early_times: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -62,13 +64,16 @@ def symbol_schedule(
     flip_spacing=FLIP_SPACING,
     guard=GUARD,
     initial_index=0,
+    early=EARLY,
 ):
     """Flip times and symbol-end sample times for a phase-index sequence.
 
     Symbol k starts at start + k * symbol_period, and the flips into it are
     issued from its start, `flip_spacing` apart. Its sample is taken `guard`
     before the next symbol starts. The output sits at `initial_index` before
-    the first symbol.
+    the first symbol. The early sample of a symbol is taken `early` after its
+    last flip, or after its start when it has none; EVM there shows how far
+    each transition has settled.
     """
     # Check the inputs
     indices = _check_indices(indices)
@@ -78,15 +83,17 @@ def symbol_schedule(
 
     # Issue the flips of every transition
     flips = []
+    early_times = []
     current = initial_index
     for number, target in enumerate(indices):
         symbol_start = start + number * symbol_period
         count = flip_count(current, target, direction)
         flips.extend(symbol_start + flip * flip_spacing for flip in range(count))
+        early_times.append(symbol_start + max(count - 1, 0) * flip_spacing + early)
         current = target
 
     ends = start + (np.arange(len(indices)) + 1) * symbol_period - guard
-    return Schedule(np.array(flips, dtype=float), ends, indices, direction)
+    return Schedule(np.array(flips, dtype=float), ends, indices, direction, np.array(early_times))
 
 
 def evm_of_points(points, indices, direction):

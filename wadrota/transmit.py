@@ -10,6 +10,7 @@ from .raw import read_raw
 ENABLE_S = 10e-9
 FIRST_SYMBOL_S = 130e-9
 LO_PEAK_V = 0.3
+MAX_STEP_S = 5e-12
 SAVED = ("v(rf_p)", "v(rf_n)", "v(vddpa)", "i(vddpa)", "v(vdd)", "i(vdd)")
 PAIR = ("v(xtx.outp)", "v(xtx.outn)", "v(xtx.xcore.cs)")
 
@@ -35,7 +36,7 @@ def deck(corner, code, direction, flips, stop, title, save_pair=False):
 
     saved = SAVED + (PAIR if save_pair else ())
     lines.append(".save " + " ".join(saved) + "\n")
-    lines.append(f".tran 2p {stop:.6g} 0 5p\n")
+    lines.append(f".tran 2p {stop:.6g} 0 {MAX_STEP_S:.4g}\n")
     lines.append(".control\nrun\nwrite @RAW@ " + " ".join(saved) + "\n.endc\n.end\n")
     return "".join(lines)
 
@@ -68,7 +69,7 @@ def bench_main(bench, measure, combine):
 
         # one enable-and-lock run a direction
         results = [measure(corner, code, direction) for direction in (0, 1)]
-        print_figures({"tank_code": code, **combine(results)})
+        print_figures({"tank_code": code, **combine(corner, code, results)})
     except MeasurementError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,8 +11,9 @@ CODES = 32
 FIRST_CODE = 15
 STEP_PER_CODE = -0.009
 MAX_CODES_TRIED = 8
-SETTLE_S = 40e-9
-STOP_S = 60e-9
+SETTLE_S = 25e-9
+STOP_S = 40e-9
+MAX_STEP_S = 5e-12
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
@@ -26,7 +27,7 @@ def tune_pins(code, vdd):
     return "".join(sim.static_pin(f"tune{bit}", (code >> bit) & 1, vdd) for bit in TUNE_BITS)
 
 
-def core_deck(corner, code, direction):
+def core_deck(corner, code, direction, stop=STOP_S):
     """Core, transformer, bias and load, with the injection switch held on and no LO.
 
     The full transmitter has no free-running state (the LO buffers rest at their trip
@@ -53,20 +54,20 @@ def core_deck(corner, code, direction):
     lines.append(sim.static_pin("dir", direction, vdd))
     lines.append(sim.driven_pin("en", sim.edges([1e-9], 0), vdd))
 
-    lines.append(f".tran 2p {STOP_S:.4g} 0 5p\n")
+    lines.append(f".tran 2p {stop:.4g} 0 {MAX_STEP_S:.4g}\n")
     lines.append(".control\nrun\nwrite @RAW@ v(rf_p) v(rf_n)\n.endc\n.end\n")
     return "".join(lines)
 
 
-def free_frequency(corner, code, direction):
+def free_frequency(corner, code, direction, settle=SETTLE_S, stop=STOP_S, stem="trim"):
     """Free-running output frequency from the zero crossings after the settling time."""
-    raw = sim.run(corner, f"trim_c{code:02d}_d{direction}", core_deck(corner, code, direction))
+    raw = sim.run(corner, f"{stem}_c{code:02d}_d{direction}", core_deck(corner, code, direction, stop))
     waves = read_raw(raw, required=("time", "v(rf_p)", "v(rf_n)"))
     time = waves.time
     signal = waves.differential("v(rf_p)", "v(rf_n)")
-    keep = time >= SETTLE_S
+    keep = time >= settle
     time, signal = time[keep], signal[keep]
-    half = time < (SETTLE_S + STOP_S) / 2
+    half = time < (settle + stop) / 2
     if signal.size < 2 or not half.any() or half.all():
         raise MeasurementError(f"code {code}, dir {direction}: no points after the settling time")
     first, second = np.ptp(signal[half]), np.ptp(signal[~half])
