@@ -1,33 +1,33 @@
 LO buffer loop stability and start-up
 
 * supplies, the buffer under test on its own
-Vdd vdd 0 {vdd}
-Vbuf vbuf 0 {vdd}
-Ven enx 0 DC {vdd} PWL(0 0 1n 0 1.1n {vdd})
-Ren enx en 100
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+ven enx 0 dc {vdd} pwl(0 0 1n 0 1.1n {vdd})
+ren enx en 100
 
 * LO through 50 ohm
-Vlop srcp 0 DC 0 AC 0 SIN(0 0.3 4.8G)
-Vlon srcn 0 SIN(0 0.3 4.8G 0 0 180)
-Rlop srcp lo_p 50
-Rlon srcn lo_n 50
+vlop srcp 0 dc 0 ac 0 sin(0 0.3 4.8g)
+vlon srcn 0 sin(0 0.3 4.8g 0 0 180)
+rlop srcp lo_p 50
+rlon srcn lo_n 50
 
 * buffer under test, opened at its feedback resistor
 * The probe follows Tian et al., Striving for Small-Signal Stability (2001).
-* Vprobe carries the voltage injection and Iprobe the current injection. Both are
+* vprobe carries the voltage injection and iprobe the current injection. Both are
 * zero at DC, so the loop stays closed for the operating point and the transient.
-X1 lo_p g fb a en vbuf 0 wadrota_lobuf_loop
-Vprobe g fb DC 0 AC 1
-Iprobe 0 g DC 0 AC 0
+x1 lo_p g fb a en vbuf 0 wadrota_lobuf_loop
+vprobe g fb dc 0 ac 1
+iprobe 0 g dc 0 ac 0
 
 * next stage: second buffer, selector and injection switch
-XB lo_n b en vdd 0 wadrota_lobuf
-XS a b pol y en vdd 0 wadrota_sel
-Vpol polx 0 0
-Rpol polx pol 100
-Vdrain drain 0 0.4
-Vsource source 0 0.3
-XMinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xb lo_n b en vdd 0 wadrota_lobuf
+xs a b pol y en vdd 0 wadrota_sel
+vpol polx 0 0
+rpol polx pol 100
+vdrain drain 0 0.4
+vsource source 0 0.3
+xinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 $ the core's injection switch, with zero nrd and nrs as in the LO path
 
 .control
 * operating point

@@ -1,29 +1,29 @@
 LO path with polarity flips
 
 * supply and enable, disabled at 41 ns
-Vdd vdd 0 {vdd}
-Ven enx 0 PWL(0 {vdd} 41n {vdd} 41.1n 0)
-Ren enx en 100
+vdd vdd 0 {vdd}
+ven enx 0 pwl(0 {vdd} 41n {vdd} 41.1n 0)
+ren enx en 100
 
 * polarity, one flip every 5 ns
-Vpol polx 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
-Rpol polx pol 100
+vpol polx 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+rpol polx pol 100
 
 * LO through 50 ohm
-Vlop srcp 0 SIN(0 0.3 4.8G)
-Vlon srcn 0 SIN(0 0.3 4.8G 0 0 180)
-Rlop srcp lo_p 50
-Rlon srcn lo_n 50
+vlop srcp 0 sin(0 0.3 4.8g)
+vlon srcn 0 sin(0 0.3 4.8g 0 0 180)
+rlop srcp lo_p 50
+rlon srcn lo_n 50
 
 * both buffers, selector and driver
-XA lo_p a en vdd 0 wadrota_lobuf
-XB lo_n b en vdd 0 wadrota_lobuf
-XS a b pol y en vdd 0 wadrota_sel
+xa lo_p a en vdd 0 wadrota_lobuf
+xb lo_n b en vdd 0 wadrota_lobuf
+xs a b pol y en vdd 0 wadrota_sel
 
 * injection switch of the core
-Vdrain drain 0 0.4
-Vsource source 0 0.3
-XMinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+vdrain drain 0 0.4
+vsource source 0 0.3
+xinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 $ the core's injection switch, with zero nrd and nrs as in the LO path
 
 .control
 save v(vdd) v(lo_p) v(lo_n) v(a) v(b) v(y) v(xs.mx) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) i(vdd)
