@@ -1,6 +1,6 @@
 * Wadrota bias reference
 
-.subckt wadrota_bias en nbias vdd vss
+.subckt wadrota_bias_loop en nbias vgs vgs_gate nref nref_gate vdd vss
 
 * enable inverter
 xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic, drives gates only
@@ -14,14 +14,14 @@ xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 xref_p1 nref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ lvt for headroom at 1.62 V, -40 C
 xref_p2 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ mirror unit, L = 0.75 nearly halves the pref load of L = 1, L = 0.5 would raise the supply slope by half
 xref_n1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ W/L 20 puts 3.8 uA in weak inversion, L = 0.25 keeps nref fast
-xref_n2a pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ K = 8, eight separate units of xref_n1, two fingers halve the drain on pref
-xref_n2b pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2c pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2d pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2e pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2f pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2g pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2h pref nref deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2a pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ K = 8, eight separate units of xref_n1, two fingers halve the drain on pref
+xref_n2b pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2c pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2d pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2e pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2f pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2g pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2h pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
 xref_r deg vss vss sky130_fd_pr__res_high_po_0p35 l=21.8 $ 22.7 kohm sets 3.6 uA at 27 C
 * During a supply ramp pref lags vdd, because its drain and overlap
 * capacitance to ground is charged through xref_p2, and the core runs high.
@@ -31,7 +31,7 @@ xref_ramp vdd deg sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, cancels most of th
 * Vgs over resistor
 xvgs_pa drive pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core copy, two of them charge drive fast
 xvgs_pb drive pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core copy
-xvgs_n drive vgs vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low density for a falling Vgs, small gate keeps the vgs pole above the loop crossover
+xvgs_n drive vgs_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low density for a falling Vgs, small gate keeps the vgs pole above the loop crossover
 xvgs_f pvgs drive vgs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, small gate so drive slews quickly
 xvgs_r vgs vss vss sky130_fd_pr__res_high_po_0p35 l=44.7 $ 45 kohm, 12 uA at 27 C
 xvgs_da pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ two units, so each copy carries half
@@ -87,4 +87,8 @@ xoff_drive drive enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 xoff_kick kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 xoff_nbias nbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the 1 pF tail gate at vss
 
+.ends wadrota_bias_loop
+
+.subckt wadrota_bias en nbias vdd vss
+xloop en nbias vgs vgs nref nref vdd vss wadrota_bias_loop
 .ends wadrota_bias
