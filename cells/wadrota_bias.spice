@@ -34,6 +34,11 @@ xvgs_pb drive pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.
 xvgs_n drive vgs_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low density for a falling Vgs, small gate keeps the vgs pole above the loop crossover
 xvgs_f pvgs drive vgs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, small gate so drive slews quickly
 xvgs_r vgs vss vss sky130_fd_pr__res_high_po_0p35 l=44.7 $ 45 kohm, 12 uA at 27 C
+* Without xvgs_comp the loop would cross unity near 1.3 GHz, close to the vgs
+* pole, with 41 degrees of margin at ff, -40 C. The gate capacitor lowers the crossover.
+* It stays in depletion until drive passes its threshold, so it delays the start
+* less than a MIM capacitor of the same value.
+xvgs_comp vss drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7.5 fF at tt once inverted
 xvgs_da pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ two units, so each copy carries half
 xvgs_db pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ second unit
 
@@ -76,7 +81,7 @@ xoff_boostg boostg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xstart_pre alive en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast precharge after a short disable, minimum size
 xstart_pu alive vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.6 to 5.4 uA, gate on vss because a gate on enb kicks alive down as en rises
 xstart_sense alive nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice xref_n1, beats the pull-up at every corner
-xstart_inj pref alive inject vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate on alive itself, no buffer delay
+xstart_inj pref alive inject vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate on alive itself, no buffer delay, L = 0.43 wins back the start time that xvgs_comp costs
 xstart_en inject en nref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks the injection path while en is low
 
 * disable
