@@ -22,7 +22,7 @@ xtail tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=125 ad=36.54 as=36.5
 cwire nbias 0 8f $ estimated 50 um bias line
 
 * closed reference copy, to show the probes leave the operating point alone
-xref en nbias_ref vdd 0 wadrota_bias
+xclosed en nbias_ref vdd 0 wadrota_bias
 vtail_ref tail_ref 0 0.3
 xtail_ref tail_ref nbias_ref 0 0 sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=125 ad=36.54 as=36.54 pd=288.54 ps=288.54 $ core tail
 cwire_ref nbias_ref 0 8f $ estimated 50 um bias line
