@@ -102,8 +102,10 @@ let duty_skew_pct = duty1_pct - duty0_pct
 meas tran y_high_v max v(y) from=32n to=40n
 meas tran y_low_v min v(y) from=32n to=40n
 meas tran y_off_v max v(y) from=43n to=50n
+let swing_pct = (y_high_v - y_low_v)/supply*100
 
 print power_mw rise_ps fall_ps duty0_pct duty1_pct delay0_ps delay1_ps delay_skew_ps duty_skew_pct
 print rise0_ps rise1_ps fall0_ps fall1_ps
+print swing_pct
 .endc
 .end
