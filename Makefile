@@ -4,8 +4,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/wadrota.toml
 EVM_RUN := build/signoff/wadrota.sim.evm/spec/evm/tt
+CROSSINGS_BENCHES := step bias lobuf lopath
 
-.PHONY: sim plots test pytest signoff clean
+.PHONY: sim plots test pytest signoff crossings clean
 
 # typical transmit run with its plots
 sim:
@@ -24,6 +25,10 @@ pytest:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# shortest bench of each block at every crossing, outside CI
+crossings:
+	$(PYTHON) crossings/run.py --signoff $(SIGNOFF) --jobs 3 $(CROSSINGS_BENCHES)
 
 clean:
 	rm -rf build
