@@ -4,7 +4,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/wadrota.toml
 EVM_RUN := build/signoff/wadrota.sim.evm/spec/evm/tt
-CROSSINGS_BENCHES := step bias lobuf lopath
+CROSSINGS := crossings/crossings.toml
+CROSSINGS_BENCHES := step bias lobuf lopath biasloop
+CROSSINGS_CORNERS := ss_105c_1v62_rchigh,ff_105c_1v62_rclow,ff_105c_1v62_rchigh,ss_m40c_1v62_rclow,ff_105c_1v98_rchigh
 
 .PHONY: sim plots test pytest signoff crossings clean
 
@@ -28,7 +30,7 @@ signoff:
 
 # shortest bench of each block at every crossing, outside CI
 crossings:
-	$(PYTHON) crossings/run.py --signoff $(SIGNOFF) --jobs 3 $(CROSSINGS_BENCHES)
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 -j 3 --out build/crossings
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@ xs a b pol y en vdd 0 wadrota_sel
 * injection switch of the core
 vdrain drain 0 0.4
 vsource source 0 0.3
-xinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 $ the core's injection switch, with zero nrd and nrs as in the LO path
+xinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ the core's injection switch, as in wadrota_core
 
 .control
 save v(vdd) v(lo_p) v(lo_n) v(a) v(b) v(y) v(xs.mx) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) i(vdd)
