@@ -1,0 +1,436 @@
+#!/usr/bin/env python3
+"""Wadrota core layout"""
+
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+OUTPUT = Path(__file__).resolve().parent.parent / "build" / "layout" / "wadrota_core.gds"
+TOP = "wadrota_core"
+
+# device sizes, as in cells/wadrota_core.spice and cells/wadrota_bank.spice
+PAIR_W = 24.0
+PAIR_L = 0.15
+PAIR_NF = 8
+INJ_W = 40.0
+INJ_L = 0.15
+INJ_NF = 8
+TAIL_W = 250.0
+TAIL_L = 0.5
+TAIL_NF = 125
+TAIL_ROWS = 5
+SWITCH_L = 0.15
+BIT_SWITCH = {0: (3.0, 1), 1: (6.0, 2), 2: (12.0, 4), 3: (24.0, 8), 4: (48.0, 16)}
+DIR_SWITCH = (30.0, 10)
+PULL_W = 0.42
+PULL_L = 0.15
+MIM_UNIT = 3.0
+MIM_FIXED = 12.0
+MIM_DIR = 10.0
+BITS = 5
+
+# floorplan
+SD = 0.29
+TANK_X = (7.0, 11.0)
+BUS_SPACE = 0.4
+BUS = [
+    ("tune4", 0.5), ("tune2", 0.5), ("tune0", 0.5), ("vdd", 0.8), ("inj", 0.5),
+    ("vss", 0.8), ("nbias", 0.5), ("dir", 0.5), ("tune1", 0.5), ("tune3", 0.5),
+]
+RING_TAP = 0.5
+RING_GAP = 1.0
+BAND_GAP = 1.6
+UNIT_SPACE = 1.0
+UNIT_COLUMNS = 4
+PLATE_MARGIN = 0.3
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
+    "capm": (89, 44), "boundary": (235, 4),
+}
+PINS = {"m3": ((70, 16), (70, 5)), "m5": ((72, 16), (72, 5))}
+
+# cut size, spacing and the enclosure that both metals need
+CUTS = {
+    "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17),
+    "via2": (0.2, 0.2), "via3": (0.2, 0.2), "via4": (0.8, 0.8),
+}
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
+STACK_CUT = {"m1": "mcon", "m2": "via1", "m3": "via2", "m4": "via3", "m5": "via4"}
+STACK_INSET = {"mcon": 0.06, "via1": 0.085, "via2": 0.085, "via3": 0.09, "via4": 0.31}
+
+GRID = 0.005
+
+
+def snap(value):
+    """Nearest point of the manufacturing grid, the same for +x and -x."""
+    steps = math.floor(abs(value) / GRID + 0.5)
+    return math.copysign(steps * GRID, value)
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < GRID / 2 or y1 - y0 < GRID / 2:
+            raise ValueError(f"empty {layer} box at ({x0}, {y0})")
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def pair(self, layer, x0, y0, x1, y1):
+        """A box and its mirror image across the axis."""
+        self.box(layer, x0, y0, x1, y1)
+        self.box(layer, -x1, y0, -x0, y1)
+
+    def pair_cuts(self, layer, x0, y0, x1, y1):
+        self.cuts(layer, x0, y0, x1, y1)
+        self.cuts(layer, -x1, y0, -x0, y1)
+
+    def cuts(self, layer, x0, y0, x1, y1, size=None, space=None):
+        """Centred array of square cuts inside a box; the box already holds the enclosures."""
+        size = size or CUTS[layer][0]
+        space = space or CUTS[layer][1]
+        width, height = x1 - x0, y1 - y0
+        if width < size - 1e-6 or height < size - 1e-6:
+            raise ValueError(f"no room for {layer} in ({x0:.3f}, {y0:.3f}) ({x1:.3f}, {y1:.3f})")
+        columns = int((width + space + 1e-6) // (size + space))
+        rows = int((height + space + 1e-6) // (size + space))
+        left = snap((x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2)
+        bottom = snap((y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * (size + space)
+                y = bottom + row * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+
+    def stack(self, x0, y0, x1, y1, low, high):
+        """Metal on every level from low to high over one box, with cuts between."""
+        levels = METALS[METALS.index(low): METALS.index(high) + 1]
+        for metal in levels:
+            self.box(metal, x0, y0, x1, y1)
+        for metal in levels[1:]:
+            cut = STACK_CUT[metal]
+            inset = STACK_INSET[cut]
+            self.cuts(cut, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+
+    def label(self, metal, net, x0, y0, x1, y1):
+        pin, text = PINS[metal]
+        self.cell.shapes(self.layout.layer(*pin)).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+        self.cell.shapes(self.layout.layer(*text)).insert(
+            db.DText(net, db.DTrans(db.DVector(snap((x0 + x1) / 2), snap((y0 + y1) / 2))))
+        )
+
+
+class Row:
+    """One MOS finger row: fingers run vertically, source and drain regions alternate."""
+
+    def __init__(self, left, bottom, width, length, nets):
+        self.bottom = bottom
+        self.top = bottom + width
+        self.length = length
+        self.nets = nets
+        self.regions = []
+        self.gates = []
+        x = left
+        for index in range(len(nets)):
+            self.regions.append((x, x + SD))
+            x += SD
+            if index < len(nets) - 1:
+                self.gates.append((x, x + length))
+                x += length
+        self.left = left
+        self.right = x
+
+    @classmethod
+    def centred(cls, bottom, width, length, nets):
+        fingers = len(nets) - 1
+        span = len(nets) * SD + fingers * length
+        return cls(snap(-span / 2), bottom, width, length, nets)
+
+    def centre(self, index):
+        x0, x1 = self.regions[index]
+        return (x0 + x1) / 2
+
+    def draw(self, canvas, implant="nsdm", low=0.13, high=0.13):
+        """Diffusion, implant, gates from low under to high over, and contacted strips to metal 1."""
+        canvas.box("diff", self.left, self.bottom, self.right, self.top)
+        canvas.box(implant, self.left - 0.125, self.bottom - 0.125, self.right + 0.125, self.top + 0.125)
+        for x0, x1 in self.gates:
+            canvas.box("poly", x0, self.bottom - low, x1, self.top + high)
+        for x0, x1 in self.regions:
+            self.strip(canvas, x0, x1)
+
+    def strip(self, canvas, x0, x1):
+        width = self.top - self.bottom
+        end = 0.04 if width > 1.0 else snap((width - 0.33) / 2)
+        canvas.cuts("licon", x0 + 0.06, self.bottom + end + 0.08, x1 - 0.06, self.top - end - 0.08)
+        canvas.box("li", x0 + 0.06, self.bottom + end, x1 - 0.06, self.top - end)
+        canvas.cuts("mcon", x0 + 0.06, self.bottom + end + 0.08, x1 - 0.06, self.top - end - 0.08)
+        canvas.box("m1", x0 + 0.015, self.bottom + end - 0.02, x1 - 0.015, self.top - end + 0.02)
+
+    def strap(self, canvas, net, y0, y1, left=None, right=None):
+        """Metal 2 strap across the row, with vias from the strips of its net."""
+        left = self.left if left is None else left
+        right = self.right if right is None else right
+        canvas.box("m2", left, y0, right, y1)
+        for (x0, x1), region_net in zip(self.regions, self.nets):
+            if region_net == net:
+                canvas.cuts("via1", x0 + 0.07, y0 + 0.085, x1 - 0.07, y1 - 0.085)
+
+
+def poly_contact(canvas, x0, y0, x1, y1):
+    """Poly pad with one licon, its npc and a lower-layer landing on local interconnect."""
+    canvas.box("poly", x0, y0, x1, y1)
+    cx, cy = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+    canvas.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+    canvas.box("npc", cx - 0.185, cy - 0.185, cx + 0.185, cy + 0.185)
+    canvas.box("li", cx - 0.165, cy - 0.165, cx + 0.165, cy + 0.165)
+    return cx, cy
+
+
+def li_to_m1(canvas, cx, cy):
+    """mcon and a metal 1 pad over a local interconnect pad centred at (cx, cy)."""
+    canvas.box("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+    canvas.box("m1", cx - 0.16, cy - 0.16, cx + 0.16, cy + 0.16)
+
+
+def m1_up(canvas, cx, cy, high):
+    """Via stack from a metal 1 pad at (cx, cy) up to metal 2 or metal 3."""
+    canvas.box("via1", cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075)
+    canvas.box("m2", cx - 0.23, cy - 0.23, cx + 0.23, cy + 0.23)
+    if high == "m3":
+        canvas.box("via2", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+        canvas.box("m3", cx - 0.25, cy - 0.25, cx + 0.25, cy + 0.25)
+
+
+def guard_ring(canvas, x0, y0, x1, y1):
+    """P-tap ring on vss, the box being its outer edge."""
+    w = RING_TAP
+    sides = [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        canvas.box("tap", sx0, sy0, sx1, sy1)
+        canvas.box("li", sx0, sy0, sx1, sy1)
+        canvas.box("m1", sx0, sy0, sx1, sy1)
+    canvas.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
+    canvas.box("psdm", x0 - 0.125, y1 - w - 0.125, x1 + 0.125, y1 + 0.125)
+    canvas.box("psdm", x0 - 0.125, y0 - 0.125, x0 + w + 0.125, y1 + 0.125)
+    canvas.box("psdm", x1 - w - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    inset = 0.165
+    for layer in ("licon", "mcon"):
+        canvas.cuts(layer, x0 + inset, y0 + inset, x1 - inset, y0 + w - inset)
+        canvas.cuts(layer, x0 + inset, y1 - w + inset, x1 - inset, y1 - inset)
+        canvas.cuts(layer, x0 + inset, y0 + w + 0.3, x0 + w - inset, y1 - w - 0.3)
+        canvas.cuts(layer, x1 - w + inset, y0 + w + 0.3, x1 - inset, y1 - w - 0.3)
+
+
+def bus_lines():
+    """x extent of each bus line, centred on the axis."""
+    total = sum(width for _, width in BUS) + BUS_SPACE * (len(BUS) - 1)
+    x = snap(-total / 2)
+    lines = {}
+    for net, width in BUS:
+        lines[net] = (x, x + width)
+        x += width + BUS_SPACE
+    return lines, snap(total / 2)
+
+
+def pair_nets():
+    """Source and drain nets of the interdigitated pair, dummies included.
+
+    Fingers go in twos, p p n n p p n n ..., so the row mirrored across the axis, with
+    outp and outn exchanged, is the same row.
+    """
+    if PAIR_NF % 2:
+        raise ValueError("the pair is drawn in finger couples, so PAIR_NF must be even")
+    nets = ["cs", "cs"]
+    for group in range(PAIR_NF):
+        nets += ["outp" if group % 2 == 0 else "outn", "cs"]
+    return nets + ["cs"]
+
+
+def strap_bands(bottom, width, count, gap=0.3, inset=0.075):
+    """Equal metal 2 bands across a row, bottom to top."""
+    height = snap((width - 2 * inset - (count - 1) * gap) / count)
+    return [(bottom + inset + i * (height + gap), bottom + inset + i * (height + gap) + height) for i in range(count)]
+
+
+def dummy_pad(canvas, row, index, low, ring_x):
+    """Poly pad on an end dummy's gate below the row, tied to the ring by local interconnect."""
+    x0, x1 = row.gates[index]
+    outward = -1 if index == 0 else 1
+    pad = (x0 - 0.2, x1) if outward < 0 else (x0, x1 + 0.2)
+    if x1 - x0 >= 0.35:
+        pad = (x0, x1)
+    y0, y1 = (row.bottom - 0.47, row.bottom - 0.12) if low else (row.top + 0.12, row.top + 0.47)
+    canvas.box("poly", x0, min(y0, row.bottom), x1, max(y1, row.top))
+    cx, cy = poly_contact(canvas, pad[0], y0, pad[1], y1)
+    edge = ring_x if outward > 0 else -ring_x
+    canvas.box("li", min(cx, edge), cy - 0.135, max(cx, edge), cy + 0.135)
+
+
+def gate_bar(canvas, row, low, contacts=()):
+    """Poly bar joining every active gate, with licons, local interconnect and npc along it.
+
+    Metal 1 landings go at the x positions in contacts.
+    """
+    x0 = row.gates[1][0]
+    x1 = row.gates[-2][1]
+    y0, y1 = (row.bottom - 0.47, row.bottom - 0.12) if low else (row.top + 0.12, row.top + 0.47)
+    canvas.box("poly", x0, y0, x1, y1)
+    for gx0, gx1 in row.gates[1:-1]:
+        canvas.box("poly", gx0, min(y0, row.bottom), gx1, max(y1, row.top))
+    cy = snap((y0 + y1) / 2)
+    canvas.cuts("licon", x0 + 0.13, cy - 0.085, x1 - 0.13, cy + 0.085)
+    canvas.box("li", x0 + 0.05, y0 + 0.02, x1 - 0.05, y1 - 0.02)
+    canvas.box("npc", row.left - 0.1, cy - 0.185, row.right + 0.1, cy + 0.185)
+    for x in contacts:
+        li_to_m1(canvas, x, cy)
+    return cy
+
+
+def draw_pair_block(canvas, base, bus):
+    """Pair, injection switch and tail source inside one p-tap ring; returns its top and tank taps."""
+    ring_in = None
+    tail_rows = []
+    fingers = [TAIL_NF // TAIL_ROWS + (1 if r < TAIL_NF % TAIL_ROWS else 0) for r in range(TAIL_ROWS)]
+    tail_w = TAIL_W / TAIL_NF
+
+    # tail rows, alternately mirrored
+    y = base + RING_TAP + RING_GAP
+    for r, count in enumerate(fingers):
+        nets = ["vss"] + ["vss" if i % 2 == 0 else "tail" for i in range(count + 1)]
+        nets.append(nets[-1])
+        if r % 2:
+            nets = nets[::-1]
+        row = Row.centred(y, tail_w, TAIL_L, nets)
+        tail_rows.append(row)
+        y += tail_w + 1.0
+    half = max(-row.left for row in tail_rows)
+    ring_in = snap(half + RING_GAP)
+    ring_out = ring_in + RING_TAP
+
+    nbias_x = sum(bus["nbias"]) / 2
+    vss_x = bus["vss"]
+    for row in tail_rows:
+        row.draw(canvas, low=0.13, high=0.47)
+        cy = gate_bar(canvas, row, low=False, contacts=[nbias_x])
+        m1_up(canvas, nbias_x, cy, "m3")
+        dummy_pad(canvas, row, 0, False, ring_in + 0.1)
+        dummy_pad(canvas, row, len(row.gates) - 1, False, ring_in + 0.1)
+        vss_band, tail_band = row.bottom + 0.05, row.bottom + 0.9
+        row.strap(canvas, "vss", row.bottom + 0.05, row.bottom + 0.9, -ring_out + 0.05, ring_out - 0.05)
+        row.strap(canvas, "tail", row.bottom + 1.1, row.top - 0.1)
+        for sign in (-1, 1):
+            canvas.cuts("via1", sign * (ring_in + RING_TAP / 2) - 0.075, row.bottom + 0.135,
+                        sign * (ring_in + RING_TAP / 2) + 0.075, row.bottom + 0.815)
+        canvas.cuts("via2", vss_x[0] + 0.09, row.bottom + 0.14, vss_x[1] - 0.09, row.bottom + 0.81)
+        canvas.pair_cuts("via2", 5.19, row.bottom + 1.19, 5.81, row.top - 0.19)
+
+    # injection switch above the tail, its gate bar below it
+    inj_w = INJ_W / INJ_NF
+    nets = ["tail", "tail"] + ["cs" if i % 2 == 0 else "tail" for i in range(INJ_NF)] + ["tail"]
+    inj_y = snap(tail_rows[-1].top + 0.47 + 0.7 + 0.47)
+    inj = Row.centred(inj_y, inj_w, INJ_L, nets)
+    inj.draw(canvas, low=0.13, high=0.13)
+    canvas.box("lvtn", inj.left - 0.18, inj.bottom - 0.18, inj.right + 0.18, inj.top + 0.18)
+    inj_x = sum(bus["inj"]) / 2
+    cy = gate_bar(canvas, inj, low=True, contacts=[inj_x])
+    m1_up(canvas, inj_x, cy, "m3")
+    dummy_pad(canvas, inj, 0, True, ring_in + 0.1)
+    dummy_pad(canvas, inj, len(inj.gates) - 1, True, ring_in + 0.1)
+    tail_band, cs_band = strap_bands(inj.bottom, inj_w, 2, gap=0.4, inset=0.1)
+    inj.strap(canvas, "tail", *tail_band, -6.0, 6.0)
+    inj.strap(canvas, "cs", *cs_band)
+    canvas.pair_cuts("via2", 5.19, tail_band[0] + 0.09, 5.81, tail_band[1] - 0.09)
+
+    # tail node risers
+    canvas.pair("m3", 5.1, tail_rows[0].bottom + 1.1, 5.9, tail_band[1])
+
+    # cross-coupled pair above the switch
+    pair_w = PAIR_W / PAIR_NF
+    pair_y = snap(inj.top + 0.8)
+    pair = Row.centred(pair_y, pair_w, PAIR_L, pair_nets())
+    pair.draw(canvas, low=0.13, high=0.13)
+    dummy_pad(canvas, pair, 0, True, ring_in + 0.1)
+    dummy_pad(canvas, pair, len(pair.gates) - 1, True, ring_in + 0.1)
+    cs_strap, outn_strap, outp_strap = strap_bands(pair.bottom, pair_w, 3)
+    bus_y = {"outp": (pair.top + 1.0, pair.top + 1.6), "outn": (pair.top + 2.0, pair.top + 2.6)}
+    stack_x = (TANK_X[0] + 0.4, TANK_X[1] - 0.4)
+    pair.strap(canvas, "cs", *cs_strap)
+    pair.strap(canvas, "outn", *outn_strap, pair.left, stack_x[1])
+    pair.strap(canvas, "outp", *outp_strap, -stack_x[1], pair.right)
+
+    # gate couples bridged over their drains, risers to the gate buses
+    drains = [i for i, net in enumerate(pair.nets) if net in ("outp", "outn")]
+    risers = {"outp": [], "outn": []}
+    for region in drains:
+        left, right = pair.gates[region - 1], pair.gates[region]
+        canvas.box("poly", left[0], pair.top, left[1], pair.top + 0.55)
+        canvas.box("poly", right[0], pair.top, right[1], pair.top + 0.55)
+        cx, cy = poly_contact(canvas, left[0], pair.top + 0.2, right[1], pair.top + 0.55)
+        li_to_m1(canvas, cx, cy)
+        gate_net = "outn" if pair.nets[region] == "outp" else "outp"
+        top = bus_y[gate_net][1] - 0.05
+        canvas.box("m1", cx - 0.16, cy - 0.16, cx + 0.16, top)
+        canvas.box("via1", cx - 0.075, top - 0.235, cx + 0.075, top - 0.085)
+        risers[gate_net].append(cx)
+    canvas.box("m2", -stack_x[1], bus_y["outp"][0], max(risers["outp"]) + 0.2, bus_y["outp"][1])
+    canvas.box("m2", min(risers["outn"]) - 0.2, bus_y["outn"][0], stack_x[1], bus_y["outn"][1])
+
+    # tank taps, metal 2 to metal 5
+    for sign in (-1, 1):
+        x0, x1 = sorted((sign * stack_x[0], sign * stack_x[1]))
+        canvas.stack(x0, outn_strap[0], x1, bus_y["outn"][1], "m2", "m5")
+
+    # common source risers
+    canvas.pair("m3", 1.0, cs_band[0], 1.6, cs_strap[1])
+    canvas.pair_cuts("via2", 1.09, cs_band[0] + 0.09, 1.51, cs_band[1] - 0.09)
+    canvas.pair_cuts("via2", 1.09, cs_strap[0] + 0.09, 1.51, cs_strap[1] - 0.09)
+
+    # ring, with the vss bus line dropped onto its lower side
+    top = snap(bus_y["outn"][1] + RING_GAP + RING_TAP)
+    guard_ring(canvas, -ring_out, base, ring_out, top)
+    canvas.cuts("via1", vss_x[0] + 0.1, base + 0.1, vss_x[1] - 0.1, base + RING_TAP - 0.1)
+    canvas.box("m2", vss_x[0], base, vss_x[1], base + RING_TAP)
+    canvas.cuts("via2", vss_x[0] + 0.1, base + 0.065, vss_x[1] - 0.1, base + RING_TAP - 0.065)
+
+    ends = {"vss": tail_rows[-1].bottom + 0.9, "nbias": tail_rows[-1].top + 0.55, "inj": cy + 0.25}
+    return top, ends, ring_out
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(TOP)
+    canvas = Canvas(layout, cell)
+    bus, bus_half = bus_lines()
+
+    print("drawing the pair block", flush=True)
+    base = 0.0
+    top, ends, ring_out = draw_pair_block(canvas, base, bus)
+    for net in ("vss", "nbias", "inj"):
+        canvas.box("m3", bus[net][0], base - 2.0, bus[net][1], ends[net])
+        canvas.label("m3", net, bus[net][0], base - 2.0, bus[net][1], base - 1.0)
+    canvas.box("m5", -TANK_X[1], base, -TANK_X[0], top + 2.0)
+    canvas.box("m5", TANK_X[0], base, TANK_X[1], top + 2.0)
+    canvas.label("m5", "outp", -TANK_X[1], top, -TANK_X[0], top + 2.0)
+    canvas.label("m5", "outn", TANK_X[0], top, TANK_X[1], top + 2.0)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    box = cell.dbbox()
+    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um", flush=True)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
