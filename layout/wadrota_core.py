@@ -92,12 +92,18 @@ class Canvas:
         self.box(layer, x0, y0, x1, y1)
         self.box(layer, -x1, y0, -x0, y1)
 
-    def pair_cuts(self, layer, x0, y0, x1, y1):
-        self.cuts(layer, x0, y0, x1, y1)
-        self.cuts(layer, -x1, y0, -x0, y1)
+    def pair_cuts(self, layer, x0, y0, x1, y1, keepout=()):
+        """Cuts in a box and in its mirror image; keepout boxes are given on the right."""
+        drawn = self.cuts(layer, x0, y0, x1, y1, keepout=keepout)
+        mirrored = [(-kx1, ky0, -kx0, ky1) for kx0, ky0, kx1, ky1 in keepout]
+        self.cuts(layer, -x1, y0, -x0, y1, keepout=mirrored)
+        return drawn
 
-    def cuts(self, layer, x0, y0, x1, y1, size=None, space=None):
-        """Centred array of square cuts inside a box; the box already holds the enclosures."""
+    def cuts(self, layer, x0, y0, x1, y1, size=None, space=None, keepout=()):
+        """Centred array of square cuts inside a box; the box already holds the enclosures.
+
+        Cuts that would touch a keepout box are left out. Returns the cuts drawn.
+        """
         size = size or CUTS[layer][0]
         space = space or CUTS[layer][1]
         width, height = x1 - x0, y1 - y0
@@ -107,11 +113,16 @@ class Canvas:
         rows = int((height + space + 1e-6) // (size + space))
         left = snap((x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2)
         bottom = snap((y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2)
+        drawn = []
         for column in range(columns):
             for row in range(rows):
                 x = left + column * (size + space)
                 y = bottom + row * (size + space)
+                if any(x < kx1 and x + size > kx0 and y < ky1 and y + size > ky0 for kx0, ky0, kx1, ky1 in keepout):
+                    continue
                 self.box(layer, x, y, x + size, y + size)
+                drawn.append((x, y, x + size, y + size))
+        return drawn
 
     def stack(self, x0, y0, x1, y1, low, high):
         """Metal on every level from low to high over one box, with cuts between."""
@@ -264,18 +275,27 @@ def strap_bands(bottom, width, count, gap=0.3, inset=0.075):
     return [(bottom + inset + i * (height + gap), bottom + inset + i * (height + gap) + height) for i in range(count)]
 
 
-def dummy_pad(canvas, row, index, low, ring_x):
-    """Poly pad on an end dummy's gate below the row, tied to the ring by local interconnect."""
+def dummy_pad(canvas, row, index, low):
+    """Poly pad on an end dummy's gate, tied to the region outside it.
+
+    The outer region carries the net of the region inside, so the dummy has every
+    terminal but its body on one net and LVS drops it.
+    """
     x0, x1 = row.gates[index]
-    outward = -1 if index == 0 else 1
-    pad = (x0 - 0.2, x1) if outward < 0 else (x0, x1 + 0.2)
+    outer = row.regions[0] if index == 0 else row.regions[-1]
     if x1 - x0 >= 0.35:
         pad = (x0, x1)
+    else:
+        pad = (x0 - 0.2, x1) if index == 0 else (x0, x1 + 0.2)
     y0, y1 = (row.bottom - 0.47, row.bottom - 0.12) if low else (row.top + 0.12, row.top + 0.47)
     canvas.box("poly", x0, min(y0, row.bottom), x1, max(y1, row.top))
     cx, cy = poly_contact(canvas, pad[0], y0, pad[1], y1)
-    edge = ring_x if outward > 0 else -ring_x
-    canvas.box("li", min(cx, edge), cy - 0.135, max(cx, edge), cy + 0.135)
+    strip = (outer[0] + 0.06, outer[1] - 0.06)
+    canvas.box("li", min(strip[0], cx), cy - 0.165, max(strip[1], cx), cy + 0.165)
+    if low:
+        canvas.box("li", strip[0], cy, strip[1], row.bottom + 0.1)
+    else:
+        canvas.box("li", strip[0], row.top - 0.1, strip[1], cy)
 
 
 def gate_bar(canvas, row, low, contacts=()):
@@ -325,8 +345,8 @@ def draw_pair_block(canvas, base, bus):
         row.draw(canvas, low=0.13, high=0.47)
         cy = gate_bar(canvas, row, low=False, contacts=[nbias_x])
         m1_up(canvas, nbias_x, cy, "m3")
-        dummy_pad(canvas, row, 0, False, ring_in + 0.1)
-        dummy_pad(canvas, row, len(row.gates) - 1, False, ring_in + 0.1)
+        dummy_pad(canvas, row, 0, False)
+        dummy_pad(canvas, row, len(row.gates) - 1, False)
         vss_band, tail_band = row.bottom + 0.05, row.bottom + 0.9
         row.strap(canvas, "vss", row.bottom + 0.05, row.bottom + 0.9, -ring_out + 0.05, ring_out - 0.05)
         row.strap(canvas, "tail", row.bottom + 1.1, row.top - 0.1)
@@ -346,8 +366,8 @@ def draw_pair_block(canvas, base, bus):
     inj_x = sum(bus["inj"]) / 2
     cy = gate_bar(canvas, inj, low=True, contacts=[inj_x])
     m1_up(canvas, inj_x, cy, "m3")
-    dummy_pad(canvas, inj, 0, True, ring_in + 0.1)
-    dummy_pad(canvas, inj, len(inj.gates) - 1, True, ring_in + 0.1)
+    dummy_pad(canvas, inj, 0, True)
+    dummy_pad(canvas, inj, len(inj.gates) - 1, True)
     tail_band, cs_band = strap_bands(inj.bottom, inj_w, 2, gap=0.4, inset=0.1)
     inj.strap(canvas, "tail", *tail_band, -6.0, 6.0)
     inj.strap(canvas, "cs", *cs_band)
@@ -361,8 +381,8 @@ def draw_pair_block(canvas, base, bus):
     pair_y = snap(inj.top + 0.8)
     pair = Row.centred(pair_y, pair_w, PAIR_L, pair_nets())
     pair.draw(canvas, low=0.13, high=0.13)
-    dummy_pad(canvas, pair, 0, True, ring_in + 0.1)
-    dummy_pad(canvas, pair, len(pair.gates) - 1, True, ring_in + 0.1)
+    dummy_pad(canvas, pair, 0, True)
+    dummy_pad(canvas, pair, len(pair.gates) - 1, True)
     cs_strap, outn_strap, outp_strap = strap_bands(pair.bottom, pair_w, 3)
     bus_y = {"outp": (pair.top + 1.0, pair.top + 1.6), "outn": (pair.top + 2.0, pair.top + 2.6)}
     stack_x = (TANK_X[0] + 0.4, TANK_X[1] - 0.4)
@@ -408,28 +428,171 @@ def draw_pair_block(canvas, base, bus):
     return top, ends, ring_out
 
 
+def switch_nets(fingers):
+    """Alternating plate nets of a bank switch; an even count puts the right plate at both ends."""
+    first = 0 if fingers % 2 else 1
+    return ["p" if (i + first) % 2 == 0 else "n" for i in range(fingers + 1)]
+
+
+def band_height(switch, units, unit):
+    width, fingers = switch
+    finger = width / fingers
+    columns = min(UNIT_COLUMNS, units)
+    rows = math.ceil(units / columns)
+    block = rows * unit + (rows - 1) * UNIT_SPACE + 2 * PLATE_MARGIN
+    devices = finger + 0.13 + 3.2 + 2 * PLATE_MARGIN
+    return snap(max(block, devices)), snap(block), finger
+
+
+def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
+    """One bank bit: a mirrored pair of MIM blocks, their switch and pull devices on the axis."""
+    height, block_h, finger = band_height(switch, units, unit)
+    top = bottom + height
+    cap_x = half + 1.5
+    pull_x = half + 0.75
+
+    # switch row and the pull devices below it
+    devices = finger + 0.13 + 3.2
+    ys = snap(bottom + (height - devices) / 2 + 3.2)
+    row = Row.centred(ys, finger, SWITCH_L, switch_nets(switch[1]))
+    row.draw(canvas, low=0.12, high=0.13)
+    bar = (ys - 0.47, ys - 0.12)
+    canvas.box("poly", -pull_x - 0.075, bar[0], pull_x + 0.075, bar[1])
+    for x0, x1 in row.gates:
+        canvas.box("poly", x0, bar[1] - 0.01, x1, ys)
+    bar_y = snap(sum(bar) / 2)
+    canvas.cuts("licon", -half - 0.1, bar_y - 0.085, half + 0.1, bar_y + 0.085)
+    canvas.box("li", -half - 0.2, bar[0] + 0.02, half + 0.2, bar[1] - 0.02)
+    canvas.box("npc", -half - 0.3, bar_y - 0.185, half + 0.3, bar_y + 0.185)
+    tune_x = snap(sum(bus[tune]) / 2)
+    li_to_m1(canvas, tune_x, bar_y)
+    m1_up(canvas, tune_x, bar_y, "m3")
+
+    nmos = (ys - 1.0, ys - 0.58)
+    pmos = (ys - 2.08, ys - 1.66)
+    for sign in (-1, 1):
+        nets = ["supply", "plate"] if sign > 0 else ["plate", "supply"]
+        left = pull_x - 0.075 - SD if sign > 0 else -pull_x - 0.075 - SD
+        for (y0, y1), implant in ((nmos, "nsdm"), (pmos, "psdm")):
+            pull = Row(snap(left), y0, PULL_W, PULL_L, nets)
+            pull.draw(canvas, implant=implant, low=0.0, high=0.0)
+        canvas.box("poly", sign * pull_x - 0.075, pmos[0] - 0.13, sign * pull_x + 0.075, bar[0] + 0.01)
+        outer = sign * (pull_x + 0.075 + SD / 2)
+        canvas.box("li", outer - 0.085, pmos[0] + 0.045, outer + 0.085, nmos[1] - 0.045)
+        canvas.box("via1", outer - 0.075, sum(nmos) / 2 - 0.075, outer + 0.075, sum(nmos) / 2 + 0.075)
+    canvas.box("nsdm", -pull_x - 0.6, nmos[0] - 0.125, pull_x + 0.6, ys)
+    canvas.box("nwell", -pull_x - 0.6, pmos[0] - 0.28, pull_x + 0.6, pmos[1] + 0.18)
+
+    # supplies: metal 1 rails at the pull devices, an n-tap and a p-tap strip
+    inner = pull_x - 0.075 - 0.015
+    canvas.box("m1", -inner, nmos[0] + 0.025, inner, nmos[1] - 0.025)
+    canvas.box("m1", -inner, pmos[0] + 0.025, inner, pmos[1] - 0.025)
+    canvas.box("tap", -0.3, pmos[0], 0.3, pmos[1])
+    canvas.box("nsdm", -0.425, pmos[0] - 0.125, 0.425, pmos[1] + 0.125)
+    canvas.cuts("licon", -0.2, pmos[0] + 0.125, 0.2, pmos[1] - 0.125)
+    canvas.box("li", -0.25, pmos[0] + 0.045, 0.25, pmos[1] - 0.045)
+    canvas.cuts("mcon", -0.2, pmos[0] + 0.125, 0.2, pmos[1] - 0.125)
+    ptap = (ys - 3.2, ys - 2.8)
+    canvas.box("tap", -half, ptap[0], half, ptap[1])
+    canvas.box("psdm", -half - 0.125, ptap[0] - 0.125, half + 0.125, ptap[1] + 0.125)
+    canvas.box("li", -half, ptap[0], half, ptap[1])
+    canvas.box("m1", -half, ptap[0], half, ptap[1])
+    canvas.cuts("licon", -half + 0.1, ptap[0] + 0.115, half - 0.1, ptap[1] - 0.115)
+    canvas.cuts("mcon", -half + 0.1, ptap[0] + 0.115, half - 0.1, ptap[1] - 0.115)
+    vss_x = snap(sum(bus["vss"]) / 2)
+    vdd_x = snap(sum(bus["vdd"]) / 2)
+    m1_up(canvas, vss_x, snap(sum(nmos) / 2), "m3")
+    m1_up(canvas, vss_x, snap(sum(ptap) / 2), "m3")
+    m1_up(canvas, vdd_x, snap(sum(pmos) / 2), "m3")
+
+    # plate straps, risers and the drop into each bottom plate
+    n_band, p_band = strap_bands(ys, finger, 2)
+    row.strap(canvas, "p", *p_band, -(half + 1.35), row.right)
+    row.strap(canvas, "n", *n_band, row.left, half + 1.35)
+    riser = pull_x + 0.075 + SD / 2
+    canvas.box("m2", -riser - 0.16, nmos[0], -riser + 0.16, p_band[1])
+    canvas.box("m2", riser - 0.16, nmos[0], riser + 0.16, n_band[1])
+    canvas.cuts("via2", -(half + 1.35) + 0.085, p_band[0] + 0.085, -(half + 0.6) - 0.085, p_band[1] - 0.085)
+    canvas.cuts("via2", half + 0.6 + 0.085, n_band[0] + 0.085, half + 1.35 - 0.085, n_band[1] - 0.085)
+
+    # MIM blocks, top plates to the tank lines
+    columns = min(UNIT_COLUMNS, units)
+    rows = math.ceil(units / columns)
+    block_w = columns * unit + (columns - 1) * UNIT_SPACE
+    cap_y = snap(bottom + (height - block_h) / 2 + PLATE_MARGIN)
+    plate_top = cap_y + rows * unit + (rows - 1) * UNIT_SPACE
+    canvas.pair("m3", half + 0.5, bottom, cap_x + block_w + PLATE_MARGIN, top)
+    canvas.pair("m4", cap_x - 0.1, cap_y - 0.1, cap_x + block_w + 0.1, plate_top + 0.1)
+    x1 = min(TANK_X[1], cap_x + block_w + 0.1)
+    via4 = canvas.pair_cuts("via4", TANK_X[0] + 0.31, cap_y - 0.1 + 0.31, x1 - 0.31, plate_top + 0.1 - 0.31)
+    keepout = [(x0 - 0.35, y0 - 0.35, x1 + 0.35, y1 + 0.35) for x0, y0, x1, y1 in via4]
+    for index in range(units):
+        x = cap_x + (index % columns) * (unit + UNIT_SPACE)
+        y = cap_y + (index // columns) * (unit + UNIT_SPACE)
+        canvas.pair("capm", x, y, x + unit, y + unit)
+        canvas.pair_cuts("via3", x + 0.14, y + 0.14, x + unit - 0.14, y + unit - 0.14, keepout)
+    return top, bar_y, snap(sum(pmos) / 2)
+
+
+def draw_fixed_cap(canvas, bottom):
+    """Fixed MIM on the axis, top plate to outp, bottom plate to outn; returns its top."""
+    side = MIM_FIXED / 2
+    y0, y1 = bottom + PLATE_MARGIN, bottom + PLATE_MARGIN + MIM_FIXED
+    canvas.box("m3", -side - PLATE_MARGIN, bottom, TANK_X[1], y1 + PLATE_MARGIN)
+    canvas.box("capm", -side, y0, side, y1)
+    canvas.cuts("via3", -side + 0.14, y0 + 0.14, side - 0.14, y1 - 0.14)
+    canvas.box("m4", -TANK_X[1], y0 - 0.1, side + 0.1, y1 + 0.1)
+    canvas.cuts("via4", -TANK_X[1] + 0.31, y0 - 0.1 + 0.31, -TANK_X[0] - 0.31, y1 + 0.1 - 0.31)
+    canvas.box("m4", TANK_X[0], y0, TANK_X[1], y1)
+    canvas.cuts("via3", TANK_X[0] + 0.09, y0 + 0.09, TANK_X[1] - 0.09, y1 - 0.09)
+    canvas.cuts("via4", TANK_X[0] + 0.31, y0 + 0.31, TANK_X[1] - 0.31, y1 - 0.31)
+    return y1 + PLATE_MARGIN
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(TOP)
     canvas = Canvas(layout, cell)
-    bus, bus_half = bus_lines()
+    bus, half = bus_lines()
+    ends = {}
+
+    # bank bands, the direction offset at the bottom
+    y = 1.0
+    bands = [("dir", DIR_SWITCH, 1, MIM_DIR)]
+    bands += [(f"tune{bit}", BIT_SWITCH[bit], 2**bit, MIM_UNIT) for bit in range(BITS)]
+    for tune, switch, units, unit in bands:
+        print(f"drawing the {tune} band: {units} x {unit:g} um MIM a side, switch {switch[0]:g} um in {switch[1]}", flush=True)
+        top, bar_y, vdd_y = draw_band(canvas, y, switch, units, unit, tune, bus, half)
+        ends[tune] = bar_y + 0.25
+        ends["vdd"] = vdd_y + 0.25
+        y = top + BAND_GAP
 
     print("drawing the pair block", flush=True)
-    base = 0.0
-    top, ends, ring_out = draw_pair_block(canvas, base, bus)
-    for net in ("vss", "nbias", "inj"):
-        canvas.box("m3", bus[net][0], base - 2.0, bus[net][1], ends[net])
-        canvas.label("m3", net, bus[net][0], base - 2.0, bus[net][1], base - 1.0)
-    canvas.box("m5", -TANK_X[1], base, -TANK_X[0], top + 2.0)
-    canvas.box("m5", TANK_X[0], base, TANK_X[1], top + 2.0)
-    canvas.label("m5", "outp", -TANK_X[1], top, -TANK_X[0], top + 2.0)
-    canvas.label("m5", "outn", TANK_X[0], top, TANK_X[1], top + 2.0)
+    base = snap(y)
+    top, block_ends, ring_out = draw_pair_block(canvas, base, bus)
+    ends.update(block_ends)
 
+    print("drawing the fixed capacitor", flush=True)
+    top = draw_fixed_cap(canvas, top + 1.5)
+    top = snap(top + 1.0)
+
+    # bus lines from their pins at the bottom edge
+    for net, (x0, x1) in bus.items():
+        canvas.box("m3", x0, 0.0, x1, ends[net])
+        canvas.label("m3", net, x0, 0.0, x1, 0.8)
+
+    # tank lines leave at the top on metal 5
+    canvas.box("m5", -TANK_X[1], 1.0, -TANK_X[0], top)
+    canvas.box("m5", TANK_X[0], 1.0, TANK_X[1], top)
+    canvas.label("m5", "outp", -TANK_X[1], top - 2.0, -TANK_X[0], top)
+    canvas.label("m5", "outn", TANK_X[0], top - 2.0, TANK_X[1], top)
+
+    box = cell.dbbox()
+    canvas.box("boundary", box.left, box.bottom, box.right, box.top)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
-    box = cell.dbbox()
-    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um", flush=True)
+    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2", flush=True)
 
 
 if __name__ == "__main__":
