@@ -2,10 +2,11 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/wadrota.toml
 EVM_RUN := build/signoff/wadrota.sim.evm/spec/evm/tt
 
-.PHONY: sim plots test pytest signoff clean
+.PHONY: sim plots test pytest signoff layout layout-plot clean
 
 # typical transmit run with its plots
 sim:
@@ -15,6 +16,13 @@ sim:
 
 plots:
 	PYTHONPATH=. $(PYTHON) -m wadrota.plots $(EVM_RUN) build/plots
+
+# core layout and its picture; KLayout's Python module comes with PYTHON_EXE
+layout:
+	$(PYTHON_EXE) layout/wadrota_core.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/wadrota_core.gds doc/core_layout.png
 
 # what CI runs
 test: pytest signoff

@@ -18,7 +18,7 @@ SHOWN = [
 ]
 
 
-def main(gds, png, width=900):
+def main(gds, png, height=1000):
     if not Path(gds).is_file():
         print(f"no layout at {gds}; run make layout first", file=sys.stderr)
         return 1
@@ -40,10 +40,12 @@ def main(gds, png, width=900):
         node.transparent = True
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
-    view.zoom_fit()
 
-    box = view.box()
-    height = max(1, round(width * box.height() / box.width()))
+    # frame the cell with a small margin, at its own aspect ratio
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    width = max(1, round(height * box.width() / box.height()))
+    view.resize(width, height)
+    view.zoom_box(box)
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(png), width, height)
     print(f"wrote {png} ({Path(png).stat().st_size // 1024} kB)", flush=True)

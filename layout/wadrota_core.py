@@ -33,7 +33,7 @@ BITS = 5
 
 # floorplan
 SD = 0.29
-TANK_X = (7.0, 11.0)
+TANK_X = (7.5, 10.5)
 BUS_SPACE = 0.4
 BUS = [
     ("tune4", 0.5), ("tune2", 0.5), ("tune0", 0.5), ("vdd", 0.8), ("inj", 0.5),
@@ -172,22 +172,26 @@ class Row:
         x0, x1 = self.regions[index]
         return (x0 + x1) / 2
 
-    def draw(self, canvas, implant="nsdm", low=0.13, high=0.13):
-        """Diffusion, implant, gates from low under to high over, and contacted strips to metal 1."""
+    def draw(self, canvas, implant="nsdm", low=0.13, high=0.13, spans=None):
+        """Diffusion, implant, gates from low under to high over, and contacted strips to metal 1.
+
+        spans limits the metal 1 of a net's strips to one height range.
+        """
         canvas.box("diff", self.left, self.bottom, self.right, self.top)
         canvas.box(implant, self.left - 0.125, self.bottom - 0.125, self.right + 0.125, self.top + 0.125)
         for x0, x1 in self.gates:
             canvas.box("poly", x0, self.bottom - low, x1, self.top + high)
-        for x0, x1 in self.regions:
-            self.strip(canvas, x0, x1)
+        for (x0, x1), net in zip(self.regions, self.nets):
+            self.strip(canvas, x0, x1, (spans or {}).get(net))
 
-    def strip(self, canvas, x0, x1):
+    def strip(self, canvas, x0, x1, span=None):
         width = self.top - self.bottom
         end = 0.04 if width > 1.0 else snap((width - 0.33) / 2)
         canvas.cuts("licon", x0 + 0.06, self.bottom + end + 0.08, x1 - 0.06, self.top - end - 0.08)
         canvas.box("li", x0 + 0.06, self.bottom + end, x1 - 0.06, self.top - end)
-        canvas.cuts("mcon", x0 + 0.06, self.bottom + end + 0.08, x1 - 0.06, self.top - end - 0.08)
-        canvas.box("m1", x0 + 0.015, self.bottom + end - 0.02, x1 - 0.015, self.top - end + 0.02)
+        y0, y1 = span or (self.bottom + end - 0.02, self.top - end + 0.02)
+        canvas.cuts("mcon", x0 + 0.06, max(y0, self.bottom + end) + 0.06, x1 - 0.06, min(y1, self.top - end) - 0.06)
+        canvas.box("m1", x0 + 0.015, y0, x1 - 0.015, y1)
 
     def strap(self, canvas, net, y0, y1, left=None, right=None):
         """Metal 2 strap across the row, with vias from the strips of its net."""
@@ -454,8 +458,11 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     # switch row and the pull devices below it
     devices = finger + 0.13 + 3.2
     ys = snap(bottom + (height - devices) / 2 + 3.2)
+    # Each plate's metal 1 covers only its own strap, which keeps the p and n strips
+    # from facing each other along the fingers and the switch's off capacitance low.
     row = Row.centred(ys, finger, SWITCH_L, switch_nets(switch[1]))
-    row.draw(canvas, low=0.12, high=0.13)
+    n_band, p_band = strap_bands(ys, finger, 2)
+    row.draw(canvas, low=0.12, high=0.13, spans={"p": p_band, "n": n_band})
     bar = (ys - 0.47, ys - 0.12)
     canvas.box("poly", -pull_x - 0.075, bar[0], pull_x + 0.075, bar[1])
     for x0, x1 in row.gates:
@@ -506,7 +513,6 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     m1_up(canvas, vdd_x, snap(sum(pmos) / 2), "m3")
 
     # plate straps, risers and the drop into each bottom plate
-    n_band, p_band = strap_bands(ys, finger, 2)
     row.strap(canvas, "p", *p_band, -(half + 1.35), row.right)
     row.strap(canvas, "n", *n_band, row.left, half + 1.35)
     riser = pull_x + 0.075 + SD / 2
@@ -521,7 +527,10 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     block_w = columns * unit + (columns - 1) * UNIT_SPACE
     cap_y = snap(bottom + (height - block_h) / 2 + PLATE_MARGIN)
     plate_top = cap_y + rows * unit + (rows - 1) * UNIT_SPACE
-    canvas.pair("m3", half + 0.5, bottom, cap_x + block_w + PLATE_MARGIN, top)
+    canvas.pair("m3", cap_x - PLATE_MARGIN, cap_y - PLATE_MARGIN, cap_x + block_w + PLATE_MARGIN, plate_top + PLATE_MARGIN)
+    low = min(cap_y - PLATE_MARGIN, n_band[0] - 0.1, p_band[0] - 0.1)
+    high = max(plate_top + PLATE_MARGIN, n_band[1] + 0.1, p_band[1] + 0.1)
+    canvas.pair("m3", half + 0.5, low, cap_x, high)
     canvas.pair("m4", cap_x - 0.1, cap_y - 0.1, cap_x + block_w + 0.1, plate_top + 0.1)
     x1 = min(TANK_X[1], cap_x + block_w + 0.1)
     via4 = canvas.pair_cuts("via4", TANK_X[0] + 0.31, cap_y - 0.1 + 0.31, x1 - 0.31, plate_top + 0.1 - 0.31)
