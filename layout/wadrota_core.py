@@ -45,6 +45,7 @@ BAND_GAP = 1.6
 UNIT_SPACE = 1.0
 UNIT_COLUMNS = 4
 PLATE_MARGIN = 0.3
+PULL_DEPTH = 3.2
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -56,7 +57,7 @@ LAYERS = {
 }
 PINS = {"m3": ((70, 16), (70, 5)), "m5": ((72, 16), (72, 5))}
 
-# cut size, spacing and the enclosure that both metals need
+# cut size and spacing
 CUTS = {
     "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17),
     "via2": (0.2, 0.2), "via3": (0.2, 0.2), "via4": (0.8, 0.8),
@@ -323,8 +324,10 @@ def gate_bar(canvas, row, low, contacts=()):
 
 
 def draw_pair_block(canvas, base, bus):
-    """Pair, injection switch and tail source inside one p-tap ring; returns its top and tank taps."""
-    ring_in = None
+    """Pair, injection switch and tail source inside one p-tap ring.
+
+    Returns the ring's top and the height where each bus line ends.
+    """
     tail_rows = []
     fingers = [TAIL_NF // TAIL_ROWS + (1 if r < TAIL_NF % TAIL_ROWS else 0) for r in range(TAIL_ROWS)]
     tail_w = TAIL_W / TAIL_NF
@@ -339,26 +342,26 @@ def draw_pair_block(canvas, base, bus):
         row = Row.centred(y, tail_w, TAIL_L, nets)
         tail_rows.append(row)
         y += tail_w + 1.0
-    half = max(-row.left for row in tail_rows)
-    ring_in = snap(half + RING_GAP)
+    ring_in = snap(max(-row.left for row in tail_rows) + RING_GAP)
     ring_out = ring_in + RING_TAP
 
     nbias_x = sum(bus["nbias"]) / 2
     vss_x = bus["vss"]
+    half = max(x for line in bus.values() for x in line)
+    riser = (half + 0.5, half + 1.3)
     for row in tail_rows:
         row.draw(canvas, low=0.13, high=0.47)
         cy = gate_bar(canvas, row, low=False, contacts=[nbias_x])
         m1_up(canvas, nbias_x, cy, "m3")
         dummy_pad(canvas, row, 0, False)
         dummy_pad(canvas, row, len(row.gates) - 1, False)
-        vss_band, tail_band = row.bottom + 0.05, row.bottom + 0.9
         row.strap(canvas, "vss", row.bottom + 0.05, row.bottom + 0.9, -ring_out + 0.05, ring_out - 0.05)
         row.strap(canvas, "tail", row.bottom + 1.1, row.top - 0.1)
         for sign in (-1, 1):
             canvas.cuts("via1", sign * (ring_in + RING_TAP / 2) - 0.075, row.bottom + 0.135,
                         sign * (ring_in + RING_TAP / 2) + 0.075, row.bottom + 0.815)
         canvas.cuts("via2", vss_x[0] + 0.09, row.bottom + 0.14, vss_x[1] - 0.09, row.bottom + 0.81)
-        canvas.pair_cuts("via2", 5.19, row.bottom + 1.19, 5.81, row.top - 0.19)
+        canvas.pair_cuts("via2", riser[0] + 0.09, row.bottom + 1.19, riser[1] - 0.09, row.top - 0.19)
 
     # injection switch above the tail, its gate bar below it
     inj_w = INJ_W / INJ_NF
@@ -373,12 +376,12 @@ def draw_pair_block(canvas, base, bus):
     dummy_pad(canvas, inj, 0, True)
     dummy_pad(canvas, inj, len(inj.gates) - 1, True)
     tail_band, cs_band = strap_bands(inj.bottom, inj_w, 2, gap=0.4, inset=0.1)
-    inj.strap(canvas, "tail", *tail_band, -6.0, 6.0)
+    inj.strap(canvas, "tail", *tail_band, -riser[1] - 0.1, riser[1] + 0.1)
     inj.strap(canvas, "cs", *cs_band)
-    canvas.pair_cuts("via2", 5.19, tail_band[0] + 0.09, 5.81, tail_band[1] - 0.09)
+    canvas.pair_cuts("via2", riser[0] + 0.09, tail_band[0] + 0.09, riser[1] - 0.09, tail_band[1] - 0.09)
 
     # tail node risers
-    canvas.pair("m3", 5.1, tail_rows[0].bottom + 1.1, 5.9, tail_band[1])
+    canvas.pair("m3", riser[0], tail_rows[0].bottom + 1.1, riser[1], tail_band[1])
 
     # cross-coupled pair above the switch
     pair_w = PAIR_W / PAIR_NF
@@ -429,7 +432,7 @@ def draw_pair_block(canvas, base, bus):
     canvas.cuts("via2", vss_x[0] + 0.1, base + 0.065, vss_x[1] - 0.1, base + RING_TAP - 0.065)
 
     ends = {"vss": tail_rows[-1].bottom + 0.9, "nbias": tail_rows[-1].top + 0.55, "inj": cy + 0.25}
-    return top, ends, ring_out
+    return top, ends
 
 
 def switch_nets(fingers):
@@ -444,7 +447,7 @@ def band_height(switch, units, unit):
     columns = min(UNIT_COLUMNS, units)
     rows = math.ceil(units / columns)
     block = rows * unit + (rows - 1) * UNIT_SPACE + 2 * PLATE_MARGIN
-    devices = finger + 0.13 + 3.2 + 2 * PLATE_MARGIN
+    devices = finger + 0.13 + PULL_DEPTH + 2 * PLATE_MARGIN
     return snap(max(block, devices)), snap(block), finger
 
 
@@ -456,8 +459,8 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     pull_x = half + 0.75
 
     # switch row and the pull devices below it
-    devices = finger + 0.13 + 3.2
-    ys = snap(bottom + (height - devices) / 2 + 3.2)
+    devices = finger + 0.13 + PULL_DEPTH
+    ys = snap(bottom + (height - devices) / 2 + PULL_DEPTH)
     # Each plate's metal 1 covers only its own strap, which keeps the p and n strips
     # from facing each other along the fingers and the switch's off capacitance low.
     row = Row.centred(ys, finger, SWITCH_L, switch_nets(switch[1]))
@@ -579,7 +582,7 @@ def main():
 
     print("drawing the pair block", flush=True)
     base = snap(y)
-    top, block_ends, ring_out = draw_pair_block(canvas, base, bus)
+    top, block_ends = draw_pair_block(canvas, base, bus)
     ends.update(block_ends)
 
     print("drawing the fixed capacitor", flush=True)
