@@ -11,12 +11,12 @@ OUTPUT = Path(__file__).resolve().parent.parent / "build" / "layout" / "wadrota_
 TOP = "wadrota_core"
 
 # device sizes, as in cells/wadrota_core.spice and cells/wadrota_bank.spice
-PAIR_W = 24.0
+PAIR_W = 36.0
 PAIR_L = 0.15
-PAIR_NF = 8
-INJ_W = 40.0
+PAIR_NF = 12
+INJ_W = 60.0
 INJ_L = 0.15
-INJ_NF = 8
+INJ_NF = 12
 TAIL_W = 250.0
 TAIL_L = 0.5
 TAIL_NF = 125
@@ -28,7 +28,7 @@ PULL_W = 0.42
 PULL_L = 0.15
 MIM_UNIT = 3.0
 MIM_FIXED = 12.0
-MIM_DIR = 10.0
+MIM_DIR = 7.0
 BITS = 5
 
 # floorplan
