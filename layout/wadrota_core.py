@@ -149,7 +149,6 @@ class Row:
     def __init__(self, left, bottom, width, length, nets):
         self.bottom = bottom
         self.top = bottom + width
-        self.length = length
         self.nets = nets
         self.regions = []
         self.gates = []
@@ -168,10 +167,6 @@ class Row:
         fingers = len(nets) - 1
         span = len(nets) * SD + fingers * length
         return cls(snap(-span / 2), bottom, width, length, nets)
-
-    def centre(self, index):
-        x0, x1 = self.regions[index]
-        return (x0 + x1) / 2
 
     def draw(self, canvas, implant="nsdm", low=0.13, high=0.13, spans=None):
         """Diffusion, implant, gates from low under to high over, and contacted strips to metal 1.
@@ -205,7 +200,7 @@ class Row:
 
 
 def poly_contact(canvas, x0, y0, x1, y1):
-    """Poly pad with one licon, its npc and a lower-layer landing on local interconnect."""
+    """Poly pad with one licon, its npc and a local interconnect pad."""
     canvas.box("poly", x0, y0, x1, y1)
     cx, cy = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
     canvas.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
@@ -332,7 +327,7 @@ def draw_pair_block(canvas, base, bus):
     fingers = [TAIL_NF // TAIL_ROWS + (1 if r < TAIL_NF % TAIL_ROWS else 0) for r in range(TAIL_ROWS)]
     tail_w = TAIL_W / TAIL_NF
 
-    # tail rows, alternately mirrored
+    # draw the tail rows, every other one mirrored
     y = base + RING_TAP + RING_GAP
     for r, count in enumerate(fingers):
         nets = ["vss"] + ["vss" if i % 2 == 0 else "tail" for i in range(count + 1)]
@@ -363,7 +358,7 @@ def draw_pair_block(canvas, base, bus):
         canvas.cuts("via2", vss_x[0] + 0.09, row.bottom + 0.14, vss_x[1] - 0.09, row.bottom + 0.81)
         canvas.pair_cuts("via2", riser[0] + 0.09, row.bottom + 1.19, riser[1] - 0.09, row.top - 0.19)
 
-    # injection switch above the tail, its gate bar below it
+    # place the injection switch above the tail, its gate bar below
     inj_w = INJ_W / INJ_NF
     nets = ["tail", "tail"] + ["cs" if i % 2 == 0 else "tail" for i in range(INJ_NF)] + ["tail"]
     inj_y = snap(tail_rows[-1].top + 0.47 + 0.7 + 0.47)
@@ -380,10 +375,10 @@ def draw_pair_block(canvas, base, bus):
     inj.strap(canvas, "cs", *cs_band)
     canvas.pair_cuts("via2", riser[0] + 0.09, tail_band[0] + 0.09, riser[1] - 0.09, tail_band[1] - 0.09)
 
-    # tail node risers
+    # join the tail node on metal 3
     canvas.pair("m3", riser[0], tail_rows[0].bottom + 1.1, riser[1], tail_band[1])
 
-    # cross-coupled pair above the switch
+    # place the cross-coupled pair above the switch
     pair_w = PAIR_W / PAIR_NF
     pair_y = snap(inj.top + 0.8)
     pair = Row.centred(pair_y, pair_w, PAIR_L, pair_nets())
@@ -397,7 +392,7 @@ def draw_pair_block(canvas, base, bus):
     pair.strap(canvas, "outn", *outn_strap, pair.left, stack_x[1])
     pair.strap(canvas, "outp", *outp_strap, -stack_x[1], pair.right)
 
-    # gate couples bridged over their drains, risers to the gate buses
+    # bridge each gate couple over its drain and raise it to its gate bus
     drains = [i for i, net in enumerate(pair.nets) if net in ("outp", "outn")]
     risers = {"outp": [], "outn": []}
     for region in drains:
@@ -414,17 +409,17 @@ def draw_pair_block(canvas, base, bus):
     canvas.box("m2", -stack_x[1], bus_y["outp"][0], max(risers["outp"]) + 0.2, bus_y["outp"][1])
     canvas.box("m2", min(risers["outn"]) - 0.2, bus_y["outn"][0], stack_x[1], bus_y["outn"][1])
 
-    # tank taps, metal 2 to metal 5
+    # tap the tank lines, metal 2 to metal 5
     for sign in (-1, 1):
         x0, x1 = sorted((sign * stack_x[0], sign * stack_x[1]))
         canvas.stack(x0, outn_strap[0], x1, bus_y["outn"][1], "m2", "m5")
 
-    # common source risers
+    # join the common source on metal 3
     canvas.pair("m3", 1.0, cs_band[0], 1.6, cs_strap[1])
     canvas.pair_cuts("via2", 1.09, cs_band[0] + 0.09, 1.51, cs_band[1] - 0.09)
     canvas.pair_cuts("via2", 1.09, cs_strap[0] + 0.09, 1.51, cs_strap[1] - 0.09)
 
-    # ring, with the vss bus line dropped onto its lower side
+    # close the ring and drop the vss bus line onto its lower side
     top = snap(bus_y["outn"][1] + RING_GAP + RING_TAP)
     guard_ring(canvas, -ring_out, base, ring_out, top)
     canvas.cuts("via1", vss_x[0] + 0.1, base + 0.1, vss_x[1] - 0.1, base + RING_TAP - 0.1)
@@ -458,11 +453,12 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     cap_x = half + 1.5
     pull_x = half + 0.75
 
-    # switch row and the pull devices below it
+    # place the switch row and the pull devices below it
     devices = finger + 0.13 + PULL_DEPTH
     ys = snap(bottom + (height - devices) / 2 + PULL_DEPTH)
-    # Each plate's metal 1 covers only its own strap, which keeps the p and n strips
-    # from facing each other along the fingers and the switch's off capacitance low.
+    # Each plate's metal 1 covers only its own strap, so the p and n strips do not face
+    # each other along the fingers and the switch's off capacitance stays low. Local
+    # interconnect carries the rest of each finger, at some cost in on-resistance.
     row = Row.centred(ys, finger, SWITCH_L, switch_nets(switch[1]))
     n_band, p_band = strap_bands(ys, finger, 2)
     row.draw(canvas, low=0.12, high=0.13, spans={"p": p_band, "n": n_band})
@@ -493,7 +489,7 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     canvas.box("nsdm", -pull_x - 0.6, nmos[0] - 0.125, pull_x + 0.6, ys)
     canvas.box("nwell", -pull_x - 0.6, pmos[0] - 0.28, pull_x + 0.6, pmos[1] + 0.18)
 
-    # supplies: metal 1 rails at the pull devices, an n-tap and a p-tap strip
+    # run the supply rails at the pull devices, with an n-tap and a p-tap strip
     inner = pull_x - 0.075 - 0.015
     canvas.box("m1", -inner, nmos[0] + 0.025, inner, nmos[1] - 0.025)
     canvas.box("m1", -inner, pmos[0] + 0.025, inner, pmos[1] - 0.025)
@@ -515,7 +511,7 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     m1_up(canvas, vss_x, snap(sum(ptap) / 2), "m3")
     m1_up(canvas, vdd_x, snap(sum(pmos) / 2), "m3")
 
-    # plate straps, risers and the drop into each bottom plate
+    # strap the plates and drop into each bottom plate
     row.strap(canvas, "p", *p_band, -(half + 1.35), row.right)
     row.strap(canvas, "n", *n_band, row.left, half + 1.35)
     riser = pull_x + 0.075 + SD / 2
@@ -524,7 +520,7 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     canvas.cuts("via2", -(half + 1.35) + 0.085, p_band[0] + 0.085, -(half + 0.6) - 0.085, p_band[1] - 0.085)
     canvas.cuts("via2", half + 0.6 + 0.085, n_band[0] + 0.085, half + 1.35 - 0.085, n_band[1] - 0.085)
 
-    # MIM blocks, top plates to the tank lines
+    # place the MIM blocks, top plates to the tank lines
     columns = min(UNIT_COLUMNS, units)
     rows = math.ceil(units / columns)
     block_w = columns * unit + (columns - 1) * UNIT_SPACE
@@ -537,6 +533,8 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     canvas.pair("m4", cap_x - 0.1, cap_y - 0.1, cap_x + block_w + 0.1, plate_top + 0.1)
     x1 = min(TANK_X[1], cap_x + block_w + 0.1)
     via4 = canvas.pair_cuts("via4", TANK_X[0] + 0.31, cap_y - 0.1 + 0.31, x1 - 0.31, plate_top + 0.1 - 0.31)
+    # Magic reads a via4 as a contact grown by its metal 4 enclosure, which would clip
+    # any MIM contact nearby, so the units' via3s keep clear of the via4s.
     keepout = [(x0 - 0.35, y0 - 0.35, x1 + 0.35, y1 + 0.35) for x0, y0, x1, y1 in via4]
     for index in range(units):
         x = cap_x + (index % columns) * (unit + UNIT_SPACE)
@@ -569,7 +567,7 @@ def main():
     bus, half = bus_lines()
     ends = {}
 
-    # bank bands, the direction offset at the bottom
+    # draw the bank bands from the direction offset up
     y = 1.0
     bands = [("dir", DIR_SWITCH, 1, MIM_DIR)]
     bands += [(f"tune{bit}", BIT_SWITCH[bit], 2**bit, MIM_UNIT) for bit in range(BITS)]
@@ -589,12 +587,12 @@ def main():
     top = draw_fixed_cap(canvas, top + 1.5)
     top = snap(top + 1.0)
 
-    # bus lines from their pins at the bottom edge
+    # run the bus lines up from their pins at the bottom edge
     for net, (x0, x1) in bus.items():
         canvas.box("m3", x0, 0.0, x1, ends[net])
         canvas.label("m3", net, x0, 0.0, x1, 0.8)
 
-    # tank lines leave at the top on metal 5
+    # take the tank lines out at the top on metal 5
     canvas.box("m5", -TANK_X[1], 1.0, -TANK_X[0], top)
     canvas.box("m5", TANK_X[0], 1.0, TANK_X[1], top)
     canvas.label("m5", "outp", -TANK_X[1], top - 2.0, -TANK_X[0], top)
