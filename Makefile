@@ -5,8 +5,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/wadrota.toml
 EVM_RUN := build/signoff/wadrota.sim.evm/spec/evm/tt
+CROSSINGS_BENCHES := step bias lobuf lopath
 
-.PHONY: sim plots test pytest signoff layout layout-plot clean
+.PHONY: sim plots test pytest signoff layout layout-plot crossings clean
 
 # typical transmit run with its plots
 sim:
@@ -32,6 +33,10 @@ pytest:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# shortest bench of each block at every crossing, outside CI
+crossings:
+	$(PYTHON) crossings/run.py --signoff $(SIGNOFF) --jobs 3 $(CROSSINGS_BENCHES)
 
 clean:
 	rm -rf build
