@@ -2,13 +2,14 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/wadrota.toml
 EVM_RUN := build/signoff/wadrota.sim.evm/spec/evm/tt
 CROSSINGS := crossings/crossings.toml
 CROSSINGS_BENCHES := step bias lobuf lopath biasloop
 CROSSINGS_CORNERS := ss_105c_1v62_rchigh,ff_105c_1v62_rclow,ff_105c_1v62_rchigh,ss_m40c_1v62_rclow,ff_105c_1v98_rchigh
 
-.PHONY: sim plots test pytest signoff crossings clean
+.PHONY: sim plots test pytest signoff layout layout-plot crossings clean
 
 # typical transmit run with its plots
 sim:
@@ -18,6 +19,13 @@ sim:
 
 plots:
 	PYTHONPATH=. $(PYTHON) -m wadrota.plots $(EVM_RUN) build/plots
+
+# core layout and its picture; KLayout's Python module comes with PYTHON_EXE
+layout:
+	$(PYTHON_EXE) layout/wadrota_core.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/wadrota_core.gds doc/core_layout.png
 
 # what CI runs
 test: pytest signoff

@@ -1,0 +1,609 @@
+#!/usr/bin/env python3
+"""Wadrota core layout"""
+
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+OUTPUT = Path(__file__).resolve().parent.parent / "build" / "layout" / "wadrota_core.gds"
+TOP = "wadrota_core"
+
+# device sizes, as in cells/wadrota_core.spice and cells/wadrota_bank.spice
+PAIR_W = 36.0
+PAIR_L = 0.15
+PAIR_NF = 12
+INJ_W = 60.0
+INJ_L = 0.15
+INJ_NF = 12
+TAIL_W = 250.0
+TAIL_L = 0.5
+TAIL_NF = 125
+TAIL_ROWS = 5
+SWITCH_L = 0.15
+BIT_SWITCH = {0: (3.0, 1), 1: (6.0, 2), 2: (12.0, 4), 3: (24.0, 8), 4: (48.0, 16)}
+DIR_SWITCH = (30.0, 10)
+PULL_W = 0.42
+PULL_L = 0.15
+MIM_UNIT = 3.0
+MIM_FIXED = 12.0
+MIM_DIR = 7.0
+BITS = 5
+
+# floorplan
+SD = 0.29
+TANK_X = (7.5, 10.5)
+BUS_SPACE = 0.4
+BUS = [
+    ("tune4", 0.5), ("tune2", 0.5), ("tune0", 0.5), ("vdd", 0.8), ("inj", 0.5),
+    ("vss", 0.8), ("nbias", 0.5), ("dir", 0.5), ("tune1", 0.5), ("tune3", 0.5),
+]
+RING_TAP = 0.5
+RING_GAP = 1.0
+BAND_GAP = 1.6
+UNIT_SPACE = 1.0
+UNIT_COLUMNS = 4
+PLATE_MARGIN = 0.3
+PULL_DEPTH = 3.2
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
+    "capm": (89, 44), "boundary": (235, 4),
+}
+PINS = {"m3": ((70, 16), (70, 5)), "m5": ((72, 16), (72, 5))}
+
+# cut size and spacing
+CUTS = {
+    "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17),
+    "via2": (0.2, 0.2), "via3": (0.2, 0.2), "via4": (0.8, 0.8),
+}
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
+STACK_CUT = {"m1": "mcon", "m2": "via1", "m3": "via2", "m4": "via3", "m5": "via4"}
+STACK_INSET = {"mcon": 0.06, "via1": 0.085, "via2": 0.085, "via3": 0.09, "via4": 0.31}
+
+GRID = 0.005
+
+
+def snap(value):
+    """Nearest point of the manufacturing grid, the same for +x and -x."""
+    steps = math.floor(abs(value) / GRID + 0.5)
+    return math.copysign(steps * GRID, value)
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < GRID / 2 or y1 - y0 < GRID / 2:
+            raise ValueError(f"empty {layer} box at ({x0}, {y0})")
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def pair(self, layer, x0, y0, x1, y1):
+        """A box and its mirror image across the axis."""
+        self.box(layer, x0, y0, x1, y1)
+        self.box(layer, -x1, y0, -x0, y1)
+
+    def pair_cuts(self, layer, x0, y0, x1, y1, keepout=()):
+        """Cuts in a box and in its mirror image; keepout boxes are given on the right."""
+        drawn = self.cuts(layer, x0, y0, x1, y1, keepout=keepout)
+        mirrored = [(-kx1, ky0, -kx0, ky1) for kx0, ky0, kx1, ky1 in keepout]
+        self.cuts(layer, -x1, y0, -x0, y1, keepout=mirrored)
+        return drawn
+
+    def cuts(self, layer, x0, y0, x1, y1, size=None, space=None, keepout=()):
+        """Centred array of square cuts inside a box; the box already holds the enclosures.
+
+        Cuts that would touch a keepout box are left out. Returns the cuts drawn.
+        """
+        size = size or CUTS[layer][0]
+        space = space or CUTS[layer][1]
+        width, height = x1 - x0, y1 - y0
+        if width < size - 1e-6 or height < size - 1e-6:
+            raise ValueError(f"no room for {layer} in ({x0:.3f}, {y0:.3f}) ({x1:.3f}, {y1:.3f})")
+        columns = int((width + space + 1e-6) // (size + space))
+        rows = int((height + space + 1e-6) // (size + space))
+        left = snap((x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2)
+        bottom = snap((y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2)
+        drawn = []
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * (size + space)
+                y = bottom + row * (size + space)
+                if any(x < kx1 and x + size > kx0 and y < ky1 and y + size > ky0 for kx0, ky0, kx1, ky1 in keepout):
+                    continue
+                self.box(layer, x, y, x + size, y + size)
+                drawn.append((x, y, x + size, y + size))
+        return drawn
+
+    def stack(self, x0, y0, x1, y1, low, high):
+        """Metal on every level from low to high over one box, with cuts between."""
+        levels = METALS[METALS.index(low): METALS.index(high) + 1]
+        for metal in levels:
+            self.box(metal, x0, y0, x1, y1)
+        for metal in levels[1:]:
+            cut = STACK_CUT[metal]
+            inset = STACK_INSET[cut]
+            self.cuts(cut, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+
+    def label(self, metal, net, x0, y0, x1, y1):
+        pin, text = PINS[metal]
+        self.cell.shapes(self.layout.layer(*pin)).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+        self.cell.shapes(self.layout.layer(*text)).insert(
+            db.DText(net, db.DTrans(db.DVector(snap((x0 + x1) / 2), snap((y0 + y1) / 2))))
+        )
+
+
+class Row:
+    """One MOS finger row: fingers run vertically, source and drain regions alternate."""
+
+    def __init__(self, left, bottom, width, length, nets):
+        self.bottom = bottom
+        self.top = bottom + width
+        self.nets = nets
+        self.regions = []
+        self.gates = []
+        x = left
+        for index in range(len(nets)):
+            self.regions.append((x, x + SD))
+            x += SD
+            if index < len(nets) - 1:
+                self.gates.append((x, x + length))
+                x += length
+        self.left = left
+        self.right = x
+
+    @classmethod
+    def centred(cls, bottom, width, length, nets):
+        fingers = len(nets) - 1
+        span = len(nets) * SD + fingers * length
+        return cls(snap(-span / 2), bottom, width, length, nets)
+
+    def draw(self, canvas, implant="nsdm", low=0.13, high=0.13, spans=None):
+        """Diffusion, implant, gates from low under to high over, and contacted strips to metal 1.
+
+        spans limits the metal 1 of a net's strips to one height range.
+        """
+        canvas.box("diff", self.left, self.bottom, self.right, self.top)
+        canvas.box(implant, self.left - 0.125, self.bottom - 0.125, self.right + 0.125, self.top + 0.125)
+        for x0, x1 in self.gates:
+            canvas.box("poly", x0, self.bottom - low, x1, self.top + high)
+        for (x0, x1), net in zip(self.regions, self.nets):
+            self.strip(canvas, x0, x1, (spans or {}).get(net))
+
+    def strip(self, canvas, x0, x1, span=None):
+        width = self.top - self.bottom
+        end = 0.04 if width > 1.0 else snap((width - 0.33) / 2)
+        canvas.cuts("licon", x0 + 0.06, self.bottom + end + 0.08, x1 - 0.06, self.top - end - 0.08)
+        canvas.box("li", x0 + 0.06, self.bottom + end, x1 - 0.06, self.top - end)
+        y0, y1 = span or (self.bottom + end - 0.02, self.top - end + 0.02)
+        canvas.cuts("mcon", x0 + 0.06, max(y0, self.bottom + end) + 0.06, x1 - 0.06, min(y1, self.top - end) - 0.06)
+        canvas.box("m1", x0 + 0.015, y0, x1 - 0.015, y1)
+
+    def strap(self, canvas, net, y0, y1, left=None, right=None):
+        """Metal 2 strap across the row, with vias from the strips of its net."""
+        left = self.left if left is None else left
+        right = self.right if right is None else right
+        canvas.box("m2", left, y0, right, y1)
+        for (x0, x1), region_net in zip(self.regions, self.nets):
+            if region_net == net:
+                canvas.cuts("via1", x0 + 0.07, y0 + 0.085, x1 - 0.07, y1 - 0.085)
+
+
+def poly_contact(canvas, x0, y0, x1, y1):
+    """Poly pad with one licon, its npc and a local interconnect pad."""
+    canvas.box("poly", x0, y0, x1, y1)
+    cx, cy = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+    canvas.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+    canvas.box("npc", cx - 0.185, cy - 0.185, cx + 0.185, cy + 0.185)
+    canvas.box("li", cx - 0.165, cy - 0.165, cx + 0.165, cy + 0.165)
+    return cx, cy
+
+
+def li_to_m1(canvas, cx, cy):
+    """mcon and a metal 1 pad over a local interconnect pad centred at (cx, cy)."""
+    canvas.box("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+    canvas.box("m1", cx - 0.16, cy - 0.16, cx + 0.16, cy + 0.16)
+
+
+def m1_up(canvas, cx, cy, high):
+    """Via stack from a metal 1 pad at (cx, cy) up to metal 2 or metal 3."""
+    canvas.box("via1", cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075)
+    canvas.box("m2", cx - 0.23, cy - 0.23, cx + 0.23, cy + 0.23)
+    if high == "m3":
+        canvas.box("via2", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+        canvas.box("m3", cx - 0.25, cy - 0.25, cx + 0.25, cy + 0.25)
+
+
+def guard_ring(canvas, x0, y0, x1, y1):
+    """P-tap ring on vss, the box being its outer edge."""
+    w = RING_TAP
+    sides = [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        canvas.box("tap", sx0, sy0, sx1, sy1)
+        canvas.box("li", sx0, sy0, sx1, sy1)
+        canvas.box("m1", sx0, sy0, sx1, sy1)
+    canvas.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
+    canvas.box("psdm", x0 - 0.125, y1 - w - 0.125, x1 + 0.125, y1 + 0.125)
+    canvas.box("psdm", x0 - 0.125, y0 - 0.125, x0 + w + 0.125, y1 + 0.125)
+    canvas.box("psdm", x1 - w - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    inset = 0.165
+    for layer in ("licon", "mcon"):
+        canvas.cuts(layer, x0 + inset, y0 + inset, x1 - inset, y0 + w - inset)
+        canvas.cuts(layer, x0 + inset, y1 - w + inset, x1 - inset, y1 - inset)
+        canvas.cuts(layer, x0 + inset, y0 + w + 0.3, x0 + w - inset, y1 - w - 0.3)
+        canvas.cuts(layer, x1 - w + inset, y0 + w + 0.3, x1 - inset, y1 - w - 0.3)
+
+
+def bus_lines():
+    """x extent of each bus line, centred on the axis."""
+    total = sum(width for _, width in BUS) + BUS_SPACE * (len(BUS) - 1)
+    x = snap(-total / 2)
+    lines = {}
+    for net, width in BUS:
+        lines[net] = (x, x + width)
+        x += width + BUS_SPACE
+    return lines, snap(total / 2)
+
+
+def pair_nets():
+    """Source and drain nets of the interdigitated pair, dummies included.
+
+    Fingers go in twos, p p n n p p n n ..., so the row mirrored across the axis, with
+    outp and outn exchanged, is the same row.
+    """
+    if PAIR_NF % 2:
+        raise ValueError("the pair is drawn in finger couples, so PAIR_NF must be even")
+    nets = ["cs", "cs"]
+    for group in range(PAIR_NF):
+        nets += ["outp" if group % 2 == 0 else "outn", "cs"]
+    return nets + ["cs"]
+
+
+def strap_bands(bottom, width, count, gap=0.3, inset=0.075):
+    """Equal metal 2 bands across a row, bottom to top."""
+    height = snap((width - 2 * inset - (count - 1) * gap) / count)
+    return [(bottom + inset + i * (height + gap), bottom + inset + i * (height + gap) + height) for i in range(count)]
+
+
+def dummy_pad(canvas, row, index, low):
+    """Poly pad on an end dummy's gate, tied to the region outside it.
+
+    The outer region carries the net of the region inside, so the dummy has every
+    terminal but its body on one net and LVS drops it.
+    """
+    x0, x1 = row.gates[index]
+    outer = row.regions[0] if index == 0 else row.regions[-1]
+    if x1 - x0 >= 0.35:
+        pad = (x0, x1)
+    else:
+        pad = (x0 - 0.2, x1) if index == 0 else (x0, x1 + 0.2)
+    y0, y1 = (row.bottom - 0.47, row.bottom - 0.12) if low else (row.top + 0.12, row.top + 0.47)
+    canvas.box("poly", x0, min(y0, row.bottom), x1, max(y1, row.top))
+    cx, cy = poly_contact(canvas, pad[0], y0, pad[1], y1)
+    strip = (outer[0] + 0.06, outer[1] - 0.06)
+    canvas.box("li", min(strip[0], cx), cy - 0.165, max(strip[1], cx), cy + 0.165)
+    if low:
+        canvas.box("li", strip[0], cy, strip[1], row.bottom + 0.1)
+    else:
+        canvas.box("li", strip[0], row.top - 0.1, strip[1], cy)
+
+
+def gate_bar(canvas, row, low, contacts=()):
+    """Poly bar joining every active gate, with licons, local interconnect and npc along it.
+
+    Metal 1 landings go at the x positions in contacts.
+    """
+    x0 = row.gates[1][0]
+    x1 = row.gates[-2][1]
+    y0, y1 = (row.bottom - 0.47, row.bottom - 0.12) if low else (row.top + 0.12, row.top + 0.47)
+    canvas.box("poly", x0, y0, x1, y1)
+    for gx0, gx1 in row.gates[1:-1]:
+        canvas.box("poly", gx0, min(y0, row.bottom), gx1, max(y1, row.top))
+    cy = snap((y0 + y1) / 2)
+    canvas.cuts("licon", x0 + 0.13, cy - 0.085, x1 - 0.13, cy + 0.085)
+    canvas.box("li", x0 + 0.05, y0 + 0.02, x1 - 0.05, y1 - 0.02)
+    canvas.box("npc", row.left - 0.1, cy - 0.185, row.right + 0.1, cy + 0.185)
+    for x in contacts:
+        li_to_m1(canvas, x, cy)
+    return cy
+
+
+def draw_pair_block(canvas, base, bus):
+    """Pair, injection switch and tail source inside one p-tap ring.
+
+    Returns the ring's top and the height where each bus line ends.
+    """
+    tail_rows = []
+    fingers = [TAIL_NF // TAIL_ROWS + (1 if r < TAIL_NF % TAIL_ROWS else 0) for r in range(TAIL_ROWS)]
+    tail_w = TAIL_W / TAIL_NF
+
+    # draw the tail rows, every other one mirrored
+    y = base + RING_TAP + RING_GAP
+    for r, count in enumerate(fingers):
+        nets = ["vss"] + ["vss" if i % 2 == 0 else "tail" for i in range(count + 1)]
+        nets.append(nets[-1])
+        if r % 2:
+            nets = nets[::-1]
+        row = Row.centred(y, tail_w, TAIL_L, nets)
+        tail_rows.append(row)
+        y += tail_w + 1.0
+    ring_in = snap(max(-row.left for row in tail_rows) + RING_GAP)
+    ring_out = ring_in + RING_TAP
+
+    nbias_x = sum(bus["nbias"]) / 2
+    vss_x = bus["vss"]
+    half = max(x for line in bus.values() for x in line)
+    riser = (half + 0.5, half + 1.3)
+    for row in tail_rows:
+        row.draw(canvas, low=0.13, high=0.47)
+        cy = gate_bar(canvas, row, low=False, contacts=[nbias_x])
+        m1_up(canvas, nbias_x, cy, "m3")
+        dummy_pad(canvas, row, 0, False)
+        dummy_pad(canvas, row, len(row.gates) - 1, False)
+        row.strap(canvas, "vss", row.bottom + 0.05, row.bottom + 0.9, -ring_out + 0.05, ring_out - 0.05)
+        row.strap(canvas, "tail", row.bottom + 1.1, row.top - 0.1)
+        for sign in (-1, 1):
+            canvas.cuts("via1", sign * (ring_in + RING_TAP / 2) - 0.075, row.bottom + 0.135,
+                        sign * (ring_in + RING_TAP / 2) + 0.075, row.bottom + 0.815)
+        canvas.cuts("via2", vss_x[0] + 0.09, row.bottom + 0.14, vss_x[1] - 0.09, row.bottom + 0.81)
+        canvas.pair_cuts("via2", riser[0] + 0.09, row.bottom + 1.19, riser[1] - 0.09, row.top - 0.19)
+
+    # place the injection switch above the tail, its gate bar below
+    inj_w = INJ_W / INJ_NF
+    nets = ["tail", "tail"] + ["cs" if i % 2 == 0 else "tail" for i in range(INJ_NF)] + ["tail"]
+    inj_y = snap(tail_rows[-1].top + 0.47 + 0.7 + 0.47)
+    inj = Row.centred(inj_y, inj_w, INJ_L, nets)
+    inj.draw(canvas, low=0.13, high=0.13)
+    canvas.box("lvtn", inj.left - 0.18, inj.bottom - 0.18, inj.right + 0.18, inj.top + 0.18)
+    inj_x = sum(bus["inj"]) / 2
+    cy = gate_bar(canvas, inj, low=True, contacts=[inj_x])
+    m1_up(canvas, inj_x, cy, "m3")
+    dummy_pad(canvas, inj, 0, True)
+    dummy_pad(canvas, inj, len(inj.gates) - 1, True)
+    tail_band, cs_band = strap_bands(inj.bottom, inj_w, 2, gap=0.4, inset=0.1)
+    inj.strap(canvas, "tail", *tail_band, -riser[1] - 0.1, riser[1] + 0.1)
+    inj.strap(canvas, "cs", *cs_band)
+    canvas.pair_cuts("via2", riser[0] + 0.09, tail_band[0] + 0.09, riser[1] - 0.09, tail_band[1] - 0.09)
+
+    # join the tail node on metal 3
+    canvas.pair("m3", riser[0], tail_rows[0].bottom + 1.1, riser[1], tail_band[1])
+
+    # place the cross-coupled pair above the switch
+    pair_w = PAIR_W / PAIR_NF
+    pair_y = snap(inj.top + 0.8)
+    pair = Row.centred(pair_y, pair_w, PAIR_L, pair_nets())
+    pair.draw(canvas, low=0.13, high=0.13)
+    dummy_pad(canvas, pair, 0, True)
+    dummy_pad(canvas, pair, len(pair.gates) - 1, True)
+    cs_strap, outn_strap, outp_strap = strap_bands(pair.bottom, pair_w, 3)
+    bus_y = {"outp": (pair.top + 1.0, pair.top + 1.6), "outn": (pair.top + 2.0, pair.top + 2.6)}
+    stack_x = (TANK_X[0] + 0.4, TANK_X[1] - 0.4)
+    pair.strap(canvas, "cs", *cs_strap)
+    pair.strap(canvas, "outn", *outn_strap, pair.left, stack_x[1])
+    pair.strap(canvas, "outp", *outp_strap, -stack_x[1], pair.right)
+
+    # bridge each gate couple over its drain and raise it to its gate bus
+    drains = [i for i, net in enumerate(pair.nets) if net in ("outp", "outn")]
+    risers = {"outp": [], "outn": []}
+    for region in drains:
+        left, right = pair.gates[region - 1], pair.gates[region]
+        canvas.box("poly", left[0], pair.top, left[1], pair.top + 0.55)
+        canvas.box("poly", right[0], pair.top, right[1], pair.top + 0.55)
+        cx, cy = poly_contact(canvas, left[0], pair.top + 0.2, right[1], pair.top + 0.55)
+        li_to_m1(canvas, cx, cy)
+        gate_net = "outn" if pair.nets[region] == "outp" else "outp"
+        top = bus_y[gate_net][1] - 0.05
+        canvas.box("m1", cx - 0.16, cy - 0.16, cx + 0.16, top)
+        canvas.box("via1", cx - 0.075, top - 0.235, cx + 0.075, top - 0.085)
+        risers[gate_net].append(cx)
+    canvas.box("m2", -stack_x[1], bus_y["outp"][0], max(risers["outp"]) + 0.2, bus_y["outp"][1])
+    canvas.box("m2", min(risers["outn"]) - 0.2, bus_y["outn"][0], stack_x[1], bus_y["outn"][1])
+
+    # tap the tank lines, metal 2 to metal 5
+    for sign in (-1, 1):
+        x0, x1 = sorted((sign * stack_x[0], sign * stack_x[1]))
+        canvas.stack(x0, outn_strap[0], x1, bus_y["outn"][1], "m2", "m5")
+
+    # join the common source on metal 3
+    canvas.pair("m3", 1.0, cs_band[0], 1.6, cs_strap[1])
+    canvas.pair_cuts("via2", 1.09, cs_band[0] + 0.09, 1.51, cs_band[1] - 0.09)
+    canvas.pair_cuts("via2", 1.09, cs_strap[0] + 0.09, 1.51, cs_strap[1] - 0.09)
+
+    # close the ring and drop the vss bus line onto its lower side
+    top = snap(bus_y["outn"][1] + RING_GAP + RING_TAP)
+    guard_ring(canvas, -ring_out, base, ring_out, top)
+    canvas.cuts("via1", vss_x[0] + 0.1, base + 0.1, vss_x[1] - 0.1, base + RING_TAP - 0.1)
+    canvas.box("m2", vss_x[0], base, vss_x[1], base + RING_TAP)
+    canvas.cuts("via2", vss_x[0] + 0.1, base + 0.065, vss_x[1] - 0.1, base + RING_TAP - 0.065)
+
+    ends = {"vss": tail_rows[-1].bottom + 0.9, "nbias": tail_rows[-1].top + 0.55, "inj": cy + 0.25}
+    return top, ends
+
+
+def switch_nets(fingers):
+    """Alternating plate nets of a bank switch; an even count puts the right plate at both ends."""
+    first = 0 if fingers % 2 else 1
+    return ["p" if (i + first) % 2 == 0 else "n" for i in range(fingers + 1)]
+
+
+def band_height(switch, units, unit):
+    width, fingers = switch
+    finger = width / fingers
+    columns = min(UNIT_COLUMNS, units)
+    rows = math.ceil(units / columns)
+    block = rows * unit + (rows - 1) * UNIT_SPACE + 2 * PLATE_MARGIN
+    devices = finger + 0.13 + PULL_DEPTH + 2 * PLATE_MARGIN
+    return snap(max(block, devices)), snap(block), finger
+
+
+def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
+    """One bank bit: a mirrored pair of MIM blocks, their switch and pull devices on the axis."""
+    height, block_h, finger = band_height(switch, units, unit)
+    top = bottom + height
+    cap_x = half + 1.5
+    pull_x = half + 0.75
+
+    # place the switch row and the pull devices below it
+    devices = finger + 0.13 + PULL_DEPTH
+    ys = snap(bottom + (height - devices) / 2 + PULL_DEPTH)
+    # Each plate's metal 1 covers only its own strap, so the p and n strips do not face
+    # each other along the fingers and the switch's off capacitance stays low. Local
+    # interconnect carries the rest of each finger, at some cost in on-resistance.
+    row = Row.centred(ys, finger, SWITCH_L, switch_nets(switch[1]))
+    n_band, p_band = strap_bands(ys, finger, 2)
+    row.draw(canvas, low=0.12, high=0.13, spans={"p": p_band, "n": n_band})
+    bar = (ys - 0.47, ys - 0.12)
+    canvas.box("poly", -pull_x - 0.075, bar[0], pull_x + 0.075, bar[1])
+    for x0, x1 in row.gates:
+        canvas.box("poly", x0, bar[1] - 0.01, x1, ys)
+    bar_y = snap(sum(bar) / 2)
+    canvas.cuts("licon", -half - 0.1, bar_y - 0.085, half + 0.1, bar_y + 0.085)
+    canvas.box("li", -half - 0.2, bar[0] + 0.02, half + 0.2, bar[1] - 0.02)
+    canvas.box("npc", -half - 0.3, bar_y - 0.185, half + 0.3, bar_y + 0.185)
+    tune_x = snap(sum(bus[tune]) / 2)
+    li_to_m1(canvas, tune_x, bar_y)
+    m1_up(canvas, tune_x, bar_y, "m3")
+
+    nmos = (ys - 1.0, ys - 0.58)
+    pmos = (ys - 2.08, ys - 1.66)
+    for sign in (-1, 1):
+        nets = ["supply", "plate"] if sign > 0 else ["plate", "supply"]
+        left = pull_x - 0.075 - SD if sign > 0 else -pull_x - 0.075 - SD
+        for (y0, y1), implant in ((nmos, "nsdm"), (pmos, "psdm")):
+            pull = Row(snap(left), y0, PULL_W, PULL_L, nets)
+            pull.draw(canvas, implant=implant, low=0.0, high=0.0)
+        canvas.box("poly", sign * pull_x - 0.075, pmos[0] - 0.13, sign * pull_x + 0.075, bar[0] + 0.01)
+        outer = sign * (pull_x + 0.075 + SD / 2)
+        canvas.box("li", outer - 0.085, pmos[0] + 0.045, outer + 0.085, nmos[1] - 0.045)
+        canvas.box("via1", outer - 0.075, sum(nmos) / 2 - 0.075, outer + 0.075, sum(nmos) / 2 + 0.075)
+    canvas.box("nsdm", -pull_x - 0.6, nmos[0] - 0.125, pull_x + 0.6, ys)
+    canvas.box("nwell", -pull_x - 0.6, pmos[0] - 0.28, pull_x + 0.6, pmos[1] + 0.18)
+
+    # run the supply rails at the pull devices, with an n-tap and a p-tap strip
+    inner = pull_x - 0.075 - 0.015
+    canvas.box("m1", -inner, nmos[0] + 0.025, inner, nmos[1] - 0.025)
+    canvas.box("m1", -inner, pmos[0] + 0.025, inner, pmos[1] - 0.025)
+    canvas.box("tap", -0.3, pmos[0], 0.3, pmos[1])
+    canvas.box("nsdm", -0.425, pmos[0] - 0.125, 0.425, pmos[1] + 0.125)
+    canvas.cuts("licon", -0.2, pmos[0] + 0.125, 0.2, pmos[1] - 0.125)
+    canvas.box("li", -0.25, pmos[0] + 0.045, 0.25, pmos[1] - 0.045)
+    canvas.cuts("mcon", -0.2, pmos[0] + 0.125, 0.2, pmos[1] - 0.125)
+    ptap = (ys - 3.2, ys - 2.8)
+    canvas.box("tap", -half, ptap[0], half, ptap[1])
+    canvas.box("psdm", -half - 0.125, ptap[0] - 0.125, half + 0.125, ptap[1] + 0.125)
+    canvas.box("li", -half, ptap[0], half, ptap[1])
+    canvas.box("m1", -half, ptap[0], half, ptap[1])
+    canvas.cuts("licon", -half + 0.1, ptap[0] + 0.115, half - 0.1, ptap[1] - 0.115)
+    canvas.cuts("mcon", -half + 0.1, ptap[0] + 0.115, half - 0.1, ptap[1] - 0.115)
+    vss_x = snap(sum(bus["vss"]) / 2)
+    vdd_x = snap(sum(bus["vdd"]) / 2)
+    m1_up(canvas, vss_x, snap(sum(nmos) / 2), "m3")
+    m1_up(canvas, vss_x, snap(sum(ptap) / 2), "m3")
+    m1_up(canvas, vdd_x, snap(sum(pmos) / 2), "m3")
+
+    # strap the plates and drop into each bottom plate
+    row.strap(canvas, "p", *p_band, -(half + 1.35), row.right)
+    row.strap(canvas, "n", *n_band, row.left, half + 1.35)
+    riser = pull_x + 0.075 + SD / 2
+    canvas.box("m2", -riser - 0.16, nmos[0], -riser + 0.16, p_band[1])
+    canvas.box("m2", riser - 0.16, nmos[0], riser + 0.16, n_band[1])
+    canvas.cuts("via2", -(half + 1.35) + 0.085, p_band[0] + 0.085, -(half + 0.6) - 0.085, p_band[1] - 0.085)
+    canvas.cuts("via2", half + 0.6 + 0.085, n_band[0] + 0.085, half + 1.35 - 0.085, n_band[1] - 0.085)
+
+    # place the MIM blocks, top plates to the tank lines
+    columns = min(UNIT_COLUMNS, units)
+    rows = math.ceil(units / columns)
+    block_w = columns * unit + (columns - 1) * UNIT_SPACE
+    cap_y = snap(bottom + (height - block_h) / 2 + PLATE_MARGIN)
+    plate_top = cap_y + rows * unit + (rows - 1) * UNIT_SPACE
+    canvas.pair("m3", cap_x - PLATE_MARGIN, cap_y - PLATE_MARGIN, cap_x + block_w + PLATE_MARGIN, plate_top + PLATE_MARGIN)
+    low = min(cap_y - PLATE_MARGIN, n_band[0] - 0.1, p_band[0] - 0.1)
+    high = max(plate_top + PLATE_MARGIN, n_band[1] + 0.1, p_band[1] + 0.1)
+    canvas.pair("m3", half + 0.5, low, cap_x, high)
+    canvas.pair("m4", cap_x - 0.1, cap_y - 0.1, cap_x + block_w + 0.1, plate_top + 0.1)
+    x1 = min(TANK_X[1], cap_x + block_w + 0.1)
+    via4 = canvas.pair_cuts("via4", TANK_X[0] + 0.31, cap_y - 0.1 + 0.31, x1 - 0.31, plate_top + 0.1 - 0.31)
+    # Magic reads a via4 as a contact grown by its metal 4 enclosure, which would clip
+    # any MIM contact nearby, so the units' via3s keep clear of the via4s.
+    keepout = [(x0 - 0.35, y0 - 0.35, x1 + 0.35, y1 + 0.35) for x0, y0, x1, y1 in via4]
+    for index in range(units):
+        x = cap_x + (index % columns) * (unit + UNIT_SPACE)
+        y = cap_y + (index // columns) * (unit + UNIT_SPACE)
+        canvas.pair("capm", x, y, x + unit, y + unit)
+        canvas.pair_cuts("via3", x + 0.14, y + 0.14, x + unit - 0.14, y + unit - 0.14, keepout)
+    return top, bar_y, snap(sum(pmos) / 2)
+
+
+def draw_fixed_cap(canvas, bottom):
+    """Fixed MIM on the axis, top plate to outp, bottom plate to outn; returns its top."""
+    side = MIM_FIXED / 2
+    y0, y1 = bottom + PLATE_MARGIN, bottom + PLATE_MARGIN + MIM_FIXED
+    canvas.box("m3", -side - PLATE_MARGIN, bottom, TANK_X[1], y1 + PLATE_MARGIN)
+    canvas.box("capm", -side, y0, side, y1)
+    canvas.cuts("via3", -side + 0.14, y0 + 0.14, side - 0.14, y1 - 0.14)
+    canvas.box("m4", -TANK_X[1], y0 - 0.1, side + 0.1, y1 + 0.1)
+    canvas.cuts("via4", -TANK_X[1] + 0.31, y0 - 0.1 + 0.31, -TANK_X[0] - 0.31, y1 + 0.1 - 0.31)
+    canvas.box("m4", TANK_X[0], y0, TANK_X[1], y1)
+    canvas.cuts("via3", TANK_X[0] + 0.09, y0 + 0.09, TANK_X[1] - 0.09, y1 - 0.09)
+    canvas.cuts("via4", TANK_X[0] + 0.31, y0 + 0.31, TANK_X[1] - 0.31, y1 - 0.31)
+    return y1 + PLATE_MARGIN
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(TOP)
+    canvas = Canvas(layout, cell)
+    bus, half = bus_lines()
+    ends = {}
+
+    # draw the bank bands from the direction offset up
+    y = 1.0
+    bands = [("dir", DIR_SWITCH, 1, MIM_DIR)]
+    bands += [(f"tune{bit}", BIT_SWITCH[bit], 2**bit, MIM_UNIT) for bit in range(BITS)]
+    for tune, switch, units, unit in bands:
+        print(f"drawing the {tune} band: {units} x {unit:g} um MIM a side, switch {switch[0]:g} um in {switch[1]}", flush=True)
+        top, bar_y, vdd_y = draw_band(canvas, y, switch, units, unit, tune, bus, half)
+        ends[tune] = bar_y + 0.25
+        ends["vdd"] = vdd_y + 0.25
+        y = top + BAND_GAP
+
+    print("drawing the pair block", flush=True)
+    base = snap(y)
+    top, block_ends = draw_pair_block(canvas, base, bus)
+    ends.update(block_ends)
+
+    print("drawing the fixed capacitor", flush=True)
+    top = draw_fixed_cap(canvas, top + 1.5)
+    top = snap(top + 1.0)
+
+    # run the bus lines up from their pins at the bottom edge
+    for net, (x0, x1) in bus.items():
+        canvas.box("m3", x0, 0.0, x1, ends[net])
+        canvas.label("m3", net, x0, 0.0, x1, 0.8)
+
+    # take the tank lines out at the top on metal 5
+    canvas.box("m5", -TANK_X[1], 1.0, -TANK_X[0], top)
+    canvas.box("m5", TANK_X[0], 1.0, TANK_X[1], top)
+    canvas.label("m5", "outp", -TANK_X[1], top - 2.0, -TANK_X[0], top)
+    canvas.label("m5", "outn", TANK_X[0], top - 2.0, TANK_X[1], top)
+
+    box = cell.dbbox()
+    canvas.box("boundary", box.left, box.bottom, box.right, box.top)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2", flush=True)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
