@@ -2,8 +2,8 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
-PYTHON_EXE ?= python3
 CONFIG := signoff/wadrota.toml
+CORE := signoff/core.toml
 EVM_RUN := build/signoff/wadrota.sim.evm/spec/evm/tt
 CROSSINGS := crossings/crossings.toml
 CROSSINGS_BENCHES := step bias lobuf lopath biasloop
@@ -12,7 +12,7 @@ CROSSINGS_CORNERS := ss_105c_1v62_rchigh,ff_105c_1v62_rclow,ff_105c_1v62_rchigh,
 .PHONY: sim plots test pytest signoff layout layout-plot crossings clean
 
 # typical transmit run with its plots
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) tx --corner tt
 	$(SIGNOFF) sim $(CONFIG) evm --corner tt
 	$(MAKE) plots
@@ -20,24 +20,28 @@ sim:
 plots:
 	PYTHONPATH=. $(PYTHON) -m wadrota.plots $(EVM_RUN) build/plots
 
-# core layout and its picture; KLayout's Python module comes with PYTHON_EXE
+# core layout and its picture
 layout:
-	$(PYTHON_EXE) layout/wadrota_core.py
+	$(PYTHON) layout/wadrota_core.py
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/wadrota_core.gds doc/core_layout.png
+	$(PYTHON) layout/plot.py build/layout/wadrota_core.gds doc/core_layout.png
 
 # what CI runs
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	PYTHONPATH=. $(PYTHON) -m pytest -v tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# run both configurations, and fail if either fails
+signoff: layout
+	status=0; \
+	$(SIGNOFF) run $(CORE) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 # shortest bench of each block at every crossing, outside CI
-crossings:
+crossings: layout
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 -j 3 --out build/crossings
 
 clean:

@@ -6,7 +6,7 @@ ven_step en_step_src 0 pulse(0 {vdd} 20n 100p 100p 1u 2u)
 ren_step en_step_src en_step 100
 xbias_step en_step nbias_step vdd_step 0 wadrota_bias
 vtail_step tail_step 0 0.3
-xtail_step tail_step nbias_step 0 0 sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=125 ad=36.54 as=36.54 pd=288.54 ps=288.54 $ core tail
+xtail_step tail_step nbias_step 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96 $ core tail
 cwire_step nbias_step 0 8f $ estimated 50 um bias line
 
 * supply ramp from 0 V over 10 to 110 ns, enable following the supply
@@ -15,7 +15,7 @@ ven_ramp en_ramp_src 0 pwl(0 0 10n 0 110n {vdd})
 ren_ramp en_ramp_src en_ramp 100
 xbias_ramp en_ramp nbias_ramp vdd_ramp 0 wadrota_bias
 vtail_ramp tail_ramp 0 0.3
-xtail_ramp tail_ramp nbias_ramp 0 0 sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=125 ad=36.54 as=36.54 pd=288.54 ps=288.54 $ core tail
+xtail_ramp tail_ramp nbias_ramp 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96 $ core tail
 cwire_ramp nbias_ramp 0 8f $ estimated 50 um bias line
 
 .control

@@ -12,10 +12,10 @@ vdd vdd 0 {vdd}
 vddpa vddpa 0 {vdd}
 xhold 0 0 0 vdd vdd inj sky130_fd_sc_hd__inv_1
 
-* Bias stand-in: the output stage of wadrota_bias, its current for one tail unit at
-* 27 C and 1.8 V into a diode-connected unit. The corner sets tail_unit_ua.
-ibias vdd nbias {tail_unit_ua * 1u}
-xunit nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias, enabled at 1 ns
+xbias en nbias vdd 0 wadrota_bias
+v_en en_src 0 pwl(0 0 1n 0 1.1n {vdd})
+r_en en_src en 100
 
 * tank code and direction pins through 100 ohm
 .param code=4 direction=0

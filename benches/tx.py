@@ -61,9 +61,9 @@ def quiescent_deck(corner, code):
     """Bias and core with the tank held at vddpa and the injection switch on, so the tail carries its DC current."""
     lines = [f"* Wadrota quiescent tail current, code {code}\n", sim.includes(corner)]
     lines.append(sim.kit_cell("sky130_fd_sc_hd__inv_1"))
-    lines.append(f"xcore vddpa vddpa inj_g nbias {trim.TUNE_PORTS} dir vdd 0 wadrota_core\n")
+    lines.append(f"xcore vddpa vddpa inj nbias {trim.TUNE_PORTS} dir vdd 0 wadrota_core\n")
     lines.append("xbias en nbias vdd 0 wadrota_bias\n")
-    lines.append("xhold 0 0 0 vdd vdd inj_g sky130_fd_sc_hd__inv_1\n")
+    lines.append("xhold 0 0 0 vdd vdd inj sky130_fd_sc_hd__inv_1\n")
     lines.append(f"vdd vdd 0 {corner.vdd}\nvddpa vddpa 0 {corner.vdd}\n")
     lines.append(trim.tune_pins(code, corner.vdd))
     lines.append(sim.static_pin("dir", 0, corner.vdd))

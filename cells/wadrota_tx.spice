@@ -9,11 +9,11 @@ xsel lo_a lo_b pol inj en vdd vss wadrota_sel
 
 * bias and core
 xbias en nbias vdd vss wadrota_bias
-xcore outp outn inj_g nbias tune4 tune3 tune2 tune1 tune0 dir vdd vss wadrota_core
+xcore outp outn inj nbias tune4 tune3 tune2 tune1 tune0 dir vdd vss wadrota_core
 
 * output transformer, outside the drawn core
-xxfmr tank_p tank_n vddpa rf_p rf_n wadrota_xfmr
+xxfmr outp outn vddpa rf_p rf_n wadrota_xfmr
 
 * estimated wiring
-xwire outp outn tank_p tank_n inj inj_g nbias lo_a lo_b vss wadrota_wireload
+xwire inj nbias lo_a lo_b vss wadrota_wireload
 .ends wadrota_tx

@@ -13,21 +13,21 @@ TOP = "wadrota_core"
 # device sizes, as in cells/wadrota_core.spice and cells/wadrota_bank.spice
 PAIR_W = 36.0
 PAIR_L = 0.15
-PAIR_NF = 12
+PAIR_NF = 6
 INJ_W = 60.0
 INJ_L = 0.15
-INJ_NF = 12
-TAIL_W = 250.0
+INJ_NF = 6
+TAIL_W = 220.0
 TAIL_L = 0.5
-TAIL_NF = 125
-TAIL_ROWS = 5
+TAIL_NF = 22
+TAIL_ROWS = 1
 SWITCH_L = 0.15
-BIT_SWITCH = {0: (3.0, 1), 1: (6.0, 2), 2: (12.0, 4), 3: (24.0, 8), 4: (48.0, 16)}
-DIR_SWITCH = (30.0, 10)
+BIT_SWITCH = {0: (3.0, 1), 1: (6.0, 1), 2: (12.0, 2), 3: (24.0, 4), 4: (48.0, 8)}
+DIR_SWITCH = (30.0, 5)
 PULL_W = 0.42
 PULL_L = 0.15
 MIM_UNIT = 3.0
-MIM_FIXED = 12.0
+MIM_FIXED = 11.5
 MIM_DIR = 7.0
 BITS = 5
 
@@ -351,12 +351,12 @@ def draw_pair_block(canvas, base, bus):
         dummy_pad(canvas, row, 0, False)
         dummy_pad(canvas, row, len(row.gates) - 1, False)
         row.strap(canvas, "vss", row.bottom + 0.05, row.bottom + 0.9, -ring_out + 0.05, ring_out - 0.05)
-        row.strap(canvas, "tail", row.bottom + 1.1, row.top - 0.1)
+        row.strap(canvas, "tail", row.bottom + 1.2, row.top - 0.25)
         for sign in (-1, 1):
             canvas.cuts("via1", sign * (ring_in + RING_TAP / 2) - 0.075, row.bottom + 0.135,
                         sign * (ring_in + RING_TAP / 2) + 0.075, row.bottom + 0.815)
         canvas.cuts("via2", vss_x[0] + 0.09, row.bottom + 0.14, vss_x[1] - 0.09, row.bottom + 0.81)
-        canvas.pair_cuts("via2", riser[0] + 0.09, row.bottom + 1.19, riser[1] - 0.09, row.top - 0.19)
+        canvas.pair_cuts("via2", riser[0] + 0.09, row.bottom + 1.29, riser[1] - 0.09, row.top - 0.34)
 
     # place the injection switch above the tail, its gate bar below
     inj_w = INJ_W / INJ_NF
@@ -370,13 +370,13 @@ def draw_pair_block(canvas, base, bus):
     m1_up(canvas, inj_x, cy, "m3")
     dummy_pad(canvas, inj, 0, True)
     dummy_pad(canvas, inj, len(inj.gates) - 1, True)
-    tail_band, cs_band = strap_bands(inj.bottom, inj_w, 2, gap=0.4, inset=0.1)
+    tail_band, cs_band = strap_bands(inj.bottom, inj_w, 2, gap=0.4, inset=0.25)
     inj.strap(canvas, "tail", *tail_band, -riser[1] - 0.1, riser[1] + 0.1)
     inj.strap(canvas, "cs", *cs_band)
     canvas.pair_cuts("via2", riser[0] + 0.09, tail_band[0] + 0.09, riser[1] - 0.09, tail_band[1] - 0.09)
 
     # join the tail node on metal 3
-    canvas.pair("m3", riser[0], tail_rows[0].bottom + 1.1, riser[1], tail_band[1])
+    canvas.pair("m3", riser[0], tail_rows[0].bottom + 1.2, riser[1], tail_band[1])
 
     # place the cross-coupled pair above the switch
     pair_w = PAIR_W / PAIR_NF

@@ -37,10 +37,10 @@ def core_deck(corner, code, direction, stop=STOP_S):
     lines = [f"* Wadrota tank-code search, code {code}, dir {direction}\n", sim.includes(corner)]
     lines.append(sim.kit_cell("sky130_fd_sc_hd__inv_1"))
 
-    # core with its wiring estimate
-    lines.append(f"xcore outp outn inj_g nbias {TUNE_PORTS} dir vdd 0 wadrota_core\n")
-    lines.append("xwire outp outn tank_p tank_n inj inj_g nbias 0 0 0 wadrota_wireload\n")
-    lines.append("xxfmr tank_p tank_n vddpa rf_p rf_n wadrota_xfmr\n")
+    # core, its bias line and the transformer
+    lines.append(f"xcore outp outn inj nbias {TUNE_PORTS} dir vdd 0 wadrota_core\n")
+    lines.append("xwire inj nbias 0 0 0 wadrota_wireload\n")
+    lines.append("xxfmr outp outn vddpa rf_p rf_n wadrota_xfmr\n")
     lines.append("xbias en nbias vdd 0 wadrota_bias\n")
 
     # injection switch held on through a kit inverter
