@@ -4,8 +4,8 @@ Wadrota core free-running frequency at the ends of the trim window
 xcore outp outn inj nbias tune4 tune3 tune2 tune1 tune0 dir vdd 0 wadrota_core
 xxfmr outp outn vddpa rf_p rf_n wadrota_xfmr
 rload rf_p rf_n 50
-* Seeded start-up noise, the thermal noise of the 50 ohm load at 27 C held for 50 ps
-inoise rf_p rf_n dc 0 trrandom(1 50p 0 1.82u)
+* Seeded start-up noise, the thermal noise of the 50 ohm load at 27 C held for 100 ps
+inoise rf_p rf_n dc 0 trrandom(1 100p 0 1.29u)
 
 * supplies and the injection switch held on through a kit inverter
 vdd vdd 0 {vdd}
@@ -35,29 +35,29 @@ r_dir dir_src dir 100
 .control
 save v(rf_p) v(rf_n)
 
-* one 60 ns run for each code and direction, plots tran1 to tran4
+* one 40 ns run for each code and direction, plots tran1 to tran4
 foreach code 4 27
   foreach direction 0 1
     alterparam code = $code
     alterparam direction = $direction
     reset
-    echo "core: code $code, dir $direction, 60 ns"
-    tran 2p 60n 0 5p
+    echo "core: code $code, dir $direction, 40 ns"
+    tran 2p 40n 0 5p
 
-    * settled when both halves of the last 20 ns swing alike
+    * settled when both halves of the last 15 ns swing alike
     let vdiff = v(rf_p) - v(rf_n)
-    meas tran swing_early pp vdiff from=40n to=50n
-    meas tran swing_late pp vdiff from=50n to=60n
+    meas tran swing_early pp vdiff from=25n to=32.5n
+    meas tran swing_late pp vdiff from=32.5n to=40n
     if (swing_late < 0.05) | (abs(swing_late - swing_early) > 0.1 * swing_late)
       echo "core: code $code, dir $direction has not settled"
-      meas tran unsettled when vdiff=100 from=40n
+      meas tran unsettled when vdiff=100 from=25n
       let settled_ghz = unsettled
     end
 
-    * frequency over 30 periods of rising zero crossings
-    meas tran first when vdiff=0 rise=1 from=40n
-    meas tran last when vdiff=0 rise=31 from=40n
-    let fghz = 30 / (last - first) / 1e9
+    * frequency over 24 periods of rising zero crossings
+    meas tran first when vdiff=0 rise=1 from=25n
+    meas tran last when vdiff=0 rise=25 from=25n
+    let fghz = 24 / (last - first) / 1e9
   end
 end
 

@@ -42,6 +42,26 @@ below is a 200 ns transmit run at ss, 1.62 V, 105 C with the power taken over it
 The design keeps the 7 um offset, the 36 um pair and the 60 um switch. The ``tx`` bench
 then gave -1.16 and -1.01 dBm, 16.5 and 17.2% at that point, on the schematic.
 
+**Extracted core three times slower to simulate.** The first drawing followed the schematic's
+fingers: 125 tail fingers of 2 um, 24 pair fingers of 3 um and 3 um switch fingers. Magic
+extracts every finger as its own transistor, so the core became 230 transistors and 213
+capacitors, and a 40 ns tank-code run took 36.7 s against 11.2 s on the schematic (plain
+ngspice runs of the search deck at tt, one thread). The tail alone cost 13 s of that. The
+tail is now 22 fingers of 10 um, the pair and injection switch have 6 um and 10 um fingers
+and the bank switches 6 um fingers, which brought the same run to 18.1 s. A 10 um finger
+carries 13.5% more current than five 2 um fingers because of narrow-width effects
+(5.29 mA for 125 fingers of 2 um, 6.01 mA for 25 of 10 um at tt), so 22 fingers stand for
+the 125.
+
+**Drift read from the start-up transient.** On the extracted core the first ``tx`` runs
+gave 5.21 degrees of drift at ff, 1.98 V, -40 C with ``dir`` 0 on the first layout and 4.86
+degrees on the second, against a limit of 5. The phase was steady to 0.01 degree from 28 ns
+on; the drift was its last approach to the lock, between 18 and 28 ns, while the amplitude
+still grew by 15%. Lock had been called within 5 degrees of a 20 ns dwell's mean, which a
+phase still moving 10 degrees can meet. The lock band is now 2 degrees, under half the
+drift allowance. This makes the lock row harder, not easier: the same records give lock
+times of 10.0 to 14.6 ns instead of 7.9 to 14.6 ns, and drift of 1.4 to 2.6 degrees.
+
 Bias
 ----
 
@@ -74,6 +94,16 @@ tail's 1 pF alone the tail current reached 148% of its final value 5 ns after ``
 decayed with an 8 ns time constant (``bias`` bench at tt with the decoupling capacitor
 removed). In the ``tx`` run at tt the locked phase followed it and drifted 6.6 degrees in
 the 400 ns after lock (row ``drift``, limit 5 degrees).
+
+**Vgs loop margin.** The Vgs-over-resistor loop crossed unity at 1.3 to 1.65 GHz, close to
+the pole on ``vgs``, because ``drive`` had been kept near 7 fF for a fast start. The
+``biasloop`` bench gave 41.1 degrees of phase margin at ff, 1.98 V, -40 C and 44.0 at tt.
+A 1 x 1 um gate capacitor on ``drive`` lowers the crossover to 0.8 to 1.0 GHz, for 57.8
+degrees or more at every corner and temperature end. It stays in depletion below its
+threshold, so it delays the start less than a MIM capacitor of the same value (0.5 ns
+against 0.9 ns at ss_cold), and the start-up injector was shortened from 0.5 to 0.43 um to
+win that back. ``start_ns`` and ``settle1_ns`` are no larger at any corner or temperature
+end, and the largest overshoot rose from 1.14% to 1.19% at ff, -40 C.
 
 LO path
 -------
@@ -115,8 +145,9 @@ s (k_next - k) mod 4.
 
 **Slips could never be counted.** Lock was first defined as staying within 5 degrees of
 the final phase until the record ends, so no slip could fall after it. Lock is now the
-start of the first 20 ns that hold within 5 degrees and 10% of their own mean, and the
-drift window after it can see a slip.
+start of the first 20 ns that hold within a phase band and 10% of their own mean, and the
+drift window after it can see a slip. The band was 5 degrees and is now 2 (see the drift
+entry under Core and tank).
 
 Run time
 --------

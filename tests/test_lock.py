@@ -52,8 +52,8 @@ def test_lock_follows_the_amplitude(time):
     assert lock_time(time, values, ENABLE) == pytest.approx(40e-9 + 2 * PERIOD - ENABLE, abs=0.05e-9)
 
 
-@pytest.mark.parametrize("wobble, expected", [(4.0, SETTLED + 2 * PERIOD - ENABLE), (6.0, math.inf)])
-def test_phase_band_is_five_degrees(time, wobble, expected):
+@pytest.mark.parametrize("wobble, expected", [(1.6, SETTLED + 2 * PERIOD - ENABLE), (2.4, math.inf)])
+def test_phase_band_is_two_degrees(time, wobble, expected):
     ripple = wobble * np.sin(2 * np.pi * np.clip(time - SETTLED, 0.0, None) / 8e-9)
     values = enabled(time, settling(time, SETTLED) + ripple)
     result = lock_time(time, values, ENABLE)

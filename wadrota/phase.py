@@ -72,7 +72,7 @@ def lock_time(
     values,
     enable_time,
     frequency=F_OUT,
-    phase_tolerance_deg=5.0,
+    phase_tolerance_deg=2.0,
     amplitude_tolerance=0.10,
     dwell=LOCK_DWELL,
     min_amplitude=0.01,
@@ -84,7 +84,9 @@ def lock_time(
     [t, t + dwell] lies within the phase tolerance of the dwell's mean phase
     and within the amplitude tolerance of its mean amplitude, and that mean
     amplitude is at least `min_amplitude` volts (a dead output has a steady
-    phase of zero). Returns math.inf when no dwell inside the record qualifies.
+    phase of zero). The phase band is kept under half the 5 degree drift
+    allowance, so that a phase still settling towards its lock is not called
+    locked and its settling is not counted as drift. Returns math.inf when no dwell inside the record qualifies.
     The output may still slip after lock, which drift_and_slips reports.
     """
     time, values = check_record(time, values)
