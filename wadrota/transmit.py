@@ -1,6 +1,7 @@
 """Whole-transmitter runs"""
 
 import math
+import resource
 import sys
 
 from . import sim, trim
@@ -71,7 +72,12 @@ def bench_main(bench, measure, combine):
 
         # one enable-and-lock run a direction
         results = [measure(corner, code, direction) for direction in (0, 1)]
-        print_figures({"tank_code": code, **combine(corner, code, results)})
+        figures = {"tank_code": code, **combine(corner, code, results)}
+
+        # CPU time of this bench and its ngspice runs
+        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        figures["cpu_min"] = sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
+        print_figures(figures)
     except MeasurementError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         sys.exit(1)
