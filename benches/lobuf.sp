@@ -27,7 +27,7 @@ vpol polx 0 0
 rpol polx pol 100
 vdrain drain 0 0.4
 vsource source 0 0.3
-xinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ the core's injection switch, as in wadrota_core
+xinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ the core's injection switch, as in wadrota_core
 
 .control
 * operating point

@@ -23,7 +23,7 @@ xs a b pol y en vdd 0 wadrota_sel
 * injection switch of the core
 vdrain drain 0 0.4
 vsource source 0 0.3
-xinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ the core's injection switch, as in wadrota_core
+xinj drain y source 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ the core's injection switch, as in wadrota_core
 
 .control
 save v(vdd) v(lo_p) v(lo_n) v(a) v(b) v(y) v(xs.mx) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(xs.n5) i(vdd)

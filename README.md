@@ -20,72 +20,124 @@ Sections II and III.
 
 | Block | File | Contents |
 |---|---|---|
-| `wadrota_core` | `cells/wadrota_core.spice` | NMOS cross-coupled pair, tail source, nfet_01v8_lvt injection switch, bank instance |
-| `wadrota_bank` | `cells/wadrota_bank.spice` | Fixed MIM, 5-bit binary-weighted cap_mim_m3_1 bank, direction offset capacitor |
+| `wadrota_core` | `cells/wadrota_core.spice`, `layout/wadrota_core.py` | NMOS cross-coupled pair, tail source, nfet_01v8_lvt injection switch, bank instance; drawn |
+| `wadrota_bank` | `cells/wadrota_bank.spice` | Fixed MIM, 5-bit binary-weighted cap_mim_m3_1 bank, direction offset capacitor; drawn with the core |
 | `wadrota_lobuf` | `cells/wadrota_lobuf.spice` | AC-coupled inverter self-biased by res_high_po, one inverter, enable |
 | `wadrota_sel` | `cells/wadrota_sel.spice` | Two transmission gates, select logic, six-stage injection driver |
 | `wadrota_bias` | `cells/wadrota_bias.spice` | Weak-inversion constant-gm reference, Vgs-over-resistor branch, start-up, boost |
 | `wadrota_xfmr` | `cells/wadrota_xfmr.spice` | Lumped transformer, 8 nH centre-tapped primary, 1 nH secondary, k = 0.7, Q = 12 |
 | `wadrota_tx` | `cells/wadrota_tx.spice` | Top level, instances only |
-| `wadrota_wireload` | `cells/wireload.spice` | Estimated wire loads |
+| `wadrota_wireload` | `cells/wireload.spice` | Estimated wire loads outside the drawn core |
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by
-`signoff run signoff/wadrota.toml` in CI. Each row lists the worst case over its corners:
-`tt` (1.8 V, 27 C), `ss_cold` (ss, 1.62 V, -40 C, high R and C) and `ff_hot` (ff, 1.98 V,
-105 C, low R and C), with the output-power, efficiency and lock rows taken at -40 and
-105 C of each corner and the step rows also over eight fixed-seed mismatch samples at tt.
+Every figure below was made by `signoff run signoff/wadrota.toml` in the CI run of commit
+35d072b on a fresh clone. The source column says what was simulated. "Extracted" means
+that the run simulated the extracted netlist of the drawn core, tank-code search included,
+with the LO path and the bias as their schematics. The sign-off tool labels these rows
+"on the schematic" because those blocks are not drawn; its cell netlist for each run
+begins with `wadrota_core, extracted by Magic`. Each row lists the worst case over its
+corners: `tt` (1.8 V, 27 C), `ss_cold` (ss, 1.62 V, -40 C, high R and C) and `ff_hot`
+(ff, 1.98 V, 105 C, low R and C), with the output-power, efficiency and lock rows taken at
+-40 and 105 C of each corner and the step rows also over eight fixed-seed mismatch samples
+at tt.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Output power into 50 ohm | at least -3 dBm | -4.87 dBm | ss_cold at 105 C | missed, pending |
-| Core efficiency | at least 12% | 8.42% | ss_cold at 105 C | missed, pending |
-| Output power at typical (stretch) | at least 0 dBm | 0.72 dBm | tt | met |
-| Total supply power at typical | at most 15 mW | 11.05 mW | tt | met |
-| Lock after enable | at most 100 ns | 31.7 ns | ss_cold at 105 C | met |
-| Phase drift over 400 ns | at most 5 deg | 2.91 deg | ss_cold at 105 C | met |
-| Cycle slips over 400 ns | 0 | 0 | all | met |
-| Smallest phase step | at least 80 deg | 89.86 deg | ss_cold | met |
-| Largest phase step | at most 100 deg | 90.14 deg | ss_cold | met |
-| Smallest step, mismatch | at least 80 deg | 88.63 deg | tt sample 5 | met |
-| Largest step, mismatch | at most 100 deg | 91.36 deg | tt sample 5 | met |
-| EVM at 25 Msym/s | at most 10% | 0.040% | ss_cold | met |
-| Symbol errors, typical | 0 | 0 | tt | met |
-| Symbol errors, every corner | 0 | 0 | all | met |
-| Bias start-up | at most 50 ns | 18.5 ns | ss_cold | met |
-| LO buffer phase margin | at least 45 deg | 84.8 deg | ss_cold | met |
-| Model against transistor EVM | at most 2 pp | | | not built, pending |
-| Model EVM over PRBS (stretch) | at most 8% | | | not built |
-| Sequencer bench and reset | 0 | | | not built, pending |
-| Sequencer flow slack and violations | | | | not built, pending |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Output power into 50 ohm | at least -3 dBm | -1.23 dBm | ss_cold at 105 C | extracted | met |
+| Core efficiency | at least 12% | 17.2% | ss_cold at 105 C | extracted | met |
+| Output power at typical (stretch) | at least 0 dBm | 1.86 dBm | tt | extracted | met |
+| Total supply power at typical | at most 15 mW | 11.93 mW | tt | extracted | met |
+| Lock after enable | at most 100 ns | 15.8 ns | ss_cold at -40 C | extracted | met |
+| Phase drift over 400 ns | at most 5 deg | 2.67 deg | ss_cold at -40 C | extracted | met |
+| Cycle slips over 400 ns | 0 | 0 | all | extracted | met |
+| Smallest phase step | at least 80 deg | 89.62 deg | ss_cold | extracted | met |
+| Largest phase step | at most 100 deg | 90.23 deg | ss_cold | extracted | met |
+| Smallest step, mismatch | at least 80 deg | 88.59 deg | tt sample 5 | extracted | met |
+| Largest step, mismatch | at most 100 deg | 91.34 deg | tt sample 5 | extracted | met |
+| EVM at 25 Msym/s | at most 10% | 0.055% | ss_cold | extracted | met |
+| Symbol errors, typical | 0 | 0 | tt | extracted | met |
+| Symbol errors, every corner | 0 | 0 | all | extracted | met |
+| Bias start-up | at most 50 ns | 17.1 ns | ss_cold | schematic | met |
+| LO buffer phase margin | at least 45 deg | 84.8 deg | ss_cold | schematic | met |
+| Bias Vgs loop phase margin | at least 45 deg | 57.8 deg | ff_hot | schematic | met |
+| Bias constant-gm loop gain (project row) | below 1 | 0.330 | ss_cold | schematic | met |
+| Trim window of the drawn core (project row, `signoff/core.toml`) | margin at least 0% | 3.38% | ss | extracted | met |
+| Model against transistor EVM | at most 2 pp | | | | not built, pending |
+| Model EVM over PRBS (stretch) | at most 8% | | | | not built |
+| Sequencer bench and reset | 0 | | | | not built, pending |
+| Sequencer flow slack and violations | | | | | not built, pending |
 
-Output power at tt is +0.72 dBm with 18% core efficiency, and the total supply power is
-11.05 mW, of which the core takes about 6.6 mW (0.1 mW over its 6.5 mW budget), the LO
-path about 4 mW and the bias 0.15 mW. The tank code
-found at 27 C is 15 at tt, 8 at ss_cold and 23 at ff_hot. The output-power and efficiency
-misses at ss, 1.62 V, 105 C and every part not built yet are listed in `signoff/pending`,
-which CI prints.
+At tt the output is +1.86 dBm with 22.3% core efficiency, and the total supply power is
+11.93 mW, of which the core takes 6.9 mW from `vddpa` and the LO path, bias and bank
+logic 5.0 mW from `vdd`. The core is 0.4 mW over its 6.5 mW budget, because the wider
+pair and switch that close the slow-hot point also let it draw more at tt. The
+tank code found at 27 C is 13 at tt, 7 at ss and 19 at ff on the extracted core. The parts
+not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
-You build nothing before simulating: the cells are SPICE and the benches run them.
+You build nothing before simulating but the core layout, which the make targets draw
+first.
 
 ```
-make sim     # typical transmit and EVM runs, figures printed, plots in build/plots
-make test    # what CI runs: the pytest suite, then signoff run signoff/wadrota.toml
+make sim          # typical transmit and EVM runs, figures printed, plots in build/plots
+make test         # what CI runs: pytest, the core layout, then both sign-off configurations
+make layout       # draw the core: build/layout/wadrota_core.gds
+make layout-plot  # redraw doc/core_layout.png from the layout
+make crossings    # shortest bench of each block at the five crossings, outside CI
 ```
 
 `make sim` writes `build/plots/constellation.png` and `build/plots/phase.png`. The copies
 under `doc/` were made by `python3 -m wadrota.plots` from the records of the `evm` run at
-tt in a `signoff run signoff/wadrota.toml` whose figures equal the table above.
+tt in the CI run of commit 35d072b.
 
 The transmit benches (`tx`, `step` and `evm`) are Python commands. Each first searches the
 tank code at 27 C and the nominal 1.8 V on a core-only deck (core, transformer, bias and
 load, with `inj` held high through a kit inverter and the LO off), then runs each
 direction as its own enable-and-lock run at the corner and prints the worse figure of
 the two. Start-up comes from a seeded trrandom current beside the 50 ohm load, sized to
-its thermal noise. The measurement code is the `wadrota` package.
+its thermal noise. `tx` also prints each direction's detuning, the lock range fitted from
+the two locks' static phases, their ratio r, and the core's average current over its
+quiescent current (`icore_ratio`). The measurement code is the `wadrota` package.
+
+## Core layout
+
+`wadrota_core` and its bank are drawn by `layout/wadrota_core.py`, a klayout.db script.
+The core is 42.8 x 121.5 um and symmetric about one vertical axis. The pair, the low-Vt
+injection switch and the tail source sit in one p-tap ring, with the pair interdigitated
+in couples and a dummy at each end of every row. The fixed 11.5 um MIM sits above the
+ring. Below it each bank bit is a mirrored pair of MIM blocks whose switch and pull
+devices sit on the axis, with the direction offset at the bottom. The tank leaves at the
+top on two 3 um metal 5 lines, and every other port is a metal 3 line on the axis,
+labelled at the bottom edge.
+
+![Drawn core](doc/core_layout.png)
+
+`signoff run signoff/core.toml` checks DRC in KLayout and Magic, LVS in netgen and the
+capacitance-only extraction (436 fF of wiring), and holds the trim window on the
+extracted core: at 27 C and 1.8 V the mean free-running frequency of the two directions
+must lie above 2.4 GHz at code 4 and below it at code 27. The margins are 7.95% at tt,
+3.38% at ss and 5.25% at ff (CI run of commit 35d072b). On the schematic core, which has
+no wiring at all, the ff margin is 0.0007%, so the code there would trim to 26 or 27
+(`signoff sim signoff/core.toml core --schematic`). A planted fault, a missing via in
+bit 2 of the bank, is caught by LVS. The extraction carries no wire resistance, and
+Magic counts metal 4 over a MIM's top plate as extra plate capacitance, so the extracted
+frequencies read about 1.5% low.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block (`step`, `bias`, `lobuf`,
+`lopath`, `biasloop`) once at each crossing of the specification's ranges, outside CI,
+through `crossings/crossings.toml`. That configuration includes `signoff/wadrota.toml`
+and adds the crossings as corners: ss at 1.62 V and 105 C with high R and C, ff at 1.62 V
+and 105 C with low and with high R and C, ss at 1.62 V and -40 C with low R and C, and ff
+at 1.98 V and 105 C with high R and C. It also holds the injection gate to its budget
+(edges of 70 ps or less, a swing of 90% of the supply or more). It takes about 5 minutes
+and 14 CPU-minutes on 8 cores and ends non-zero when a row misses. Every row is met but
+one: at ss, 1.62 V, -40 C with low R and C the bias's Vgs loop has no gain left to
+regulate with, which `signoff/pending` lists. The results are in
+`doc/design_review.rst`.
 
 ## Ports
 
@@ -103,33 +155,38 @@ its thermal noise. The measurement code is the `wadrota` package.
 
 ## Tools and packages
 
-The project needs these tools on PATH: ngspice 45, GNU make, Python 3.11 and `signoff`,
-the project's sign-off command. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. The SKY130 kit is read from `$PDK_ROOT` (sky130A).
+The project needs these tools on PATH: ngspice 45, GNU make, Magic, netgen, KLayout,
+Python 3.11 and `signoff`, the project's sign-off command. The last line of `signoff run`
+is its verdict, and only SIGNOFF PASS is signed off. The SKY130 kit is read from
+`$PDK_ROOT` (sky130A).
 
 `.ci/run` installs the Python packages in `requirements.txt` with pip: numpy, scipy,
-matplotlib, pytest and spicelib (the raw-file reader, GPL-3.0). No Debian package is
-needed beyond the tools above.
+matplotlib, klayout (the layout script's database), pytest and spicelib (the raw-file
+reader, GPL-3.0). No Debian package is needed beyond the tools above.
 
 ## CI run time
 
-CI runs the pytest suite and `signoff run signoff/wadrota.toml`, which simulates 27 bench
-runs and the planted bias fault. The minutes of each run, from one CI run on 8 cores:
+CI runs the pytest suite, draws the core and runs `signoff run` on `signoff/core.toml` and
+`signoff/wadrota.toml`. The CI run of commit 35d072b took 15.7 minutes on 8 cores from a
+fresh clone with an empty HOME, and 96.5 CPU-minutes in all. The transmit benches print
+their own CPU time (`cpu_min`, the bench and its ngspice runs). The deck benches are one
+ngspice run each, whose wall time equals its CPU time.
 
-| Bench | Runs | Minutes each | Minutes in all |
+| Bench | Runs | CPU minutes each | CPU minutes in all |
 |---|---|---|---|
-| `tx` | 7 | 9.7 to 11.9 | 72.8 |
-| `step` | 11 | 3.4 to 5.1 | 47.0 |
-| `evm` | 3 | 6.5 to 7.1 | 20.3 |
-| `bias` | 3 | 0.1 | 0.2 |
+| `tx` | 7 | 6.7 to 7.6 | 49.2 |
+| `step` | 11 | 2.2 to 2.8 | 28.4 |
+| `evm` | 3 | 4.8 to 5.2 | 14.9 |
+| `core` (`signoff/core.toml`) | 3 | 0.8 to 0.9 | 2.5 |
 | `lobuf` | 3 | 0.2 | 0.6 |
+| `bias` | 3, and 3 for the planted fault | 0.05 | 0.3 |
+| `biasloop` | 3 | 0.02 | 0.05 |
 
-That run took 21.6 minutes from a fresh clone with an empty HOME, 140 CPU-minutes in all.
-The minutes of each run are its wall time with eight runs sharing the machine, which is
-close to its CPU time because ngspice runs on one thread.
+DRC, LVS, extraction and the planted layout fault take under a minute together.
 
 ## Documents
 
 - `doc/design_review.rst`: the review table of failing cases, with the tail current over
-  temperature and the LO path edges and power.
+  temperature, the LO path edges and power, the detuning against the lock range, the
+  time-step comparison and the crossings.
 - `doc/failures.rst`: design failures met, with cause and fix.
