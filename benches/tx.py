@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from wadrota import adler, drift_and_slips, lock_time, power_figures, read_raw, sim, transmit, trim, worst_of
+from wadrota import adler, drift_and_slips, lock_time, mean_product, power_figures, read_raw, sim, transmit, trim, worst_of
 
 STOP_S = 510e-9
 DRIFT_SPAN_S = 400e-9
@@ -76,8 +76,8 @@ def quiescent_deck(corner, code):
 def quiescent_current(corner, code):
     raw = sim.run(corner, "tx_quiescent", quiescent_deck(corner, code))
     waves = read_raw(raw, required=("time", "i(vddpa)"))
-    keep = waves.time >= QUIESCENT_STOP_S - QUIESCENT_SPAN_S
-    current = -np.trapezoid(waves["i(vddpa)"][keep], waves.time[keep]) / np.ptp(waves.time[keep])
+    stop = waves.time[-1]
+    current = -mean_product(waves.time, waves["i(vddpa)"], 1.0, stop - QUIESCENT_SPAN_S, stop)
     print(f"  quiescent tail current {current * 1e3:.3f} mA", flush=True)
     return current
 

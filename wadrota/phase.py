@@ -86,8 +86,9 @@ def lock_time(
     amplitude is at least `min_amplitude` volts (a dead output has a steady
     phase of zero). The phase band is kept under half the 5 degree drift
     allowance, so that a phase still settling towards its lock is not called
-    locked and its settling is not counted as drift. Returns math.inf when no dwell inside the record qualifies.
-    The output may still slip after lock, which drift_and_slips reports.
+    locked and its settling is not counted as drift. Returns math.inf when no
+    dwell inside the record qualifies. The output may still slip after lock,
+    which drift_and_slips reports.
     """
     time, values = check_record(time, values)
     if time[-1] < enable_time + dwell:
