@@ -22,20 +22,30 @@ module wadrota_adler #(
     real detuning;
     real adler;
     logic pol_late;
+    logic pol_known = 1'b0;
 
     // injection path delay from pol to the tail
     assign #(DELAY_PS) pol_late = pol;
 
-    // start in the lock of the selected direction
+    // start in the lock of the selected direction, and relock when dir changes
+    function automatic void relock();
+        detuning = dir ? -DETUNING1 : DETUNING0;
+        phase = lock_point + 0.5 * $asin(detuning / LOCK_RANGE);
+        amplitude = 1.0 - SHARE + SHARE * $cos(2.0 * (phase - lock_point));
+    endfunction
+
     initial begin
         lock_point = 0.0;
-        detuning = dir ? -DETUNING1 : DETUNING0;
-        phase = 0.5 * $asin(detuning / LOCK_RANGE);
-        amplitude = 1.0 - SHARE + SHARE * $cos(2.0 * phase);
+        relock();
     end
 
+    always @(dir) relock();
+
     // each flip moves the injection's lock point by a quadrant
-    always @(pol_late) lock_point = lock_point + PI / 2.0;
+    always @(pol_late) begin
+        if (pol_known) lock_point = lock_point + PI / 2.0;
+        pol_known = !$isunknown(pol_late);
+    end
 
     // Adler's equation for the divider, and the envelope's lag
     always #(STEP_PS) begin
