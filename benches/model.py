@@ -1,8 +1,8 @@
 """Phase model bench"""
 
-import numpy as np
+import math
 
-from wadrota import PATTERN, SYMBOL_PERIOD, adler, lock_evm, model, symbol_schedule, transmit, trim
+from wadrota import PATTERN, SYMBOL_PERIOD, NotLockedError, adler, lock_evm, model, symbol_schedule, transmit, trim
 
 BLOCK_FLIPS = (60e-9, 70e-9)
 BLOCK_STOP = 80e-9
@@ -17,9 +17,14 @@ PRBS_PERIOD = 20e-9
 def block_run(corner, code, direction):
     """One lock with two flips, and the free-running frequency, at the corner's own supply and temperature."""
     waves, output = transmit.run(corner, code, direction, BLOCK_FLIPS, BLOCK_STOP, "model")
-    phase = adler.static_phase(waves.time, output, STATIC_START, BLOCK_FLIPS[0])
     free = trim.free_frequency(corner, code, direction, FREE_SETTLE_S, FREE_STOP_S, stem="free")
-    print(f"  dir {direction}: static phase {phase:.2f} deg, free running {free / 1e9:.4f} GHz", flush=True)
+    try:
+        phase = adler.static_phase(waves.time, output, STATIC_START, BLOCK_FLIPS[0])
+    except NotLockedError as error:
+        print(f"  dir {direction}: {error}", flush=True)
+        phase = None
+    else:
+        print(f"  dir {direction}: static phase {phase:.2f} deg, free running {free / 1e9:.4f} GHz", flush=True)
     return (direction, waves.time, output, BLOCK_FLIPS), phase, adler.detuning(free, direction)
 
 
@@ -49,6 +54,12 @@ def measure(corner, code, direction):
 
 def combine(corner, code, results):
     (record0, phase0, detuning0), (record1, phase1, detuning1) = results
+
+    # A direction that never locks has its detuning beyond the lock range, so r is over 1
+    # and no model can be fitted; the rows that need one then go without a figure.
+    if phase0 is None or phase1 is None:
+        print("  no lock in at least one direction, so no lock range and no model", flush=True)
+        return {"r_max": math.inf, "locked_directions": (phase0 is not None) + (phase1 is not None)}
 
     # detuning and lock range
     span = adler.lock_range(phase0, phase1, detuning0, detuning1)

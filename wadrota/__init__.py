@@ -1,7 +1,7 @@
 """Wadrota measurements"""
 
 from .envelope import F_OUT, direction_sign, envelope, period_grid, phase_deg, wrap_deg
-from .errors import MeasurementError, RawFileError
+from .errors import MeasurementError, NotLockedError, RawFileError
 from .evm import (
     PATTERN,
     SYMBOL_PERIOD,

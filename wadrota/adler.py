@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .envelope import F_OUT, check_record, direction_sign, envelope, period_grid, wrap_deg
-from .errors import MeasurementError
+from .errors import MeasurementError, NotLockedError
 
 STEADY_DEG = 5.0
 
@@ -39,7 +39,7 @@ def static_phase(time, values, start, stop, frequency=F_OUT):
     mean = np.mean(points)
     spread = wrap_deg(np.degrees(np.angle(points)) - np.degrees(np.angle(mean)))
     if np.max(np.abs(spread)) > STEADY_DEG:
-        raise MeasurementError(
+        raise NotLockedError(
             f"phase moves {np.ptp(spread):.1f} deg over {start:.6g} s to {stop:.6g} s, so the output is not locked"
         )
     return float(np.degrees(np.angle(mean)))

@@ -12,3 +12,7 @@ class RawFileError(MeasurementError):
         super().__init__(f"{path}: {problem}")
         self.path = path
         self.problem = problem
+
+
+class NotLockedError(MeasurementError):
+    """An output that should be locked to the injection is not."""
