@@ -1,12 +1,29 @@
 """Phase model bench"""
 
-import math
+from dataclasses import dataclass
 
-from wadrota import PATTERN, SYMBOL_PERIOD, NotLockedError, adler, lock_evm, model, symbol_schedule, transmit, trim
+import numpy as np
+
+from wadrota import (
+    PATTERN,
+    SYMBOL_PERIOD,
+    MeasurementError,
+    NotLockedError,
+    adler,
+    envelope,
+    lock_evm,
+    model,
+    period_grid,
+    symbol_schedule,
+    transmit,
+    trim,
+)
 
 BLOCK_FLIPS = (60e-9, 70e-9)
 BLOCK_STOP = 80e-9
 STATIC_START = 40e-9
+BEAT_START = 20e-9
+MIN_OUTPUT_V = 0.05
 FREE_SETTLE_S = 40e-9
 FREE_STOP_S = 60e-9
 MODEL_START = 10e-9
@@ -14,18 +31,33 @@ PRBS_SYMBOLS = 127
 PRBS_PERIOD = 20e-9
 
 
+@dataclass
+class BlockRun:
+    record: tuple
+    detuning: float
+    phase: float | None = None
+    beat: float | None = None
+
+
 def block_run(corner, code, direction):
     """One lock with two flips, and the free-running frequency, at the corner's own supply and temperature."""
     waves, output = transmit.run(corner, code, direction, BLOCK_FLIPS, BLOCK_STOP, "model")
     free = trim.free_frequency(corner, code, direction, FREE_SETTLE_S, FREE_STOP_S, stem="free")
+    run = BlockRun((direction, waves.time, output, BLOCK_FLIPS), adler.detuning(free, direction))
+
+    # refuse a core that has not started, whose phase means nothing
+    swing = np.mean(np.abs(envelope(waves.time, output, period_grid(STATIC_START, BLOCK_FLIPS[0]))))
+    if swing < MIN_OUTPUT_V:
+        raise MeasurementError(f"dir {direction}: {swing * 1e3:.1f} mV at the output before the flips, so the core has not started")
     try:
-        phase = adler.static_phase(waves.time, output, STATIC_START, BLOCK_FLIPS[0])
+        run.phase = adler.static_phase(waves.time, output, STATIC_START, BLOCK_FLIPS[0])
     except NotLockedError as error:
         print(f"  dir {direction}: {error}", flush=True)
-        phase = None
+        run.beat = adler.beat_detuning(waves.time, output, BEAT_START, BLOCK_FLIPS[0])
+        print(f"  dir {direction}: beat {100 * run.beat:.3f}% of 2.4 GHz, free running {free / 1e9:.4f} GHz", flush=True)
     else:
-        print(f"  dir {direction}: static phase {phase:.2f} deg, free running {free / 1e9:.4f} GHz", flush=True)
-    return (direction, waves.time, output, BLOCK_FLIPS), phase, adler.detuning(free, direction)
+        print(f"  dir {direction}: static phase {run.phase:.2f} deg, free running {free / 1e9:.4f} GHz", flush=True)
+    return run
 
 
 def model_evm(compiled, direction, indices, symbol_period, stem):
@@ -48,34 +80,39 @@ def transistor_evm(corner, code, direction):
     return ends, early
 
 
-def measure(corner, code, direction):
-    return block_run(corner, code, direction)
+def combine(corner, code, runs):
+    detuning0, detuning1 = runs[0].detuning, runs[1].detuning
 
+    def ratios(span):
+        return {
+            "detuning0_pct": 100 * detuning0,
+            "detuning1_pct": 100 * detuning1,
+            "lock_range_pct": 100 * span,
+            "r0": detuning0 / span,
+            "r1": detuning1 / span,
+            "r_max": max(detuning0, detuning1) / span,
+            "r_min": min(detuning0, detuning1) / span,
+        }
 
-def combine(corner, code, results):
-    (record0, phase0, detuning0), (record1, phase1, detuning1) = results
-
-    # A direction that never locks has its detuning beyond the lock range, so r is over 1
-    # and no model can be fitted; the rows that need one then go without a figure.
-    if phase0 is None or phase1 is None:
-        print("  no lock in at least one direction, so no lock range and no model", flush=True)
-        return {"r_max": math.inf, "locked_directions": (phase0 is not None) + (phase1 is not None)}
+    # A direction that does not lock gives the lock range by its beat, and no model can be
+    # fitted, so the rows that need one go without a figure.
+    beats = [
+        adler.lock_range_from_beat(run.detuning, run.beat, direction)
+        for direction, run in enumerate(runs)
+        if run.phase is None
+    ]
+    if beats:
+        span = sum(beats) / len(beats)
+        print(f"  lock range {100 * span:.3f}% from the beat, so no model", flush=True)
+        return {**ratios(span), "locked_directions": 2 - len(beats)}
 
     # detuning and lock range
-    span = adler.lock_range(phase0, phase1, detuning0, detuning1)
-    figures = {
-        "detuning0_pct": 100 * detuning0,
-        "detuning1_pct": 100 * detuning1,
-        "lock_range_pct": 100 * span,
-        "r0": detuning0 / span,
-        "r1": detuning1 / span,
-        "r_max": max(detuning0, detuning1) / span,
-        "r_min": min(detuning0, detuning1) / span,
-    }
+    span = adler.lock_range(runs[0].phase, runs[1].phase, detuning0, detuning1)
+    figures = ratios(span)
     print(f"  lock range {100 * span:.3f}%, r {figures['r0']:.3f} and {figures['r1']:.3f}", flush=True)
 
     # delay, envelope and the lock range of the settling, from the flips
-    fit = model.fit_flips([record0, record1], detuning0, detuning1, span)
+    fit = model.fit_flips([run.record for run in runs], detuning0, detuning1, span)
     ratio = model.check_settling(fit, span)
     print(
         f"  flips: delay {fit.delay_s * 1e12:.0f} ps, envelope {fit.tau_s * 1e12:.0f} ps, share {fit.share:.3f}, "
@@ -127,4 +164,4 @@ def combine(corner, code, results):
 
 
 if __name__ == "__main__":
-    transmit.bench_main("model", measure, combine)
+    transmit.bench_main("model", block_run, combine)

@@ -7,7 +7,7 @@ import pytest
 
 from synthetic import carrier, ramps_at, time_grid
 from wadrota import MeasurementError
-from wadrota.adler import detuning, lock_range, phase_difference, static_phase
+from wadrota.adler import beat_detuning, detuning, lock_range, lock_range_from_beat, phase_difference, static_phase
 
 SPAN = 0.065
 ADVANCE = 0.021
@@ -88,3 +88,36 @@ def test_difference_beyond_the_widest_detuning_is_refused():
 def test_garbled_inputs_are_refused(inputs):
     with pytest.raises(MeasurementError):
         lock_range(*inputs)
+
+
+def slipping(detuning_value, span, stop=120e-9, step=1e-12):
+    """Output phase in degrees of a divider outside its lock, by Euler steps of Adler's equation."""
+    time = np.arange(0.0, stop, step)
+    phase = np.empty_like(time)
+    theta = 0.3
+    for number in range(time.size):
+        phase[number] = theta
+        theta += step * 2 * np.pi * 2.4e9 * (detuning_value - span * np.sin(2 * theta))
+    return time, np.degrees(phase)
+
+
+@pytest.mark.parametrize("direction, sign", [(0, 1), (1, -1)])
+def test_lock_range_is_read_from_the_beat(direction, sign):
+    detuning_value, span = 0.03, 0.025
+    print(f"dir {direction}: slipping with detuning {detuning_value} and lock range {span}")
+    time, phase = slipping(sign * detuning_value, span)
+    beat = beat_detuning(time, carrier(time, phase), 10e-9, 119e-9)
+    assert beat == pytest.approx(sign * math.sqrt(detuning_value**2 - span**2), rel=0.02)
+    assert lock_range_from_beat(detuning_value, beat, direction) == pytest.approx(span, rel=0.02)
+
+
+def test_beat_of_a_lock_is_refused():
+    time = time_grid(60e-9)
+    with pytest.raises(MeasurementError, match="slip"):
+        beat_detuning(time, carrier(time, 20.0), 10e-9, 60e-9)
+
+
+@pytest.mark.parametrize("beat, direction", [(-0.01, 0), (0.01, 1), (0.04, 0), (math.nan, 0)])
+def test_impossible_beats_are_refused(beat, direction):
+    with pytest.raises(MeasurementError):
+        lock_range_from_beat(0.03, beat, direction)

@@ -127,3 +127,19 @@ def test_prbs7_has_its_period_and_balance():
 def test_parameters_outside_the_lock_are_refused():
     with pytest.raises(MeasurementError, match="outside the lock range"):
         model.Parameters(0.07, 0.02, 0.06, 0.2e-9, 0.5e-9, 0.1).check()
+
+
+def test_parameters_are_read_back(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text(TRUE.text())
+    read = model.Parameters.read(path)
+    for name in ("detuning0", "detuning1", "lock_range", "delay_s", "tau_s", "share"):
+        assert getattr(read, name) == pytest.approx(getattr(TRUE, name), rel=1e-8)
+
+
+@pytest.mark.parametrize("text", ["", "detuning0 = 0.01\n", TRUE.text().replace("share = ", "share = x")])
+def test_garbled_parameters_are_refused(tmp_path, text):
+    path = tmp_path / "parameters.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        model.Parameters.read(path)

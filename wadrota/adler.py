@@ -45,6 +45,44 @@ def static_phase(time, values, start, stop, frequency=F_OUT):
     return float(np.degrees(np.angle(mean)))
 
 
+def beat_detuning(time, values, start, stop, frequency=F_OUT):
+    """Mean output frequency offset, as a signed fraction, of an output that slips against the injection.
+
+    The injection-referred phase repeats every 180 degrees of output phase, so the mean is
+    taken between the first and last crossings of one level by the output phase modulo 180,
+    over whole slips, because the phase turns unevenly within each one.
+    """
+    time, values = check_record(time, values)
+    samples = period_grid(start, stop, frequency)
+    if samples.size < 2:
+        raise MeasurementError(f"window {start:.6g} s to {stop:.6g} s holds no two output periods")
+    phase = np.unwrap(np.angle(envelope(time, values, samples)))
+
+    # count 180 degree slips from half a slip after the start
+    slips = np.floor((phase - phase[0]) / np.pi + 0.5)
+    changes = np.nonzero(np.diff(slips))[0] + 1
+    if changes.size < 2:
+        raise MeasurementError(f"fewer than one whole slip over {start:.6g} s to {stop:.6g} s")
+    turns = slips[changes[-1]] - slips[changes[0]]
+    span = samples[changes[-1]] - samples[changes[0]]
+    return float(turns / (2 * frequency * span))
+
+
+def lock_range_from_beat(detuning_value, beat, direction):
+    """Output lock range of a direction that does not lock, from its detuning and its beat.
+
+    Outside the lock, Adler's equation gives a mean offset of sqrt(d^2 - L^2), so
+    L = sqrt(d^2 - beat^2), below d.
+    """
+    if not (math.isfinite(detuning_value) and math.isfinite(beat)) or detuning_value <= 0:
+        raise MeasurementError(f"detuning {detuning_value!r} and beat {beat!r} cannot give a lock range")
+    if direction_sign(direction) * beat <= 0:
+        raise MeasurementError(f"dir {direction} slips the wrong way, by {100 * beat:.3f}%")
+    if abs(beat) >= detuning_value:
+        raise MeasurementError(f"a beat of {100 * abs(beat):.3f}% is not below the detuning {100 * detuning_value:.3f}%")
+    return math.sqrt(detuning_value**2 - beat**2)
+
+
 def phase_difference(detuning_advance, detuning_lag, lock_range):
     """Output phase in degrees between the two directions' locks, by Adler's equation for a divider."""
     ratios = np.array([detuning_advance, detuning_lag]) / lock_range

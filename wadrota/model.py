@@ -64,6 +64,26 @@ class Parameters:
     def text(self):
         return "".join(f"{field.name} = {getattr(self, field.name):.9g}\n" for field in fields(self))
 
+    @classmethod
+    def read(cls, path):
+        """Parameters as a model run wrote them."""
+        path = Path(path)
+        if not path.is_file():
+            raise MeasurementError(f"model parameters {path} not found")
+        values = {}
+        for line in path.read_text().splitlines():
+            name, equals, value = line.partition("=")
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise MeasurementError(f"{path}: cannot read {line!r}") from None
+            if not equals:
+                raise MeasurementError(f"{path}: cannot read {line!r}")
+        names = [field.name for field in fields(cls)]
+        if sorted(values) != sorted(names):
+            raise MeasurementError(f"{path}: holds {sorted(values)}, not {names}")
+        return cls(**values).check()
+
     def check(self):
         values = [getattr(self, field.name) for field in fields(self)]
         if not all(math.isfinite(value) for value in values):
@@ -140,12 +160,31 @@ def carrier(time, phase, amplitude, step=CARRIER_STEP, frequency=F_OUT):
     return grid, values
 
 
-def _normalised(time, values, samples, reference):
+def normalised(time, values, samples, reference):
+    """Envelope at the samples over the mean envelope at the reference times, and that mean."""
     points = envelope(time, values, samples)
     base = np.mean(envelope(time, values, reference))
     if abs(base) == 0:
         raise MeasurementError("no output before the first flip")
     return points / base, base
+
+
+def flip_envelope(parameters, direction, flip_times, samples, reference, base_phase):
+    """The model's normalised envelope at the samples, measured as a record's would be."""
+    start = reference[0] - 2 / F_OUT - 1e-9
+    time, phase, amplitude = trajectory(parameters, direction, flip_times, start, samples[-1] + 1e-10)
+
+    # Put the model's lock where the record's is, since the envelope's image term depends on it
+    phase = phase + base_phase - lock_offset(parameters.signed_detuning(direction), parameters.lock_range)
+    grid, values = carrier(time, phase, amplitude)
+    return normalised(grid, values, samples, reference)[0]
+
+
+def flip_samples(flip_times):
+    """Sample times around each flip, and the reference times of the lock before the first."""
+    samples = np.concatenate([t + np.arange(-FIT_BEFORE, FIT_AFTER, FIT_SPACING) for t in flip_times])
+    reference = flip_times[0] - np.linspace(REFERENCE_SPAN, FIT_BEFORE, 20)
+    return samples, reference
 
 
 def fit_flips(records, detuning0, detuning1, lock_range):
@@ -166,22 +205,15 @@ def fit_flips(records, detuning0, detuning1, lock_range):
             raise MeasurementError(f"dir {direction} record has no flip")
         if flip_times[0] - REFERENCE_SPAN - 2 / F_OUT < time[0] or flip_times[-1] + FIT_AFTER > time[-1]:
             raise MeasurementError(f"dir {direction} record does not cover its flips and the lock before them")
-        samples = np.concatenate([t + np.arange(-FIT_BEFORE, FIT_AFTER, FIT_SPACING) for t in flip_times])
-        reference = flip_times[0] - np.linspace(REFERENCE_SPAN, FIT_BEFORE, 20)
-        measured, base = _normalised(time, output, samples, reference)
+        samples, reference = flip_samples(flip_times)
+        measured, base = normalised(time, output, samples, reference)
         prepared.append((direction, flip_times, samples, reference, measured, np.angle(base)))
 
     def residuals(delay, tau, share, span):
         parameters = Parameters(detuning0, detuning1, span, delay, tau, share)
         errors = []
         for direction, flip_times, samples, reference, measured, base_phase in prepared:
-            start = reference[0] - 2 / F_OUT - 1e-9
-            time, phase, amplitude = trajectory(parameters, direction, flip_times, start, samples[-1] + 1e-10)
-
-            # Put the model's lock where the record's is, since the envelope's image term depends on it
-            phase = phase + base_phase - lock_offset(parameters.signed_detuning(direction), span)
-            grid, values = carrier(time, phase, amplitude)
-            error = _normalised(grid, values, samples, reference)[0] - measured
+            error = flip_envelope(parameters, direction, flip_times, samples, reference, base_phase) - measured
             errors.extend([error.real, error.imag])
         return np.concatenate(errors)
 
