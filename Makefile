@@ -4,21 +4,34 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/wadrota.toml
 CORE := signoff/core.toml
-EVM_RUN := build/signoff/wadrota.sim.evm/spec/evm/tt
+SIM_OUT := build/sim/main
+EVM_RUN := $(SIM_OUT)/spec/evm/tt
+MODEL_RUN ?= build/signoff/wadrota/spec/model/tt
+VALUES ?= build/signoff/wadrota/spec/values.csv
 CROSSINGS := crossings/crossings.toml
 CROSSINGS_BENCHES := step bias lobuf lopath biasloop
 CROSSINGS_CORNERS := ss_105c_1v62_rchigh,ff_105c_1v62_rclow,ff_105c_1v62_rchigh,ss_m40c_1v62_rclow,ff_105c_1v98_rchigh
 
-.PHONY: sim plots test pytest signoff layout layout-plot crossings clean
+.PHONY: sim plots spectrum corner-plot test pytest signoff layout layout-plot crossings clean
 
-# typical transmit run with its plots
+# typical transmit at 27 C and its EVM record, with progress, then the plots
 sim: layout
-	$(SIGNOFF) sim $(CONFIG) tx --corner tt
-	$(SIGNOFF) sim $(CONFIG) evm --corner tt
+	rm -rf $(SIM_OUT) && mkdir -p build/sim
+	$(SIGNOFF) sim $(CONFIG) tx evm --corner tt --at temp=27 -j 2 --out $(SIM_OUT) > $(SIM_OUT).log 2>&1 & \
+	pid=$$!; PYTHONPATH=. $(PYTHON) -m wadrota.follow $(SIM_OUT) $$pid; \
+	wait $$pid; status=$$?; cat $(SIM_OUT).log; exit $$status
 	$(MAKE) plots
 
 plots:
 	PYTHONPATH=. $(PYTHON) -m wadrota.plots $(EVM_RUN) build/plots
+
+# one flip against the transistors, and the model's spectrum, from a model run at tt
+spectrum:
+	PYTHONPATH=. $(PYTHON) -m wadrota.model_plots $(MODEL_RUN) build/plots
+
+# output power and efficiency at every corner, from a sign-off run
+corner-plot:
+	PYTHONPATH=. $(PYTHON) -m wadrota.corner_plots $(VALUES) build/plots/power.png
 
 # core layout and its picture
 layout:

@@ -255,6 +255,31 @@ the extracted core with the LO path and the bias as schematics.
        the free-running frequencies at the corner, and prints d, L and r for each
        direction. r is 0.20 to 0.54 at every corner and temperature end (table below).
      - ``tx`` bench, ``tests/test_adler.py``.
+   * - P3
+     - A model amplitude equal to the cosine of the injection-referred phase swings from
+       +0.81 to -0.81 at a flip, and a restoring term in sin(theta) has one lock per
+       output cycle, so the spectrum would show the model and not the circuit.
+     - Serious
+     - ``model/wadrota_adler.sv`` integrates d(theta)/dt = 2 pi f0 (d - L sin(2 (theta -
+       theta_lock))) in 1 ps steps, and the amplitude lags its target 1 - s + s cos(2
+       (theta - theta_lock)) with the envelope time constant, so a flip never steps it.
+       The pure cosine target drove the envelope through zero (``doc/failures.rst``), so
+       the target carries the injection share s, fitted to the dip of the flips. One
+       flip of each direction on the model is compared with the transistors in
+       ``doc/flip.png`` before the spectrum is drawn.
+     - ``tests/test_model.py`` (a flip turns one quadrant in the selected direction and
+       never steps the envelope). ``model_agreement`` row. ``make spectrum``.
+   * - P4
+     - A weak transmission gate moves no fitted figure, so a model with hard-coded
+       constants would pass the same planted fault.
+     - Serious
+     - The ``model`` bench fits d, L and r at every corner from its own block runs, and
+       the project rows ``model_r_max`` (at most 0.6) and ``model_r_min`` (at least
+       0.15) hold r. The planted fault gives the injection driver's last stage a quarter
+       of its width. At tt it lowers the static lock range from 6.04% to 4.80% and
+       raises r from 0.37 to 0.46, and at ss_cold the core does not start, so the bench
+       finds no lock range there and ``model_r_max`` fails.
+     - ``weak_driver`` fault in ``signoff/wadrota.toml``.
    * - P5
      - (a) The model runs bring CI over its budget. (b) A time-step comparison on EVM at
        symbol ends accepts anything. (c) A 70 ps edge can belong to a gate that never

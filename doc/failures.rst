@@ -149,6 +149,29 @@ start of the first 20 ns that hold within a phase band and 10% of their own mean
 drift window after it can see a slip. The band was 5 degrees and is now 2 (see the drift
 entry under Core and tank).
 
+Phase model
+-----------
+
+**Model EVM 2.7 points off the transistors.** The first model took its lock range from
+the static phase difference of the two directions' locks (6.04% at tt) and fitted only the
+injection delay, the envelope time constant and the injection share to the flips of the
+block runs. It settled more slowly than the transistors: 2 ns after each symbol's last
+flip it gave 18.29% and 14.38% EVM against 15.61% and 13.15%, a gap of 2.68 points
+against a limit of 2 (``signoff sim signoff/wadrota.toml model --corner tt``, commit
+59637c9 with the model bench uncommitted). Fitting the lock range of the settling
+freely gave 7.55% at tt, 25% above the static one, so the divider restores its phase
+faster after a flip than the sine law with the static lock range predicts. The model now
+takes its lock range from the settling of the flips, fitted together with the other three,
+and holds it within a factor of 1.5 of the static one. That gave 15.24% and 12.00%, a gap of
+1.15 points (same command, commit f63587b). r stays on the static lock range, because both
+ends of its window are about the static lock.
+
+**Amplitude through zero.** With the amplitude target taken as the cosine of the
+injection-referred phase alone, a flip drove the target to -1, and the envelope through a
+0.55 ns lag fell through zero and flipped its phase, while the transistors' envelope dips
+to about 0.7 of its locked value (scratch comparison of one flip at tt). The target is now
+1 - s + s cos(2 (theta - theta_lock)), with the injection share s fitted to the dip.
+
 Run time
 --------
 

@@ -1,6 +1,8 @@
 """Model plots: one flip against the transistors, and the spectrum against transition time"""
 
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -65,7 +67,7 @@ def flip_comparison(run_folder, out):
 def spectrum(run_folder, out):
     """Spectrum of the model's output over a PRBS at 25 Msym/s, for several flip spacings."""
     parameters = model.Parameters.read(Path(run_folder) / "model_parameters.txt")
-    work = out / "spectrum_runs"
+    work = Path(tempfile.mkdtemp(prefix="wadrota_spectrum_"))
     compiled = model.compile_model(work, parameters)
     indices = model.prbs7(SPECTRUM_SYMBOLS)
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
@@ -91,6 +93,7 @@ def spectrum(run_folder, out):
         relative = 10 * np.log10(density / np.max(density))
         axes.plot(frequency / 1e6, relative, label=label, linewidth=0.8)
 
+    shutil.rmtree(work)
     axes.set(xlim=(-400, 400), ylim=(-70, 3), xlabel=f"offset from {F_OUT / 1e9:g} GHz (MHz)", ylabel="PSD (dB from peak)")
     axes.legend(fontsize=7)
     axes.grid(True, alpha=0.3)
