@@ -9,7 +9,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSINGS_BENCHES := step bias lobuf lopath biasloop
 CROSSINGS_CORNERS := ss_105c_1v62_rchigh,ff_105c_1v62_rclow,ff_105c_1v62_rchigh,ss_m40c_1v62_rclow,ff_105c_1v98_rchigh
 
-.PHONY: sim plots test pytest signoff layout layout-plot crossings clean
+.PHONY: sim plots test pytest signoff layout layout-plot flow crossings clean
 
 # typical transmit run with its plots
 sim: layout
@@ -26,6 +26,10 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/wadrota_core.gds doc/core_layout.png
+
+# sequencer through the stock OpenROAD flow
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/sim/flow
 
 # what CI runs
 test: pytest layout signoff
