@@ -1,8 +1,11 @@
 """Transmit bench"""
 
+import os
+from functools import cache
+
 import numpy as np
 
-from wadrota import adler, drift_and_slips, lock_time, mean_product, power_figures, read_raw, sim, transmit, trim, worst_of
+from wadrota import MeasurementError, adler, drift_and_slips, lock_time, logic, mean_product, power_figures, read_raw, sim, transmit, trim, worst_of
 
 STOP_S = 510e-9
 DRIFT_SPAN_S = 400e-9
@@ -11,10 +14,20 @@ FREE_SETTLE_S = 40e-9
 FREE_STOP_S = 60e-9
 QUIESCENT_STOP_S = 100e-9
 QUIESCENT_SPAN_S = 20e-9
+SEQUENCER_CORNER = "tt"
+
+
+@cache
+def sequencer(workdir):
+    """The synthesized sequencer at the corner of the power row; the other corners leave it out to save CPU."""
+    if os.environ.get("SIGNOFF_CORNER") != SEQUENCER_CORNER:
+        return None
+    return logic.synthesize(workdir / "sequencer")
 
 
 def measure(corner, code, direction):
-    waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", save_pair=True)
+    netlist = sequencer(corner.workdir)
+    waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", save_pair=True, sequencer=netlist)
     time = waves.time
 
     # lock, then drift and slips over the next 400 ns
@@ -33,6 +46,8 @@ def measure(corner, code, direction):
         "vddpa": (waves["v(vddpa)"], waves["i(vddpa)"]),
         "vdd": (waves["v(vdd)"], waves["i(vdd)"]),
     }
+    if netlist is not None:
+        supplies["vseq"] = (waves["v(vseq)"], waves["i(vseq)"])
     power = power_figures(time, output, supplies, "vddpa", STOP_S)
 
     # pair drain-source peak over the locked part
@@ -48,6 +63,8 @@ def measure(corner, code, direction):
         "vds_peak_v": float(vds),
         "core_ma": power.core_mw / corner.vdd,
     }
+    if netlist is not None:
+        figures["seq_mw"] = sequencer_power(time, waves, power, corner.vdd)
     print(f"  dir {direction}: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()), flush=True)
 
     # static lock phase and free-running frequency at this corner, for the lock range
@@ -55,6 +72,15 @@ def measure(corner, code, direction):
     free = trim.free_frequency(corner, code, direction, FREE_SETTLE_S, FREE_STOP_S, stem="free")
     print(f"  dir {direction}: static phase {phase:.2f} deg, free running {free / 1e9:.4f} GHz", flush=True)
     return figures, phase, adler.detuning(free, direction)
+
+
+def sequencer_power(time, waves, power, vdd):
+    """The sequencer's own supply power, once its idle pol is shown to stay put."""
+    pol = waves["v(pol)"][time > transmit.RESET_RELEASE_S + transmit.CLOCK_PERIOD_S]
+    if np.ptp(pol) > vdd / 2:
+        raise MeasurementError(f"pol swung {np.ptp(pol):.3g} V with symbol 00, so the sequencer did not idle")
+    print(f"  sequencer {power.supplies_mw['vseq'] * 1e3:.2f} uW, pol held within {np.ptp(pol) * 1e3:.1f} mV", flush=True)
+    return power.supplies_mw["vseq"]
 
 
 def quiescent_deck(corner, code):
@@ -85,7 +111,10 @@ def quiescent_current(corner, code):
 def combine(corner, code, results):
     (advance, phase_advance, detuning_advance), (lag, phase_lag, detuning_lag) = results
     core_ma = min(advance.pop("core_ma"), lag.pop("core_ma"))
+    seq_mw = [figures.pop("seq_mw") for figures in (advance, lag) if "seq_mw" in figures]
     figures = worst_of(advance, lag)
+    if seq_mw:
+        figures["seq_mw"] = max(seq_mw)
 
     # lock range from the two static phases, and each direction's detuning over it
     span = adler.lock_range(phase_advance, phase_lag, detuning_advance, detuning_lag)

@@ -99,6 +99,13 @@ def driven_pin(node, points, vdd):
     return f"v_{node} {node}_src 0 pwl({pwl})\nr_{node} {node}_src {node} 100\n"
 
 
+def clock_pin(node, period, vdd, delay, edge_s=100e-12):
+    """A square clock fed through 100 ohm, first rising edge at `delay`, 100 ps edges."""
+    high = period / 2 - edge_s
+    pulse = f"pulse(0 {vdd:.4g} {delay:.6g} {edge_s:.4g} {edge_s:.4g} {high:.6g} {period:.6g})"
+    return f"v_{node} {node}_src 0 {pulse}\nr_{node} {node}_src {node} 100\n"
+
+
 def static_pin(node, level, vdd):
     return f"v_{node} {node}_src 0 {vdd * level:.4g}\nr_{node} {node}_src {node} 100\n"
 

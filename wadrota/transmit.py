@@ -16,11 +16,37 @@ LO_PEAK_V = 0.3
 MAX_STEP_S = 10e-12
 SAVED = ("v(rf_p)", "v(rf_n)", "v(vddpa)", "i(vddpa)", "v(vdd)", "i(vdd)")
 PAIR = ("v(xtx.outp)", "v(xtx.outn)", "v(xtx.xcore.cs)")
+SEQUENCER = ("v(vseq)", "i(vseq)", "v(pol)")
+CLOCK_PERIOD_S = 5e-9
+RESET_RELEASE_S = 1e-9
+SEQUENCER_PINS = ("clk", "rst_n", "en", "dir", "sym1", "sym0", "pol")
 
 
-def deck(corner, code, direction, flips, stop, title, save_pair=False):
-    """Deck of the whole transmitter: LO through 50 ohm, pins through 100 ohm, 50 ohm load."""
+def sequencer_lines(sequencer, vdd):
+    """The synthesized sequencer on its own supply, clocked at 200 MHz, idling on symbol 00."""
+    nets = {"vdd": "vseq", "vss": "0"}
+    if sorted(sequencer.ports) != sorted((*SEQUENCER_PINS, *nets)):
+        raise MeasurementError(f"{sequencer.path}: ports {' '.join(sequencer.ports)} are not those of the bench")
+    pins = " ".join(nets.get(port, port) for port in sequencer.ports)
+    return [
+        f'.include "{sequencer.path}"\n',
+        f"xseq {pins} {sequencer.name}\n",
+        f"vseq vseq 0 {vdd}\n",
+        sim.clock_pin("clk", CLOCK_PERIOD_S, vdd, CLOCK_PERIOD_S / 2),
+        sim.driven_pin("rst_n", sim.edges([RESET_RELEASE_S], 0), vdd),
+        sim.static_pin("sym1", 0, vdd),
+        sim.static_pin("sym0", 0, vdd),
+    ]
+
+
+def deck(corner, code, direction, flips, stop, title, save_pair=False, sequencer=None):
+    """Deck of the whole transmitter: LO through 50 ohm, pins through 100 ohm, 50 ohm load.
+
+    With a sequencer netlist, its `pol` drives the transmitter in place of the flip stream.
+    """
     vdd = corner.vdd
+    if sequencer is not None and flips:
+        raise MeasurementError("a deck with the sequencer takes no flip stream")
     lines = [f"* Wadrota {title}, code {code}, dir {direction}\n", sim.includes(corner)]
 
     # transmitter, load and supplies
@@ -35,20 +61,23 @@ def deck(corner, code, direction, flips, stop, title, save_pair=False):
     lines.append(trim.tune_pins(code, vdd))
     lines.append(sim.static_pin("dir", direction, vdd))
     lines.append(sim.driven_pin("en", sim.edges([ENABLE_S], 0), vdd))
-    lines.append(sim.driven_pin("pol", sim.edges(list(flips), 0), vdd))
+    if sequencer is None:
+        lines.append(sim.driven_pin("pol", sim.edges(list(flips), 0), vdd))
+    else:
+        lines.extend(sequencer_lines(sequencer, vdd))
 
-    saved = SAVED + (PAIR if save_pair else ())
+    saved = SAVED + (PAIR if save_pair else ()) + (SEQUENCER if sequencer is not None else ())
     lines.append(".save " + " ".join(saved) + "\n")
     lines.append(f".tran 2p {stop:.6g} 0 {MAX_STEP_S:.4g}\n")
     lines.append(".control\nrun\nwrite @RAW@ " + " ".join(saved) + "\n.endc\n.end\n")
     return "".join(lines)
 
 
-def run(corner, code, direction, flips, stop, title, save_pair=False):
+def run(corner, code, direction, flips, stop, title, save_pair=False, sequencer=None):
     """Run one enable-and-lock record; return its waveforms and the differential output."""
     stem = f"{title}_d{direction}"
-    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, save_pair))
-    required = ("time",) + SAVED + (PAIR if save_pair else ())
+    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, save_pair, sequencer))
+    required = ("time",) + SAVED + (PAIR if save_pair else ()) + (SEQUENCER if sequencer is not None else ())
     waves = read_raw(raw, required=required)
     return waves, waves.differential("v(rf_p)", "v(rf_n)")
 

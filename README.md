@@ -66,7 +66,7 @@ at tt.
 | Model against transistor EVM | at most 2 pp | | | | not built, pending |
 | Model EVM over PRBS (stretch) | at most 8% | | | | not built |
 | Sequencer bench and reset | 0 | | | | not built, pending |
-| Sequencer flow slack and violations | | | | | not built, pending |
+| Sequencer flow slack and violations | slack at least 0, no violation | 0.013 ns setup | slow corner | routed | met in `signoff sim`, not yet in CI |
 
 At tt the output is +1.86 dBm with 22.3% core efficiency, and the total supply power is
 11.93 mW, of which the core takes 6.9 mW from `vddpa` and the LO path, bias and bank
@@ -84,6 +84,7 @@ first.
 make sim          # typical transmit and EVM runs, figures printed, plots in build/plots
 make test         # what CI runs: pytest, the core layout, then both sign-off configurations
 make layout       # draw the core: build/layout/wadrota_core.gds
+make flow         # sequencer through the stock OpenROAD flow, figures printed
 make layout-plot  # redraw doc/core_layout.png from the layout
 make crossings    # shortest bench of each block at the five crossings, outside CI
 ```
@@ -125,6 +126,47 @@ bit 2 of the bank, is caught by LVS. The extraction carries no wire resistance, 
 Magic counts metal 4 over a MIM's top plate as extra plate capacitance, so the extracted
 frequencies read about 1.5% low.
 
+## Sequencer
+
+The sequencer (`rtl/wadrota_seq.sv`) keeps the phase index and toggles `pol` once a clock
+until the index reaches the registered symbol. Its timing and layout come from the kit's
+stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd), which `flow/run.py` runs from the
+RTL to the routed and filled layout. `flow/config.mk` sets the design, and
+`flow/constraint.sdc` the timing. The flow repairs at the slow (ss, 100 C, 1.60 V) and the
+fast (ff, -40 C, 1.95 V) Liberty with a 5% derate, early and late, on cells and nets. The
+port delays count from the mean clock arrival at the registers, so `flow/post_cts.tcl`
+reads the SDC again once the clock tree exists and only then repairs timing.
+
+| Port | Timing |
+|---|---|
+| `clk` | 200 MHz, 0.2 ns setup and 0.05 ns hold uncertainty |
+| `rst_n`, `en`, `dir` | 0.2 to 1.0 ns after the rising edge |
+| `sym[1:0]` | 0.2 to 0.5 ns after the falling edge |
+| `pol` | 0 to 1.0 ns output delay, 10 fF load |
+
+The `flow` bench runs the script in its own run folder and prints the worst setup and
+hold slack over both corners and `violations`. That count adds the detailed router's
+DRC violations, the markers of the flow's KLayout DRC on the final GDS, antenna
+violations on the final layout, and max slew, capacitance and fanout violations at both
+corners. A failed stage or a missing or unread report line fails the bench. In
+`signoff sim signoff/wadrota.toml flow` the setup slack was 0.013 ns (slow corner, `sym`
+to the index registers), the hold slack 0.302 ns (fast corner) and every count 0. The
+run took 1.6 minutes and 1.9 CPU-minutes with two threads. The setup margin is thin
+because the symbol has only half a period after the falling edge.
+
+Every `tx` run at `tt` includes the sequencer as kit cells, so that the power row counts
+it. `wadrota/logic.py` synthesizes the RTL with Yosys onto sky130_fd_sc_hd at the typical
+Liberty (the low-power and probe cells excluded) and writes a subcircuit of kit cells in
+the port order of the kit's SPICE library, followed by the kit's own subcircuits of the
+cells used. The sequencer has its own supply at the corner's `vdd`, a 200 MHz clock
+through 100 ohm with 100 ps edges, `rst_n` released at 1 ns, the bench's `en` and `dir`,
+and `sym` held at 00. Its `pol` drives the transmitter, and `tx` fails if `pol` moves. At
+`tt` and 27 C the 15 cells drew 10.1 uW, the total power was 11.94 mW (11.93 mW before)
+and the output 1.86 dBm (unchanged). The run took 14.0 CPU-minutes against about 6.5
+without the sequencer. The number of time points did not change (66,348 against 66,344 in
+one direction), but the kit cells nearly double the transistors that ngspice evaluates at
+every step. The other corners leave the sequencer out.
+
 ## Crossings
 
 `make crossings` runs the shortest bench of each block (`step`, `bias`, `lobuf`,
@@ -156,7 +198,8 @@ regulate with, which `signoff/pending` lists. The results are in
 ## Tools and packages
 
 The project needs these tools on PATH: ngspice 45, GNU make, Magic, netgen, KLayout,
-Python 3.11 and `signoff`, the project's sign-off command. The last line of `signoff run`
+Yosys (with its built-in `read_slang`), OpenROAD, Python 3.11 and `signoff`, the
+project's sign-off command. The stock OpenROAD flow is read from `$FLOW_HOME`. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. The SKY130 kit is read from
 `$PDK_ROOT` (sky130A).
 
@@ -183,6 +226,10 @@ ngspice run each, whose wall time equals its CPU time.
 | `biasloop` | 3 | 0.02 | 0.05 |
 
 DRC, LVS, extraction and the planted layout fault take under a minute together.
+
+The table predates the sequencer. With it, each of the three `tx` runs at `tt` takes
+about 14 CPU-minutes (one run at 27 C, measured with `signoff sim`), and the `flow` bench
+adds about 2.
 
 ## Documents
 
