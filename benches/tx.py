@@ -50,10 +50,11 @@ def measure(corner, code, direction):
         supplies["vseq"] = (waves["v(vseq)"], waves["i(vseq)"])
     power = power_figures(time, output, supplies, "vddpa", STOP_S)
 
-    # pair drain-source peak over the locked part
+    # pair drain-source and gate-drain peaks over the locked part, each gate on the other drain
     quiet = time >= transmit.ENABLE_S + min(lock, 100e-9)
     source = waves["v(xtx.xcore.cs)"][quiet]
     vds = max(np.max(waves["v(xtx.outp)"][quiet] - source), np.max(waves["v(xtx.outn)"][quiet] - source))
+    vgd = np.max(np.abs(waves["v(xtx.outp)"][quiet] - waves["v(xtx.outn)"][quiet]))
 
     figures = {
         "lock_ns": lock * 1e9,
@@ -61,6 +62,7 @@ def measure(corner, code, direction):
         "slips": slips,
         **power.figures(),
         "vds_peak_v": float(vds),
+        "vgd_peak_v": float(vgd),
         "core_ma": power.core_mw / corner.vdd,
     }
     if netlist is not None:

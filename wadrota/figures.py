@@ -6,7 +6,7 @@ from .errors import MeasurementError
 
 SUMMED = {"symbol_errors", "slips"}
 LOWER_IS_WORSE = {"pout_dbm", "eff_pct"}
-HIGHER_IS_WORSE = {"lock_ns", "drift_deg", "power_mw", "vds_peak_v", "evm_pct", "evm_early_pct"}
+HIGHER_IS_WORSE = {"lock_ns", "drift_deg", "power_mw", "vds_peak_v", "vgd_peak_v", "evm_pct", "evm_early_pct"}
 
 
 def worst_rule(name):
