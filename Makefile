@@ -9,7 +9,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSINGS_BENCHES := step bias lobuf lopath biasloop
 CROSSINGS_CORNERS := ss_105c_1v62_rchigh,ff_105c_1v62_rclow,ff_105c_1v62_rchigh,ss_m40c_1v62_rclow,ff_105c_1v98_rchigh
 
-.PHONY: sim plots test pytest signoff layout layout-plot crossings clean
+.PHONY: sim plots test pytest signoff layout layout-plot crossings noise clean
 
 # typical transmit run with its plots
 sim: layout
@@ -43,6 +43,10 @@ signoff: layout
 # shortest bench of each block at every crossing, outside CI
 crossings: layout
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 -j 3 --out build/crossings
+
+# output phase noise estimate at the three corners, outside CI
+noise: layout
+	PYTHONPATH=. $(PYTHON) -m wadrota.noise build/noise
 
 clean:
 	rm -rf build
