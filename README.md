@@ -86,6 +86,7 @@ make test         # what CI runs: pytest, the core layout, then both sign-off co
 make layout       # draw the core: build/layout/wadrota_core.gds
 make layout-plot  # redraw doc/core_layout.png from the layout
 make crossings    # shortest bench of each block at the five crossings, outside CI
+make noise        # output phase noise estimate at tt, ss_cold and ff_hot, outside CI
 ```
 
 `make sim` writes `build/plots/constellation.png` and `build/plots/phase.png`. The copies
@@ -139,6 +140,15 @@ one: at ss, 1.62 V, -40 C with low R and C the bias's Vgs loop has no gain left 
 regulate with, which `signoff/pending` lists. The results are in
 `doc/design_review.rst`.
 
+## Noise estimate
+
+The transients are noise-free, so `make noise` estimates the random output phase error
+at the EVM samples from `.noise` runs of the LO path and the core, through
+`noise/noise.toml` (outside CI, like the crossings). The estimate from `make noise` on
+commit bf77837 is 0.028 to 0.049 degrees rms over the three corners, 0.085% of EVM at
+most, and the bias's noise at the tail gate is its largest part. The method and figures
+are in `doc/noise.rst`.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -190,3 +200,5 @@ DRC, LVS, extraction and the planted layout fault take under a minute together.
   temperature, the LO path edges and power, the detuning against the lock range, the
   time-step comparison and the crossings.
 - `doc/failures.rst`: design failures met, with cause and fix.
+- `doc/noise.rst`: the output phase noise estimate for the datasheet, its method, figures
+  and what it leaves out.
