@@ -21,9 +21,10 @@ Running the estimate
 You run it with ``make noise``. The target draws the core, then runs two decks at each
 of ``tt``, ``ss_cold`` and ``ff_hot`` through ``signoff sim`` and the configuration
 ``noise/noise.toml``, two simulations at a time, and prints every contribution and the
-total. The three corners take about 6 minutes (6.4 CPU-minutes). To read the runs in ``build/noise`` again
-without simulating, use ``PYTHONPATH=. python3 -m wadrota.noise build/noise --reuse``,
-and add ``--corner tt`` for one corner.
+total. The three corners take about 6 minutes (6.4 CPU-minutes). To read the runs in
+``build/noise`` again without simulating, use
+``PYTHONPATH=. python3 -m wadrota.noise build/noise --reuse``, and add ``--corner tt``
+for one corner.
 
 The configuration sits outside ``signoff/`` because CI runs every configuration there,
 and these decks hold no row of the specification. It includes ``signoff/wadrota.toml``,
