@@ -22,6 +22,7 @@ module wadrota_adler #(
     real detuning;
     real adler;
     logic pol_late;
+    logic pol_held;
 
     // injection path delay from pol to the tail
     assign #(DELAY_PS) pol_late = pol;
@@ -35,7 +36,14 @@ module wadrota_adler #(
     end
 
     // each flip moves the injection's lock point by a quadrant
-    always @(pol_late) lock_point = lock_point + PI / 2.0;
+    // Count only a change between two known levels, because pol_late starts unknown and
+    // its first known level is the polarity the divider locked to, not a flip.
+    always @(pol_late) begin
+        if (!$isunknown(pol_late)) begin
+            if (!$isunknown(pol_held) && pol_late != pol_held) lock_point = lock_point + PI / 2.0;
+            pol_held = pol_late;
+        end
+    end
 
     // Adler's equation for the divider, and the envelope's lag
     always #(STEP_PS) begin
