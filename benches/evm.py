@@ -3,12 +3,19 @@
 import numpy as np
 
 from wadrota import PATTERN, lock_evm, symbol_schedule, transmit, worst_of
+from wadrota.sequencer import EDGE_S, compile_sequencer, pol_driver, pol_flips
 
 
 def measure(corner, code, direction):
     schedule = symbol_schedule(PATTERN, direction, transmit.FIRST_SYMBOL_S)
     stop = schedule.sample_times[-1] + 1e-9
-    waves, output = transmit.run(corner, code, direction, schedule.flip_times, stop, "evm")
+
+    # pol from the sequencer, fed the pattern's symbols
+    image = compile_sequencer(corner.workdir)
+    driver = pol_driver(image, PATTERN, transmit.FIRST_SYMBOL_S, corner.vdd)
+    waves, output = transmit.run(corner, code, direction, None, stop, "evm", driver=driver, probes=("v(pol)",))
+
+    # judge the symbol ends against the symbols sent
     result = lock_evm(waves.time, output, schedule.sample_times, schedule.indices, direction)
     early = lock_evm(waves.time, output, schedule.early_times, schedule.indices, direction)
     print(
@@ -16,6 +23,28 @@ def measure(corner, code, direction):
         f"static phase {np.degrees(np.angle(result.gain)):.1f} deg, evm 2 ns after the last flip {early.evm_pct:.2f}%",
         flush=True,
     )
+
+    # compare the sequencer's flips with the schedule
+    flips = pol_flips(waves.time, waves["v(pol)"], corner.vdd)
+    if len(flips) != len(schedule.flip_times):
+        print(f"  dir {direction}: pol flipped {len(flips)} times, {len(schedule.flip_times)} scheduled", flush=True)
+    else:
+        late = flips - schedule.flip_times
+        print(
+            f"  dir {direction}: pol flipped {len(flips)} times as scheduled, "
+            f"{late.min() * 1e9:.3f} to {late.max() * 1e9:.3f} ns after the schedule",
+            flush=True,
+        )
+
+        # A flip-stream pol crosses half the supply half an edge after its flip time, so the
+        # sequencer's extra latency is the rest. Moving the early samples by it tells the
+        # latency apart from the settling.
+        extra = float(np.mean(late)) - EDGE_S / 2
+        moved = lock_evm(waves.time, output, schedule.early_times + extra, schedule.indices, direction)
+        print(
+            f"  dir {direction}: evm {extra * 1e9:.3f} ns later, 2 ns after the last flip at pol {moved.evm_pct:.2f}%",
+            flush=True,
+        )
     return {**result.figures(), "evm_early_pct": early.evm_pct}
 
 

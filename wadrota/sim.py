@@ -17,6 +17,11 @@ set norefvalue
 set ngbehavior=hsa
 """
 
+# ngspice's own errors, and a co-simulation that failed to load, which ngspice survives
+FAILURE = re.compile(
+    r"^\s*error|unable to open input file|cannot open shared library|d_cosim failed|icarus shim failed", re.I
+)
+
 BOLTZMANN = 1.380649e-23
 LOAD_OHM = 50.0
 F_LO = 4.8e9
@@ -146,7 +151,7 @@ def run(corner, stem, deck):
         ["ngspice", "-b", deck_path.name], cwd=workdir, capture_output=True, text=True
     )
     log_path.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if FAILURE.search(line)]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise SimulationError(f"{deck_path}: {detail} (see {log_path})")

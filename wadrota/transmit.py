@@ -18,8 +18,12 @@ SAVED = ("v(rf_p)", "v(rf_n)", "v(vddpa)", "i(vddpa)", "v(vdd)", "i(vdd)")
 PAIR = ("v(xtx.outp)", "v(xtx.outn)", "v(xtx.xcore.cs)")
 
 
-def deck(corner, code, direction, flips, stop, title, save_pair=False):
-    """Deck of the whole transmitter: LO through 50 ohm, pins through 100 ohm, 50 ohm load."""
+def deck(corner, code, direction, flips, stop, title, save_pair=False, driver=None, probes=()):
+    """Deck of the whole transmitter: LO through 50 ohm, pins through 100 ohm, 50 ohm load.
+
+    pol follows the flip stream `flips` through 100 ohm, or else `driver`, deck text
+    that drives the pol net. `probes` are more vectors to save.
+    """
     vdd = corner.vdd
     lines = [f"* Wadrota {title}, code {code}, dir {direction}\n", sim.includes(corner)]
 
@@ -31,24 +35,26 @@ def deck(corner, code, direction, flips, stop, title, save_pair=False):
     lines.append(f"vlo_p lo_p_src 0 sin(0 {LO_PEAK_V} {sim.F_LO:.6g} 0 0 0)\nrlo_p lo_p_src lo_p 50\n")
     lines.append(f"vlo_n lo_n_src 0 sin(0 {LO_PEAK_V} {sim.F_LO:.6g} 0 0 180)\nrlo_n lo_n_src lo_n 50\n")
 
-    # static pins, enable and the flip stream
+    # static pins, enable, and pol from the flip stream or the driver
     lines.append(trim.tune_pins(code, vdd))
     lines.append(sim.static_pin("dir", direction, vdd))
     lines.append(sim.driven_pin("en", sim.edges([ENABLE_S], 0), vdd))
-    lines.append(sim.driven_pin("pol", sim.edges(list(flips), 0), vdd))
+    if driver is None:
+        driver = sim.driven_pin("pol", sim.edges(list(flips), 0), vdd)
+    lines.append(driver)
 
-    saved = SAVED + (PAIR if save_pair else ())
+    saved = SAVED + (PAIR if save_pair else ()) + tuple(probes)
     lines.append(".save " + " ".join(saved) + "\n")
     lines.append(f".tran 2p {stop:.6g} 0 {MAX_STEP_S:.4g}\n")
     lines.append(".control\nrun\nwrite @RAW@ " + " ".join(saved) + "\n.endc\n.end\n")
     return "".join(lines)
 
 
-def run(corner, code, direction, flips, stop, title, save_pair=False):
+def run(corner, code, direction, flips, stop, title, save_pair=False, driver=None, probes=()):
     """Run one enable-and-lock record; return its waveforms and the differential output."""
     stem = f"{title}_d{direction}"
-    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, save_pair))
-    required = ("time",) + SAVED + (PAIR if save_pair else ())
+    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, save_pair, driver, probes))
+    required = ("time",) + SAVED + (PAIR if save_pair else ()) + tuple(probes)
     waves = read_raw(raw, required=required)
     return waves, waves.differential("v(rf_p)", "v(rf_n)")
 

@@ -1,0 +1,116 @@
+"""Co-simulated sequencer"""
+
+import shutil
+import subprocess
+
+import numpy as np
+
+from . import sim
+from .envelope import check_record
+from .errors import MeasurementError
+from .evm import SYMBOL_PERIOD
+from .phase import FLIP_SPACING
+
+SOURCE = sim.ROOT / "rtl" / "wadrota_seq.sv"
+CLOCK_PERIOD = FLIP_SPACING
+EDGE_S = 100e-12
+RESET_RELEASE_S = 7.5e-9
+BRIDGE_DELAY_S = 10e-12
+# clock-to-output of the kit's sky130_fd_sc_hd__dfrtp_1 at tt with a light load (0.28 to 0.33 ns)
+CLOCK_TO_OUTPUT_S = 300e-12
+INPUTS = ("clk", "rst_n", "en", "dir", "sym1", "sym0")
+
+
+def compile_sequencer(workdir):
+    """Compile the sequencer for d_cosim in the run folder; return the image's path."""
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise sim.SimulationError("iverilog is not on PATH, so the sequencer cannot be co-simulated")
+    workdir.mkdir(parents=True, exist_ok=True)
+    image = workdir / "wadrota_seq.vvp"
+    if image.exists():
+        image.unlink()
+    result = subprocess.run([iverilog, "-g2012", "-o", str(image), str(SOURCE)], capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise sim.SimulationError(f"iverilog failed on {SOURCE}:\n{result.stdout}{result.stderr}")
+    print(f"  compiled {SOURCE.name} for d_cosim", flush=True)
+    return image
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def symbol_starts(indices, start, symbol_period=SYMBOL_PERIOD):
+    """Start of every symbol, each on a rising clock edge of a clock that rises at 0."""
+    clocks = np.array([start, symbol_period]) / CLOCK_PERIOD
+    if np.any(np.abs(clocks - np.round(clocks)) > 1e-6):
+        raise MeasurementError(
+            f"symbols from {start:g} s every {symbol_period:g} s do not start on {CLOCK_PERIOD:g} s clock edges"
+        )
+    return start + symbol_period * np.arange(len(indices))
+
+
+def symbol_pins(indices, start, vdd, symbol_period=SYMBOL_PERIOD, initial_index=0):
+    """sym1 and sym0, each through 100 ohm, changing on the falling edge before each symbol."""
+    starts = symbol_starts(indices, start, symbol_period)
+    lines = []
+    for bit, node in ((1, "sym1"), (0, "sym0")):
+        levels = [(gray(int(index)) >> bit) & 1 for index in indices]
+        level = (gray(initial_index) >> bit) & 1
+        toggles = []
+        for symbol_start, new_level in zip(starts, levels):
+            if new_level != level:
+                toggles.append(symbol_start - CLOCK_PERIOD / 2)
+                level = new_level
+        lines.append(sim.driven_pin(node, sim.edges(toggles, (gray(initial_index) >> bit) & 1, EDGE_S), vdd))
+    return "".join(lines)
+
+
+def pol_driver(image, indices, start, vdd, symbol_period=SYMBOL_PERIOD):
+    """Deck text that drives pol from the co-simulated sequencer.
+
+    The bench's clk, rst_n and sym reach the sequencer through 100 ohm and adc
+    bridges, as do en and dir from the transmitter's own pins. pol leaves through a
+    dac bridge and a pair of kit inverters.
+    """
+    half = CLOCK_PERIOD / 2
+    lines = ["* sequencer co-simulated in Icarus\n"]
+    lines.append(sim.kit_cell("sky130_fd_sc_hd__inv_1"))
+    lines.append(sim.kit_cell("sky130_fd_sc_hd__inv_2"))
+
+    # clock rising at 0 and on every symbol start, reset released before enable
+    lines.append(
+        f"v_clk clk_src 0 pulse(0 {vdd:.4g} 0 {EDGE_S:.4g} {EDGE_S:.4g} {half - EDGE_S:.6g} {CLOCK_PERIOD:.6g})\n"
+        "r_clk clk_src clk 100\n"
+    )
+    lines.append(sim.driven_pin("rst_n", sim.edges([RESET_RELEASE_S], 0, EDGE_S), vdd))
+    lines.append(symbol_pins(indices, start, vdd, symbol_period))
+
+    # bridges and the sequencer
+    digital = " ".join(f"seq_{node}" for node in INPUTS)
+    lines.append(f"aseq_in [{' '.join(INPUTS)}] [{digital}] seq_adc\n")
+    lines.append(
+        f".model seq_adc adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
+        f"rise_delay={BRIDGE_DELAY_S:.4g} fall_delay={BRIDGE_DELAY_S:.4g})\n"
+    )
+    lines.append(f"aseq [{digital}] [seq_pol] seq_cosim\n")
+    lines.append(f'.model seq_cosim d_cosim(simulation="ivlng" sim_args=["{image}"] delay={CLOCK_TO_OUTPUT_S:.4g})\n')
+    lines.append("aseq_out [seq_pol] [pol_dac] seq_dac\n")
+    lines.append(f".model seq_dac dac_bridge(out_low=0 out_high={vdd:.4g} t_rise={EDGE_S:.4g} t_fall={EDGE_S:.4g})\n")
+
+    # kit inverters into the pol pin
+    lines.append("xpol_first pol_dac 0 0 vdd vdd pol_bar sky130_fd_sc_hd__inv_1\n")
+    lines.append("xpol_second pol_bar 0 0 vdd vdd pol sky130_fd_sc_hd__inv_2\n")
+    return "".join(lines)
+
+
+def pol_flips(time, pol, vdd):
+    """Times at which pol crosses half the supply, either way, interpolated."""
+    time, pol = check_record(time, pol)
+    if not vdd > 0:
+        raise MeasurementError(f"supply must be positive, got {vdd!r}")
+    above = pol > vdd / 2
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    before, after = pol[edges] - vdd / 2, pol[edges + 1] - vdd / 2
+    return time[edges] + (time[edges + 1] - time[edges]) * before / (before - after)

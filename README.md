@@ -101,6 +101,47 @@ its thermal noise. `tx` also prints each direction's detuning, the lock range fi
 the two locks' static phases, their ratio r, and the core's average current over its
 quiescent current (`icore_ratio`). The measurement code is the `wadrota` package.
 
+## Sequencer
+
+The sequencer (`rtl/wadrota_seq.sv`) keeps the output's phase index and, on each rising
+clock edge, toggles `pol` and steps the index in the direction that `dir` sets until the
+index equals the symbol's. Index k stands for the output phase k times 90 degrees, and
+the symbols are Gray coded (00, 01, 11, 10 for indices 0 to 3). A symbol therefore costs
+zero to three flips, one clock apart. While `en` is low the index is held at 0.
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | input | 200 MHz symbol clock. Flips are issued on its rising edges |
+| `rst_n` | input | Asynchronous reset, active low. Clears the index and `pol` |
+| `en` | input | Low holds the index at 0 and stops the flips |
+| `dir` | input | 0 counts the index up, 1 counts it down, as the core's own `dir` turns the output |
+| `sym[1:0]` | input | Gray-coded symbol, changed on falling clock edges |
+| `pol` | output | Injection polarity for `wadrota_tx` |
+
+`signoff sim signoff/wadrota.toml seq` compiles two Icarus testbenches from source in
+its run folder and runs them. `rtl/wadrota_seq_tb.sv` drives the sequencer into the phase
+model (`model/wadrota_adler.sv`) in both directions with every transition between the
+four indices at 25 Msym/s (8 clocks a symbol) and at 50 Msym/s (4 clocks), and with new
+symbols one and two clocks into a burst. It checks every clock edge against a reference
+of the expected flips, and the model's phase at each symbol end against the symbol sent
+(within 45 degrees of index times 90 degrees from the lock's own static phase), and
+prints the mismatches as `failures`. `rtl/wadrota_seq_reset_tb.sv` applies reset with
+the clock running and `en` low, high and rising on either side of the release, resets
+again in the middle of a burst, and prints the count of unknown `pol` samples as
+`x_outputs`. Both take about 5 seconds. The planted fault `seq_short_burst` holds every
+burst at two flips and fails `sequencer_bench`.
+
+The `evm` bench takes `pol` from this sequencer, co-simulated in ngspice by d_cosim and
+Icarus Verilog. Its clock (rising on every symbol start), reset and symbol pins are
+sources with 100 ps edges through 100 ohm, read with `en` and `dir` from the
+transmitter's own pins by adc bridges, and `pol` leaves through a dac bridge with 100 ps
+edges and two kit inverters. The d_cosim delay of 300 ps stands for the clock-to-output
+time of a kit flip-flop. `pol` therefore crosses half the supply 0.49 ns after each
+scheduled flip time, where a flip stream would cross it after 0.05 ns, so the EVM sampled
+2 ns after the last flip reads higher than with a flip stream, and the bench also prints
+it with the samples moved by that latency. The XSPICE bridges make ngspice take about 40%
+more time points.
+
 ## Core layout
 
 `wadrota_core` and its bank are drawn by `layout/wadrota_core.py`, a klayout.db script.
@@ -155,8 +196,9 @@ regulate with, which `signoff/pending` lists. The results are in
 
 ## Tools and packages
 
-The project needs these tools on PATH: ngspice 45, GNU make, Magic, netgen, KLayout,
-Python 3.11 and `signoff`, the project's sign-off command. The last line of `signoff run`
+The project needs these tools on PATH: ngspice 45, Icarus Verilog 13 (`iverilog` and
+`vvp`, built with the `libvvp` library that ngspice's d_cosim loads), GNU make, Magic,
+netgen, KLayout, Python 3.11 and `signoff`, the project's sign-off command. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. The SKY130 kit is read from
 `$PDK_ROOT` (sky130A).
 
