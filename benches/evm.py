@@ -42,7 +42,7 @@ def measure(corner, code, direction):
         extra = float(np.mean(late)) - EDGE_S / 2
         moved = lock_evm(waves.time, output, schedule.early_times + extra, schedule.indices, direction)
         print(
-            f"  dir {direction}: evm {extra * 1e9:.3f} ns later, 2 ns after the last flip at pol {moved.evm_pct:.2f}%",
+            f"  dir {direction}: evm 2 ns after the last flip at pol, {extra * 1e9:.3f} ns later, {moved.evm_pct:.2f}%",
             flush=True,
         )
     return {**result.figures(), "evm_early_pct": early.evm_pct}
