@@ -15,19 +15,26 @@ FREE_STOP_S = 60e-9
 QUIESCENT_STOP_S = 100e-9
 QUIESCENT_SPAN_S = 20e-9
 SEQUENCER_CORNER = "tt"
+SEQUENCER_TEMP = 27.0
 
 
 @cache
 def sequencer(workdir):
-    """The synthesized sequencer at the corner of the power row; the other corners leave it out to save CPU."""
-    if os.environ.get("SIGNOFF_CORNER") != SEQUENCER_CORNER:
+    """The synthesized sequencer in the run that the power row reads.
+
+    It idles in tx, and doubles the run's CPU time, so the other corners and tt at -40 and
+    105 C leave it out.
+    """
+    if os.environ.get("SIGNOFF_CORNER") != SEQUENCER_CORNER or float(os.environ["SIGNOFF_TEMP"]) != SEQUENCER_TEMP:
         return None
     return logic.synthesize(workdir / "sequencer")
 
 
 def measure(corner, code, direction):
     netlist = sequencer(corner.workdir)
-    waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", save_pair=True, sequencer=netlist)
+    driver = None if netlist is None else transmit.idle_sequencer(netlist, corner.vdd)
+    probes = () if netlist is None else transmit.SEQUENCER
+    waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", save_pair=True, driver=driver, probes=probes)
     time = waves.time
 
     # lock, then drift and slips over the next 400 ns

@@ -22,31 +22,34 @@ RESET_RELEASE_S = 1e-9
 SEQUENCER_PINS = ("clk", "rst_n", "en", "dir", "sym1", "sym0", "pol")
 
 
-def sequencer_lines(sequencer, vdd):
-    """The synthesized sequencer on its own supply, clocked at 200 MHz, idling on symbol 00."""
+def idle_sequencer(sequencer, vdd):
+    """Deck text of the synthesized sequencer on its own supply, clocked at 200 MHz, idling on symbol 00."""
     nets = {"vdd": "vseq", "vss": "0"}
     if sorted(sequencer.ports) != sorted((*SEQUENCER_PINS, *nets)):
         raise MeasurementError(f"{sequencer.path}: ports {' '.join(sequencer.ports)} are not those of the bench")
     pins = " ".join(nets.get(port, port) for port in sequencer.ports)
-    return [
-        f'.include "{sequencer.path}"\n',
-        f"xseq {pins} {sequencer.name}\n",
-        f"vseq vseq 0 {vdd}\n",
-        sim.clock_pin("clk", CLOCK_PERIOD_S, vdd, CLOCK_PERIOD_S / 2),
-        sim.driven_pin("rst_n", sim.edges([RESET_RELEASE_S], 0), vdd),
-        sim.static_pin("sym1", 0, vdd),
-        sim.static_pin("sym0", 0, vdd),
-    ]
+    return "".join(
+        [
+            f'.include "{sequencer.path}"\n',
+            f"xseq {pins} {sequencer.name}\n",
+            f"vseq vseq 0 {vdd}\n",
+            sim.clock_pin("clk", CLOCK_PERIOD_S, vdd, CLOCK_PERIOD_S / 2),
+            sim.driven_pin("rst_n", sim.edges([RESET_RELEASE_S], 0), vdd),
+            sim.static_pin("sym1", 0, vdd),
+            sim.static_pin("sym0", 0, vdd),
+        ]
+    )
 
 
-def deck(corner, code, direction, flips, stop, title, save_pair=False, sequencer=None):
+def deck(corner, code, direction, flips, stop, title, save_pair=False, driver=None, probes=()):
     """Deck of the whole transmitter: LO through 50 ohm, pins through 100 ohm, 50 ohm load.
 
-    With a sequencer netlist, its `pol` drives the transmitter in place of the flip stream.
+    pol follows the flip stream `flips` through 100 ohm, or else `driver`, deck text
+    that drives the pol net. `probes` are more vectors to save.
     """
     vdd = corner.vdd
-    if sequencer is not None and flips:
-        raise MeasurementError("a deck with the sequencer takes no flip stream")
+    if driver is not None and len(flips):
+        raise MeasurementError("a deck with its own pol driver takes no flip stream")
     lines = [f"* Wadrota {title}, code {code}, dir {direction}\n", sim.includes(corner)]
 
     # transmitter, load and supplies
@@ -57,27 +60,26 @@ def deck(corner, code, direction, flips, stop, title, save_pair=False, sequencer
     lines.append(f"vlo_p lo_p_src 0 sin(0 {LO_PEAK_V} {sim.F_LO:.6g} 0 0 0)\nrlo_p lo_p_src lo_p 50\n")
     lines.append(f"vlo_n lo_n_src 0 sin(0 {LO_PEAK_V} {sim.F_LO:.6g} 0 0 180)\nrlo_n lo_n_src lo_n 50\n")
 
-    # static pins, enable and the flip stream
+    # static pins, enable, and pol from the flip stream or the driver
     lines.append(trim.tune_pins(code, vdd))
     lines.append(sim.static_pin("dir", direction, vdd))
     lines.append(sim.driven_pin("en", sim.edges([ENABLE_S], 0), vdd))
-    if sequencer is None:
-        lines.append(sim.driven_pin("pol", sim.edges(list(flips), 0), vdd))
-    else:
-        lines.extend(sequencer_lines(sequencer, vdd))
+    if driver is None:
+        driver = sim.driven_pin("pol", sim.edges(list(flips), 0), vdd)
+    lines.append(driver)
 
-    saved = SAVED + (PAIR if save_pair else ()) + (SEQUENCER if sequencer is not None else ())
+    saved = SAVED + (PAIR if save_pair else ()) + tuple(probes)
     lines.append(".save " + " ".join(saved) + "\n")
     lines.append(f".tran 2p {stop:.6g} 0 {MAX_STEP_S:.4g}\n")
     lines.append(".control\nrun\nwrite @RAW@ " + " ".join(saved) + "\n.endc\n.end\n")
     return "".join(lines)
 
 
-def run(corner, code, direction, flips, stop, title, save_pair=False, sequencer=None):
+def run(corner, code, direction, flips, stop, title, save_pair=False, driver=None, probes=()):
     """Run one enable-and-lock record; return its waveforms and the differential output."""
     stem = f"{title}_d{direction}"
-    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, save_pair, sequencer))
-    required = ("time",) + SAVED + (PAIR if save_pair else ()) + (SEQUENCER if sequencer is not None else ())
+    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, save_pair, driver, probes))
+    required = ("time",) + SAVED + (PAIR if save_pair else ()) + tuple(probes)
     waves = read_raw(raw, required=required)
     return waves, waves.differential("v(rf_p)", "v(rf_n)")
 
