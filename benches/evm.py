@@ -17,14 +17,14 @@ def measure(corner, code, direction):
 
     # judge the symbol ends against the symbols sent
     result = lock_evm(waves.time, output, schedule.sample_times, schedule.indices, direction)
-    early = lock_evm(waves.time, output, schedule.early_times, schedule.indices, direction)
     print(
         f"  dir {direction}: evm {result.evm_pct:.3f}%, {result.symbol_errors} wrong, "
-        f"static phase {np.degrees(np.angle(result.gain)):.1f} deg, evm 2 ns after the last flip {early.evm_pct:.2f}%",
+        f"static phase {np.degrees(np.angle(result.gain)):.1f} deg",
         flush=True,
     )
 
     # compare the sequencer's flips with the schedule
+    early_times = schedule.early_times
     flips = pol_flips(waves.time, waves["v(pol)"], corner.vdd)
     if len(flips) != len(schedule.flip_times):
         print(f"  dir {direction}: pol flipped {len(flips)} times, {len(schedule.flip_times)} scheduled", flush=True)
@@ -37,14 +37,11 @@ def measure(corner, code, direction):
         )
 
         # A flip-stream pol crosses half the supply half an edge after its flip time, so the
-        # sequencer's extra latency is the rest. Moving the early samples by it tells the
-        # latency apart from the settling.
-        extra = float(np.mean(late)) - EDGE_S / 2
-        moved = lock_evm(waves.time, output, schedule.early_times + extra, schedule.indices, direction)
-        print(
-            f"  dir {direction}: evm 2 ns after the last flip at pol, {extra * 1e9:.3f} ns later, {moved.evm_pct:.2f}%",
-            flush=True,
-        )
+        # sequencer's extra latency is the rest. The early samples follow the flips at pol.
+        early_times = early_times + float(np.mean(late)) - EDGE_S / 2
+
+    early = lock_evm(waves.time, output, early_times, schedule.indices, direction)
+    print(f"  dir {direction}: evm 2 ns after the last flip {early.evm_pct:.2f}%", flush=True)
     return {**result.figures(), "evm_early_pct": early.evm_pct}
 
 
