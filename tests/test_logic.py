@@ -127,3 +127,11 @@ def test_tx_deck_takes_pol_from_the_sequencer(tmp_path):
     renamed = logic.Netlist(netlist.path, netlist.name, ports[:-3] + ("flip", "vdd", "vss"))
     with pytest.raises(MeasurementError):
         transmit.idle_sequencer(renamed, corner.vdd)
+
+
+def test_tx_deck_with_a_driver_takes_no_flip_stream(tmp_path):
+    corner = sim.Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    driver = "* pol driver\n"
+    assert driver in transmit.deck(corner, 13, 0, None, 100e-9, "evm", driver=driver)
+    with pytest.raises(MeasurementError, match="flip stream"):
+        transmit.deck(corner, 13, 0, [80e-9], 100e-9, "evm", driver=driver)

@@ -48,7 +48,7 @@ def deck(corner, code, direction, flips, stop, title, save_pair=False, driver=No
     that drives the pol net. `probes` are more vectors to save.
     """
     vdd = corner.vdd
-    if driver is not None and len(flips):
+    if driver is not None and flips is not None and len(flips) > 0:
         raise MeasurementError("a deck with its own pol driver takes no flip stream")
     lines = [f"* Wadrota {title}, code {code}, dir {direction}\n", sim.includes(corner)]
 
