@@ -1,5 +1,6 @@
 """Phase model bench"""
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -7,7 +8,6 @@ import numpy as np
 from wadrota import (
     PATTERN,
     SYMBOL_PERIOD,
-    MeasurementError,
     NotLockedError,
     adler,
     envelope,
@@ -19,9 +19,8 @@ from wadrota import (
     trim,
 )
 
-BLOCK_FLIPS = (60e-9, 70e-9)
-BLOCK_STOP = 80e-9
-STATIC_START = 40e-9
+BLOCK_STOP = 70e-9
+STATIC_START = 30e-9
 BEAT_START = 20e-9
 MIN_OUTPUT_V = 0.05
 FREE_SETTLE_S = 40e-9
@@ -35,25 +34,28 @@ PRBS_PERIOD = 20e-9
 class BlockRun:
     record: tuple
     detuning: float
+    started: bool = True
     phase: float | None = None
     beat: float | None = None
 
 
 def block_run(corner, code, direction):
     """One lock with two flips, and the free-running frequency, at the corner's own supply and temperature."""
-    waves, output = transmit.run(corner, code, direction, BLOCK_FLIPS, BLOCK_STOP, "model")
+    waves, output = transmit.run(corner, code, direction, model.BLOCK_FLIPS, BLOCK_STOP, "model")
     free = trim.free_frequency(corner, code, direction, FREE_SETTLE_S, FREE_STOP_S, stem="free")
-    run = BlockRun((direction, waves.time, output, BLOCK_FLIPS), adler.detuning(free, direction))
+    run = BlockRun((direction, waves.time, output, model.BLOCK_FLIPS), adler.detuning(free, direction))
 
-    # refuse a core that has not started, whose phase means nothing
-    swing = np.mean(np.abs(envelope(waves.time, output, period_grid(STATIC_START, BLOCK_FLIPS[0]))))
+    # a core that has not started has no phase to read
+    swing = np.mean(np.abs(envelope(waves.time, output, period_grid(STATIC_START, model.BLOCK_FLIPS[0]))))
     if swing < MIN_OUTPUT_V:
-        raise MeasurementError(f"dir {direction}: {swing * 1e3:.1f} mV at the output before the flips, so the core has not started")
+        print(f"  dir {direction}: {swing * 1e3:.1f} mV at the output before the flips, so the core has not started", flush=True)
+        run.started = False
+        return run
     try:
-        run.phase = adler.static_phase(waves.time, output, STATIC_START, BLOCK_FLIPS[0])
+        run.phase = adler.static_phase(waves.time, output, STATIC_START, model.BLOCK_FLIPS[0])
     except NotLockedError as error:
         print(f"  dir {direction}: {error}", flush=True)
-        run.beat = adler.beat_detuning(waves.time, output, BEAT_START, BLOCK_FLIPS[0])
+        run.beat = adler.beat_detuning(waves.time, output, BEAT_START, model.BLOCK_FLIPS[0])
         print(f"  dir {direction}: beat {100 * run.beat:.3f}% of 2.4 GHz, free running {free / 1e9:.4f} GHz", flush=True)
     else:
         print(f"  dir {direction}: static phase {run.phase:.2f} deg, free running {free / 1e9:.4f} GHz", flush=True)
@@ -93,6 +95,12 @@ def combine(corner, code, runs):
             "r_max": max(detuning0, detuning1) / span,
             "r_min": min(detuning0, detuning1) / span,
         }
+
+    # A divider that gives no output locks over no input range, so its lock range is zero,
+    # and r and the model have no figure.
+    if not all(run.started for run in runs):
+        print("  no output in at least one direction, so the lock range is zero and there is no model", flush=True)
+        return {"lock_range_pct": 0.0, "started_directions": sum(run.started for run in runs)}
 
     # A direction that does not lock gives the lock range by its beat, and no model can be
     # fitted, so the rows that need one go without a figure.
@@ -148,11 +156,12 @@ def combine(corner, code, runs):
     figures["evm_prbs_pct"] = max(result.evm_pct for result in prbs)
     figures["prbs_symbol_errors"] = sum(result.symbol_errors for result in prbs)
 
-    # the gap to the transistors, at typical only
+    # the gap to the transistors, at typical only, both directions at once
     if corner.name == "tt":
         gaps = []
-        for direction in (0, 1):
-            ends, early = transistor_evm(corner, code, direction)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            records = list(pool.map(lambda direction: transistor_evm(corner, code, direction), (0, 1)))
+        for direction, (ends, early) in enumerate(records):
             model_ends, model_early = pattern[direction]
             print(
                 f"  transistors dir {direction}: evm {ends.evm_pct:.3f}%, 2 ns after the last flip {early.evm_pct:.2f}%",

@@ -2,7 +2,7 @@
 
 from wadrota import FLIP_SPACING, phase_steps, worst_of, transmit
 
-FIRST_FLIP_S = 80e-9
+FIRST_FLIP_S = 50e-9
 FLIPS = 8
 
 

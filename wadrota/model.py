@@ -19,6 +19,9 @@ TOP = "wadrota_adler_tb"
 RECORD_STEP = 10e-12
 CARRIER_STEP = 2e-12
 
+# Flips of the model bench's block runs
+BLOCK_FLIPS = (50e-9, 60e-9)
+
 # Flip fit: the span around each flip, its sample spacing, and the reference window before the first
 FIT_BEFORE = 0.5e-9
 FIT_AFTER = 8e-9
@@ -141,7 +144,7 @@ def trajectory(parameters, direction, flip_times, start, stop, step=CARRIER_STEP
         inside = (time >= left) & ((time < right) if number < len(bounds) - 2 else (time <= right))
         solution = solve_ivp(
             rates, (left, right), state, args=(lock_point,), t_eval=time[inside],
-            dense_output=True, rtol=1e-8, atol=1e-10, max_step=20e-12,
+            dense_output=True, rtol=1e-7, atol=1e-9, max_step=50e-12,
         )
         if not solution.success:
             raise MeasurementError(f"model integration failed: {solution.message}")

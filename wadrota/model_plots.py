@@ -17,7 +17,6 @@ from .envelope import F_OUT
 from .evm import SYMBOL_PERIOD, symbol_schedule
 from .raw import read_raw
 
-BLOCK_FLIPS = (60e-9, 70e-9)
 SPACINGS = (2.5e-9, 5e-9, 10e-9)
 SPECTRUM_SYMBOLS = 127
 SPECTRUM_START = 10e-9
@@ -33,7 +32,7 @@ def flip_comparison(run_folder, out):
     for direction, colour in ((0, "tab:blue"), (1, "tab:orange")):
         waves = read_raw(run_folder / f"model_d{direction}.raw", required=("time", "v(rf_p)", "v(rf_n)"))
         output = waves.differential("v(rf_p)", "v(rf_n)")
-        flips = np.array(BLOCK_FLIPS)
+        flips = np.array(model.BLOCK_FLIPS)
         samples, reference = model.flip_samples(flips)
         measured, base = model.normalised(waves.time, output, samples, reference)
         modelled = model.flip_envelope(parameters, direction, flips, samples, reference, np.angle(base))

@@ -9,7 +9,7 @@ from .errors import MeasurementError
 from .raw import read_raw
 
 ENABLE_S = 10e-9
-FIRST_SYMBOL_S = 80e-9
+FIRST_SYMBOL_S = 50e-9
 LO_PEAK_V = 0.3
 # 10 ps held output power within 0.05 dB, steps within 0.03 deg and the early-sample EVM
 # within 0.41 points of 5 ps runs at tt and at ss, 1.62 V, 105 C, for 38% fewer points
