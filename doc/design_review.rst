@@ -5,7 +5,7 @@ The plan was reviewed before design work by working concrete cases through it, a
 design was checked again as each block came up. The table holds every failing case found,
 its severity, the fix or the reason for none, and the test or run that covers it. R1 to R3
 and m1 to m8 come from the plan review, B1 to B5 from the review of the first build and
-P1, P2 and P5 from the review of the revised plan. D1 onwards were found during the design.
+P1 to P5 from the review of the revised plan. D1 onwards were found during the design.
 
 Figures named "CI" come from ``signoff run`` in the CI run of commit 35d072b on a fresh
 clone. In it every ``tx``, ``step`` and ``evm`` run, tank-code search included, simulates
@@ -273,12 +273,14 @@ the extracted core with the LO path and the bias as schematics.
      - A weak transmission gate moves no fitted figure, so a model with hard-coded
        constants would pass the same planted fault.
      - Serious
-     - The ``model`` bench fits d, L and r at every corner from its own block runs, and
-       the project rows ``model_r_max`` (at most 0.6) and ``model_r_min`` (at least
-       0.15) hold r. The planted fault gives the injection driver's last stage a quarter
-       of its width. At tt it lowers the static lock range from 6.04% to 4.80% and
-       raises r from 0.37 to 0.46, and at ss_cold the core does not start, so the bench
-       finds no lock range there and ``model_r_max`` fails.
+     - The ``model`` bench fits d, L and r at every corner from its own block runs. The
+       project rows ``model_r_max`` (at most 0.6), ``model_r_min`` (at least 0.15) and
+       ``model_lock_range`` (at least 2%, the 1.2% drift and pushing budget over the
+       largest r) hold them. The planted fault gives the injection driver's last stage a
+       quarter of its width. At tt it lowers the static lock range from 6.04% to 4.80%
+       and raises r from 0.37 to 0.46. At ss_cold the core does not start, so the
+       divider locks over no input range, the bench prints a lock range of zero and
+       ``model_lock_range`` fails.
      - ``weak_driver`` fault in ``signoff/wadrota.toml``.
    * - P5
      - (a) The model runs bring CI over its budget. (b) A time-step comparison on EVM at

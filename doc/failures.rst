@@ -172,6 +172,16 @@ injection-referred phase alone, a flip drove the target to -1, and the envelope 
 to about 0.7 of its locked value (scratch comparison of one flip at tt). The target is now
 1 - s + s cos(2 (theta - theta_lock)), with the injection share s fitted to the dip.
 
+**Planted weak driver not caught.** With the injection driver's last stage at a quarter of
+its width, the core gives no output at ss_cold, and the ``model`` bench stopped with an
+error there. The sign-off tool counts a fault as caught only when a row goes from met to
+missed, so the fault was reported as not caught (CI run of commit f236ace). At tt the same
+fault lowers the static lock range from 6.04% to 4.80%, which leaves r at 0.46, inside its
+window. A divider that gives no output locks over no input range, so the bench now prints
+a lock range of zero in that case, and the project row ``model_lock_range`` holds the
+static lock range to at least 2%. That floor is the architecture's budget of 1.2% for drift
+and supply pushing, which the smaller detuning must exceed, over the largest r of 0.6.
+
 Run time
 --------
 
@@ -184,3 +194,20 @@ that band.
 **Bisection search.** A bisection over the 32 codes took ten 100 ns core runs (5.5
 CPU-minutes). The search now predicts the code from 1/f^2, which is linear in the code,
 and stops once two neighbouring codes bracket 2.4 GHz (four 60 ns runs at tt).
+
+**CI at its budget after the sequencer and the model.** The CI run of commit f236ace took
+150.1 CPU-minutes and 29.8 minutes on 8 cores, against a budget of 150 and 30. The ``tx``
+run at tt and 27 C with the kit-cell sequencer took 15.3 CPU-minutes against 7.3 to 8.6 for
+the others, because the 15 kit cells nearly double the devices that ngspice evaluates at
+every step. The co-simulated sequencer raised each ``evm`` run from about 5 to 7.7 to 9.4
+CPU-minutes, because the XSPICE bridges add about 40% more time points. The three
+``model`` runs took 14.7 and the planted weak driver 11, and the fault's 7.3 minute run at
+tt came after every other check. A tank-code search with a 10 ps step, in place of 5 ps,
+read every free-running frequency 0.12% to 0.13% low and moved the code at tt from 13 to 12
+(scratch runs of the search at codes 12 and 13, 7 and 8, 18 and 19 on the CI headers), so
+the search keeps 5 ps. The sequencer already joined only the ``tx`` run at tt and 27 C, the
+one that the power row reads. The fixes: the lead-in of ``step``, ``evm`` and the model's runs is cut from
+80 ns to 50 ns, since the phase holds within 2 degrees from 26 ns at the latest (lock at
+15.8 ns after enable at ss_cold); the model's flip fit runs at looser integration
+tolerances, which left every fitted figure the same to five digits and took 14 s in place
+of 31; and the ``model`` bench runs its two transistor EVM records at once.
