@@ -2,7 +2,7 @@ Wadrota datasheet
 =================
 
 Wadrota is a 2.4 GHz QPSK transmit macro for SKY130. It sends 25 Msym/s into 50 ohm at
--3 dBm or more from -40 to 105 C and 1.62 to 1.98 V, and draws @POWER_TT@ mW at typical.
+-3 dBm or more from -40 to 105 C and 1.62 to 1.98 V, and draws 11.9 mW at typical.
 One divide-by-2 LC divider, injected at its tail by a 4.8 GHz LO, is both the phase
 modulator and the power amplifier. Each time the injection's polarity flips, the output
 moves by one quadrant, always in the direction set by the sign of a deliberate tank
@@ -86,7 +86,7 @@ and ``dir`` of both from the same nets.
    * - ``sym[1:0]``
      - input
      - Symbol, Gray coded (00, 01, 11, 10 for phase index 0 to 3). Change it on falling
-       clock edges
+       clock edges, settled within 0.5 ns of the edge
    * - ``pol``
      - output
      - Toggles on rising clock edges, one flip a clock, until the phase index reaches the
@@ -118,8 +118,8 @@ Normal operation
 ----------------
 
 With ``en`` low, set ``dir`` and the tank code, and hold the sequencer's ``sym`` at 00.
-Raise ``en``. The bias starts within 50 ns and the divider locks to half the LO within
-100 ns of the edge. The divider can lock in either of two states 180 degrees apart, and
+Raise ``en``. The divider locks to half the LO within 16 ns of the edge at the worst
+corner, bias start-up included (the limit is 100 ns). The divider can lock in either of two states 180 degrees apart, and
 each direction's lock sits at its own static phase, so the receiver resolves the carrier
 phase as it does for any QPSK carrier.
 
@@ -133,20 +133,197 @@ steady for the rest of the symbol.
 Trimming the tank code
 ----------------------
 
-The tank must free-run above 2.4 GHz with ``dir`` 0 and below it with ``dir`` 1. The code
-is set once for each part at 27 C and 1.8 V, and kept over temperature and supply. Hold
-``inj`` on (the LO off and the injection switch driven high) and measure the free-running
-output frequency with ``dir`` 0 and with ``dir`` 1 at a few codes. Pick the code that puts
-2.4 GHz midway between the two. One code step is about 0.9% of the frequency, and a
-higher code lowers it. The benches do this with the search in ``wadrota/trim.py`` on a
-core-only deck. It found code @CODE_SS@ at ss, @CODE_TT@ at tt and @CODE_FF@ at ff on the
-extracted core, and the trim window of the drawn core reaches from code 4 to code 27 at
-every process corner.
+The tank must free-run above 2.4 GHz with ``dir`` 0 and below it with ``dir`` 1, by about
+the same amount. The code is set once for each process corner at 27 C and 1.8 V and kept
+over temperature and supply. In simulation it is found on a core-only deck with the
+injection switch held on through a kit inverter and the LO off. The free-running
+frequency of each direction is measured at a few codes, and the code that puts 2.4 GHz
+midway between them is kept (``wadrota/trim.py``). One code step moves the frequency by
+about 0.9%, and a higher code lowers it. The search found code 7 at ss, 13 at tt and 19 at
+ff on the extracted core, and the trim window of the drawn core reaches from code 4 to
+code 27 at every process corner. The macro has no pin that holds the injection switch
+on, so on a part the code must be found another way. A start-up search of the code is not
+part of this macro.
 
 Performance
 -----------
 
-@PERFORMANCE@
+Every figure below was made by ``signoff run`` in the CI run of commit 56fe1f2 on a fresh
+clone, and each is the worst case over its corners: ``tt`` (1.8 V, 27 C), ``ss_cold``
+(ss, 1.62 V, high resistance and capacitance) and ``ff_hot`` (ff, 1.98 V, low resistance
+and capacitance). Output power, efficiency, lock, drift and slips are taken at -40 and
+105 C of each corner, the rest at the corner's own temperature (-40 C for ss_cold, 105 C
+for ff_hot). "Extracted" means that the run simulated the extracted netlist of the drawn
+core, tank-code search included, with the LO path and the bias as schematics.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 34 16 14 18 18
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Output power into 50 ohm
+     - at least -3 dBm
+     - -1.23 dBm
+     - ss_cold at 105 C
+     - extracted
+   * - Core efficiency
+     - at least 12%
+     - 17.2%
+     - ss_cold at 105 C
+     - extracted
+   * - Output power at typical (stretch)
+     - at least 0 dBm
+     - +1.86 dBm
+     - tt
+     - extracted
+   * - Total supply power at typical
+     - at most 15 mW
+     - 11.94 mW
+     - tt
+     - extracted
+   * - Lock after enable, bias start-up included
+     - at most 100 ns
+     - 15.8 ns
+     - ss_cold at -40 C
+     - extracted
+   * - Phase drift over 400 ns
+     - at most 5 deg
+     - 2.67 deg
+     - ss_cold at -40 C
+     - extracted
+   * - Cycle slips over 400 ns
+     - 0
+     - 0
+     - every corner
+     - extracted
+   * - Smallest phase step
+     - at least 80 deg
+     - 89.63 deg
+     - ss_cold
+     - extracted
+   * - Largest phase step
+     - at most 100 deg
+     - 90.23 deg
+     - ss_cold
+     - extracted
+   * - Smallest step, eight mismatch samples
+     - at least 80 deg
+     - 88.59 deg
+     - tt, sample 5
+     - extracted
+   * - Largest step, eight mismatch samples
+     - at most 100 deg
+     - 91.34 deg
+     - tt, sample 5
+     - extracted
+   * - EVM at 25 Msym/s, symbol ends
+     - at most 10%
+     - 0.33%
+     - ss_cold
+     - extracted
+   * - Symbols sent wrong, typical and every corner
+     - 0
+     - 0
+     - every corner
+     - extracted
+   * - Bias start-up
+     - at most 50 ns
+     - 17.1 ns
+     - ss_cold
+     - schematic
+   * - LO buffer phase margin
+     - at least 45 deg
+     - 84.8 deg
+     - ss_cold
+     - schematic
+   * - Bias Vgs loop phase margin
+     - at least 45 deg
+     - 57.8 deg
+     - ff_hot
+     - schematic
+   * - Model EVM against transistor EVM
+     - at most 2 points
+     - 1.15 points
+     - tt
+     - model and extracted
+   * - Model EVM, 127-symbol PRBS at 50 Msym/s (stretch)
+     - at most 8%
+     - 0.00002%
+     - ss_cold
+     - model
+   * - Sequencer testbench mismatches
+     - 0
+     - 0
+     - Icarus
+     - RTL
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - Icarus
+     - RTL
+   * - Sequencer setup slack, 5% derate
+     - at least 0 ns
+     - 0.013 ns
+     - slow library corner
+     - routed
+   * - Sequencer hold slack, 5% derate
+     - at least 0 ns
+     - 0.302 ns
+     - fast library corner
+     - routed
+   * - Routing, DRC and antenna violations
+     - 0
+     - 0
+     - routed sequencer
+     - routed
+
+.. list-table:: Rows of the design
+   :header-rows: 1
+   :widths: 34 16 14 18 18
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Constant-gm loop gain of the bias
+     - below 1
+     - 0.33
+     - ss_cold
+     - schematic
+   * - Larger detuning over the static lock range, r
+     - at most 0.6
+     - 0.53
+     - ss_cold
+     - extracted
+   * - Smaller detuning over the static lock range, r
+     - at least 0.15
+     - 0.25
+     - ff_hot
+     - extracted
+   * - Static lock range
+     - at least 2%
+     - 5.53%
+     - ss_cold
+     - extracted
+   * - Trim window margin of the drawn core
+     - at least 0%
+     - 3.38%
+     - ss
+     - extracted
+
+At tt the output is +1.86 dBm with 22.3% core efficiency. Of the 11.94 mW, the core
+takes 6.9 mW from ``vddpa``, the LO path, bias and bank logic 5.0 mW from ``vdd``, and
+the idle sequencer 10 uW. The sequencer was simulated as kit cells in the ``tx`` run at tt
+and 27 C only, the run that the power row reads. Output power and efficiency at every
+corner and temperature end are in the plots below. The EVM at the symbol ends stays well
+under 1% at every corner, because each symbol has more than 20 ns to settle after its
+last flip. Sampled 2 ns after each symbol's last flip it is 13.1% at tt, 25.6% at ss_cold
+and 15.0% at ff_hot.
 
 Phase model
 -----------
@@ -171,19 +348,110 @@ the tank code that it trims itself. For each direction it runs the core free (d,
 free-running frequency at the corner's supply and temperature), and the whole
 transmitter locked with two flips 10 ns apart. The static lock range comes from the
 phase difference of the two locks, [asin(d0/L) + asin(d1/L)]/2, and gives r = d/L, which
-the project rows ``model_r_max`` and ``model_r_min`` hold to 0.15 to 0.6. The delay, tau,
+the project rows ``model_r_max`` and ``model_r_min`` hold to 0.15 to 0.6. The row
+``model_lock_range`` holds the static lock range to at least 2%, the 1.2% budget for
+drift and supply pushing over the largest r. A divider that gives no output locks over
+no input range, so the bench prints a lock range of zero for it. The delay, tau,
 s and the model's own lock range are then fitted together by least squares to the
 envelope from 0.5 ns before to 8 ns after each flip, measured as the EVM code measures
 it. The model's lock range must lie within a factor of 1.5 of the static one. It comes
-out about 25% higher, because the divider settles faster after a flip than the sine law
+out 21 to 26% higher, because the divider settles faster after a flip than the sine law
 with the static lock range predicts.
 
-.. list-table:: Fitted parameters (``model`` bench, CI run of commit @COMMIT@)
+.. list-table:: Fitted parameters (``model`` bench, CI run of commit 56fe1f2)
    :header-rows: 1
 
-@MODEL_TABLE@
+   * - Corner
+     - Tank code
+     - d0 (%)
+     - d1 (%)
+     - L static (%)
+     - r0
+     - r1
+     - L model (%)
+     - Delay (ps)
+     - tau (ps)
+     - Share
+     - Fit residual (deg)
+   * - tt, 27 C
+     - 13
+     - 1.632
+     - 2.222
+     - 6.04
+     - 0.27
+     - 0.37
+     - 7.61
+     - 323
+     - 395
+     - 0.236
+     - 1.26
+   * - ss_cold, -40 C
+     - 7
+     - 2.930
+     - 1.584
+     - 5.53
+     - 0.53
+     - 0.29
+     - 6.85
+     - 595
+     - 508
+     - 0.269
+     - 4.01
+   * - ff_hot, 105 C
+     - 19
+     - 1.718
+     - 1.659
+     - 6.63
+     - 0.26
+     - 0.25
+     - 8.00
+     - 297
+     - 415
+     - 0.263
+     - 1.06
 
-@MODEL_COMPARE@
+The delay runs from the ``pol`` edge to the point where the model's lock point moves,
+so it holds the LO path's delay and up to one LO period of waiting for the next
+injection pulse. At ss_cold the slower path gives the longest delay and the worst fit.
+
+Before the spectrum was drawn, one flip of each direction on the model was compared with
+the transistors (``doc/flip.png``, below). Over the first flip at tt the model's phase is
+within 1.94 degrees rms (7.6 peak) of the transistors with ``dir`` 0 and 1.21 degrees rms
+(3.4 peak) with ``dir`` 1, and its envelope within 0.022 and 0.019 of the locked value.
+The transistors' envelope dips to about 0.7 of its locked value and recovers within about
+3 ns, and so does the model's.
+
+.. list-table:: Model against transistors at tt (``model`` bench, CI run of commit 56fe1f2)
+   :header-rows: 1
+
+   * - EVM, 8-symbol pattern at 25 Msym/s
+     - Model, ``dir`` 0
+     - Transistors, ``dir`` 0
+     - Model, ``dir`` 1
+     - Transistors, ``dir`` 1
+   * - At the symbol ends
+     - 0.000%
+     - 0.021%
+     - 0.000%
+     - 0.019%
+   * - 2 ns after each symbol's last flip
+     - 15.24%
+     - 15.61%
+     - 12.00%
+     - 13.15%
+
+The larger gap, 1.15 points, is the figure held by ``model_agreement`` (at most 2). The
+transistor records here are driven by the same flip stream as the model. In the ``evm``
+bench the co-simulated sequencer adds about 0.45 ns of latency before each flip.
+
+Over a 127-symbol PRBS at 50 Msym/s the model's EVM at the symbol ends is at most
+0.00002% with no symbol wrong, because every symbol leaves at least 10 ns after its last
+flip. The model is noise-free, so this says only that the settling fits in the symbol.
+The spectrum over a PRBS at 25 Msym/s (below) holds 99% of its power in 269 MHz with
+flips 2.5 or 5 ns apart and in 299 MHz with flips 10 ns apart, so at the 200 MHz clock the
+flip spacing costs no bandwidth. A longer transition raises the side lobes, as "Low-Power
+QPSK Transmitter Based on an Injection-Locked Power Amplifier" (Ji, Zargham and
+Liscidini), Section II.C, describes.
 
 Noise
 -----
@@ -234,7 +502,28 @@ noise.
 Device stress
 -------------
 
-@STRESS@
+The pair's peak voltages were taken by ``tx`` over the locked part of each run, at ff_hot
+where the tail current and swing are largest (CI run of commit 56fe1f2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot, -40 C
+     - ff_hot, 105 C
+     - Budget
+   * - Peak drain-source voltage of the pair (``vds_peak_v``)
+     - 2.30 V
+     - 2.13 V
+     - 2.5 V
+   * - Peak gate-drain voltage of the pair (``vgd_peak_v``)
+     - 2.16 V
+     - 1.87 V
+     -
+
+Both exceed the 1.98 V top of the supply range for a short part of every cycle, as
+expected in an LC oscillator whose drains swing above the supply. The budget of 2.5 V
+is the design's own. Ageing under this stress was not simulated.
 
 Plots
 -----
@@ -244,7 +533,7 @@ Each plot was drawn by a committed script from the run named in its caption.
 .. figure:: constellation.png
 
    Symbol-end points of the 8-symbol pattern at 25 Msym/s, each lock's gain removed
-   (``make plots`` from the ``evm`` run at tt of @PLOTRUN@).
+   (``make plots`` from the ``evm`` run at tt of the CI run of commit 56fe1f2).
 
 .. figure:: phase.png
 
@@ -253,14 +542,14 @@ Each plot was drawn by a committed script from the run named in its caption.
 .. figure:: power.png
 
    Output power and core efficiency at each corner and temperature end, against their
-   limits (``make corner-plot`` from the CI run of commit @COMMIT@). The ss_cold and
+   limits (``make corner-plot`` from the CI run of commit 56fe1f2). The ss_cold and
    ff_hot points are taken at that corner's process, supply and passives.
 
 .. figure:: flip.png
 
    One flip of each direction on the transistors and on the fitted model, phase and
    envelope (``make spectrum`` from the ``model`` run at tt of the CI run of commit
-   @COMMIT@).
+   56fe1f2).
 
 .. figure:: spectrum.png
 

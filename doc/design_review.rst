@@ -218,8 +218,10 @@ the extracted core with the LO path and the bias as schematics.
      - Serious
      - Maximum step 10 ps after the comparison below, 80 ns lead-in for ``step`` and
        ``evm`` (the phase is steady by 40 ns), 32 ns search runs, 100 ps noise hold, and
-       the finger counts of D9. CI now takes 96.5 CPU-minutes and 15.7 minutes on 8
-       cores with the drawn core in every transmit run.
+       the finger counts of D9. That took CI to 96.5 CPU-minutes and 15.7 minutes on 8
+       cores with the drawn core in every transmit run (commit 35d072b). With the model,
+       the sequencer and a 50 ns lead-in it takes 127.3 CPU-minutes and 24.5 minutes
+       (commit 56fe1f2).
      - CI run time in the README.
    * - B4
      - The bias's Vgs-over-resistor loop and constant-gm loop were shown stable only by
@@ -287,11 +289,14 @@ the extracted core with the LO path and the bias as schematics.
        symbol ends accepts anything. (c) A 70 ps edge can belong to a gate that never
        reaches the rails.
      - Minor
-     - (a) The model is not built yet, and CI leaves 53 CPU-minutes for it. (b) The
+     - (a) The kit-cell sequencer joins only the ``tx`` run at tt and 27 C, the one that
+       the power row reads, and the lead-in of the ``step``, ``evm`` and model runs is
+       50 ns. With the three ``model`` runs and the weak-driver fault, CI took 127.3
+       CPU-minutes and 24.5 minutes on 8 cores (CI run of commit 56fe1f2). (b) The
        comparison is made on the EVM 2 ns after each symbol's last flip, which ``evm``
        prints as ``evm_early_pct``. (c) ``lopath`` prints ``swing_pct``, and the
        crossings hold it to 90% of the supply.
-     - (b) Comparison below. (c) ``make crossings``.
+     - (a) CI run time in the README. (b) Comparison below. (c) ``make crossings``.
 
 Tail current over temperature (R1)
 ----------------------------------

@@ -15,7 +15,7 @@ Sections II and III.
                  |                         ^        ^          ^
  lo_n --[lobuf]--+                       nbias   tune[4:0]    dir
                  ^                         |
-                pol                     [bias] <-- en
+ sym, clk -->[seq]--pol                 [bias] <-- en
 ```
 
 | Block | File | Contents |
@@ -28,52 +28,66 @@ Sections II and III.
 | `wadrota_xfmr` | `cells/wadrota_xfmr.spice` | Lumped transformer, 8 nH centre-tapped primary, 1 nH secondary, k = 0.7, Q = 12 |
 | `wadrota_tx` | `cells/wadrota_tx.spice` | Top level, instances only |
 | `wadrota_wireload` | `cells/wireload.spice` | Estimated wire loads outside the drawn core |
+| `wadrota_seq` | `rtl/wadrota_seq.sv`, `flow/` | Flip sequencer in SystemVerilog, through the stock OpenROAD flow |
+| `wadrota_adler` | `model/wadrota_adler.sv` | Real-number phase model on Adler's equation, fitted at each corner |
+
+The user guide, with the pins, operating conditions, trimming, results, phase model,
+noise estimate and device stress, is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/wadrota.toml` in the CI run of commit
-35d072b on a fresh clone. The source column says what was simulated. "Extracted" means
-that the run simulated the extracted netlist of the drawn core, tank-code search included,
-with the LO path and the bias as their schematics. The sign-off tool labels these rows
-"on the schematic" because those blocks are not drawn; its cell netlist for each run
-begins with `wadrota_core, extracted by Magic`. Each row lists the worst case over its
-corners: `tt` (1.8 V, 27 C), `ss_cold` (ss, 1.62 V, -40 C, high R and C) and `ff_hot`
-(ff, 1.98 V, 105 C, low R and C), with the output-power, efficiency and lock rows taken at
--40 and 105 C of each corner and the step rows also over eight fixed-seed mismatch samples
-at tt.
+Every figure below was made by `signoff run signoff/wadrota.toml` (and, for the trim
+window, `signoff/core.toml`) in the CI run of commit 56fe1f2 on a fresh clone, where both
+gave SIGNOFF PASS. The source column says what was simulated. "Extracted" means that the
+run simulated the extracted netlist of the drawn core, tank-code search included, with
+the LO path and the bias as their schematics. The sign-off tool labels these rows "on
+the schematic" because those blocks are not drawn; its cell netlist for each run begins
+with `wadrota_core, extracted by Magic`. Each row lists the worst case over its corners:
+`tt` (1.8 V, 27 C), `ss_cold` (ss, 1.62 V, -40 C, high R and C) and `ff_hot` (ff, 1.98 V,
+105 C, low R and C), with the output-power, efficiency and lock rows taken at -40 and
+105 C of each corner and the step rows also over eight fixed-seed mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Output power into 50 ohm | at least -3 dBm | -1.23 dBm | ss_cold at 105 C | extracted | met |
 | Core efficiency | at least 12% | 17.2% | ss_cold at 105 C | extracted | met |
 | Output power at typical (stretch) | at least 0 dBm | 1.86 dBm | tt | extracted | met |
-| Total supply power at typical | at most 15 mW | 11.93 mW | tt | extracted | met |
+| Total supply power at typical | at most 15 mW | 11.94 mW | tt | extracted, sequencer as kit cells | met |
 | Lock after enable | at most 100 ns | 15.8 ns | ss_cold at -40 C | extracted | met |
 | Phase drift over 400 ns | at most 5 deg | 2.67 deg | ss_cold at -40 C | extracted | met |
 | Cycle slips over 400 ns | 0 | 0 | all | extracted | met |
-| Smallest phase step | at least 80 deg | 89.62 deg | ss_cold | extracted | met |
+| Smallest phase step | at least 80 deg | 89.63 deg | ss_cold | extracted | met |
 | Largest phase step | at most 100 deg | 90.23 deg | ss_cold | extracted | met |
 | Smallest step, mismatch | at least 80 deg | 88.59 deg | tt sample 5 | extracted | met |
 | Largest step, mismatch | at most 100 deg | 91.34 deg | tt sample 5 | extracted | met |
-| EVM at 25 Msym/s | at most 10% | 0.055% | ss_cold | extracted | met |
-| Symbol errors, typical | 0 | 0 | tt | extracted | met |
-| Symbol errors, every corner | 0 | 0 | all | extracted | met |
+| EVM at 25 Msym/s | at most 10% | 0.33% | ss_cold | extracted, sequencer co-simulated | met |
+| Symbol errors, typical | 0 | 0 | tt | extracted, sequencer co-simulated | met |
+| Symbol errors, every corner | 0 | 0 | all | extracted, sequencer co-simulated | met |
 | Bias start-up | at most 50 ns | 17.1 ns | ss_cold | schematic | met |
 | LO buffer phase margin | at least 45 deg | 84.8 deg | ss_cold | schematic | met |
 | Bias Vgs loop phase margin | at least 45 deg | 57.8 deg | ff_hot | schematic | met |
+| Model against transistor EVM | at most 2 points | 1.15 points | tt | model and extracted | met |
+| Model EVM over a 127-symbol PRBS at 50 Msym/s (stretch) | at most 8% | 0.00002% | ss_cold | model | met |
+| Sequencer testbench mismatches | 0 | 0 | Icarus | RTL | met |
+| Sequencer unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
+| Sequencer setup slack, 5% derate | at least 0 ns | 0.013 ns | slow library corner | routed | met |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.302 ns | fast library corner | routed | met |
+| Sequencer routing, DRC and antenna violations | 0 | 0 | | routed | met |
 | Bias constant-gm loop gain (project row) | below 1 | 0.330 | ss_cold | schematic | met |
+| Larger detuning over the static lock range (project row) | at most 0.6 | 0.530 | ss_cold | extracted | met |
+| Smaller detuning over the static lock range (project row) | at least 0.15 | 0.250 | ff_hot | extracted | met |
+| Static lock range (project row) | at least 2% | 5.53% | ss_cold | extracted | met |
 | Trim window of the drawn core (project row, `signoff/core.toml`) | margin at least 0% | 3.38% | ss | extracted | met |
-| Model against transistor EVM | at most 2 pp | | | | not built, pending |
-| Model EVM over PRBS (stretch) | at most 8% | | | | not built |
-| Sequencer bench and reset | 0 | | | | not built, pending |
-| Sequencer flow slack and violations | slack at least 0, no violation | 0.013 ns setup | slow corner | routed | met in `signoff sim`, not yet in CI |
 
-At tt the output is +1.86 dBm with 22.3% core efficiency, and the total supply power is
-11.93 mW, of which the core takes 6.9 mW from `vddpa` and the LO path, bias and bank
-logic 5.0 mW from `vdd`. The core is 0.4 mW over its 6.5 mW budget, because the wider
-pair and switch that close the slow-hot point also let it draw more at tt. The
-tank code found at 27 C is 13 at tt, 7 at ss and 19 at ff on the extracted core. The parts
-not built yet are listed in `signoff/pending`, which CI prints.
+The three planted faults of `signoff/wadrota.toml` (no start-up path in the bias, a
+quarter-width last driver stage, a sequencer that stops every burst at two flips) and
+the layout fault of `signoff/core.toml` (a missing via in the bank) were each caught in
+that run. At tt the output is +1.86 dBm with 22.3% core efficiency, and the total supply
+power is 11.94 mW, of which the core takes 6.9 mW from `vddpa`, the LO path, bias and
+bank logic 5.0 mW from `vdd`, and the idle sequencer 10 uW. The core is 0.4 mW over its
+6.5 mW budget, because the wider pair and switch that close the slow-hot point also let
+it draw more at tt. The tank code found at 27 C is 13 at tt, 7 at ss and 19 at ff on the
+extracted core. `signoff/pending`, which CI prints, lists what is still open.
 
 ## Using it
 
@@ -81,27 +95,61 @@ You build nothing before simulating but the core layout, which the make targets 
 first.
 
 ```
-make sim          # typical transmit and EVM runs, figures printed, plots in build/plots
+make sim          # typical transmit at 27 C and its EVM record, progress printed, plots in build/plots
 make test         # what CI runs: pytest, the core layout, then both sign-off configurations
 make layout       # draw the core: build/layout/wadrota_core.gds
-make flow         # sequencer through the stock OpenROAD flow, figures printed
 make layout-plot  # redraw doc/core_layout.png from the layout
+make flow         # sequencer through the stock OpenROAD flow, figures printed
+make spectrum     # one flip against the model, and the model's spectrum, from a make test run
+make corner-plot  # output power and efficiency at every corner, from a make test run
 make crossings    # shortest bench of each block at the five crossings, outside CI
 make noise        # output phase noise estimate at tt, ss_cold and ff_hot, outside CI
 ```
 
-`make sim` writes `build/plots/constellation.png` and `build/plots/phase.png`. The copies
-under `doc/` were made by `python3 -m wadrota.plots` from the records of the `evm` run at
-tt in the CI run of commit 35d072b.
+`make sim` runs the `tx` and `evm` benches at tt and 27 C, two at a time, prints every
+run's progress as it goes and then every figure, and writes
+`build/plots/constellation.png` and `build/plots/phase.png`. @MAKESIM@ The
+`tx` run takes most of it, because at tt and 27 C it carries the sequencer as kit cells.
 
-The transmit benches (`tx`, `step` and `evm`) are Python commands. Each first searches the
-tank code at 27 C and the nominal 1.8 V on a core-only deck (core, transformer, bias and
-load, with `inj` held high through a kit inverter and the LO off), then runs each
-direction as its own enable-and-lock run at the corner and prints the worse figure of
-the two. Start-up comes from a seeded trrandom current beside the 50 ohm load, sized to
-its thermal noise. `tx` also prints each direction's detuning, the lock range fitted from
-the two locks' static phases, their ratio r, and the core's average current over its
-quiescent current (`icore_ratio`). The measurement code is the `wadrota` package.
+The transmit benches (`tx`, `step` and `evm`) and `model` are Python commands. Each first
+searches the tank code at 27 C and the nominal 1.8 V on a core-only deck (core,
+transformer, bias and load, with `inj` held high through a kit inverter and the LO off),
+then runs each direction as its own enable-and-lock run at the corner and prints the
+worse figure of the two. Start-up comes from a seeded trrandom current beside the 50 ohm
+load, sized to its thermal noise. `tx` also prints each direction's detuning, the lock
+range fitted from the two locks' static phases, their ratio r, the pair's peak voltages
+and the core's average current over its quiescent current (`icore_ratio`). The
+measurement code is the `wadrota` package.
+
+## Phase model
+
+`model/wadrota_adler.sv` is a real-number model of the output phase on Adler's equation
+for the divider, d(theta)/dt = 2 pi f0 (d - L sin(2 (theta - theta_lock))), run in Icarus
+with a fixed 1 ps step. Each flip moves theta_lock by 90 degrees after the injection
+path's delay, and the amplitude lags its target 1 - s + s cos(2 (theta - theta_lock))
+with the envelope's time constant, so a flip dips the envelope and never steps it.
+
+The `model` bench fits it at every corner from its own block runs: the free-running
+frequency of each direction at the trimmed code (d), two locked runs with two flips each
+(the static lock range from the two locks' phase difference, which gives r = d/L), and a
+least-squares fit of the delay, envelope time constant, injection share and the model's
+own lock range to the envelope around the flips (`wadrota/model.py`). The model's lock
+range must lie within a factor of 1.5 of the static one. The bench then runs the model on
+the 8-symbol pattern and on a 127-symbol PRBS at 50 Msym/s, and at tt compares the
+model's EVM with its own transistor run of the same flip stream, at the symbol ends and
+2 ns after each symbol's last flip (`evm_gap_pp`, the larger gap). The project rows
+`model_r_max` and `model_r_min` hold r to 0.15 to 0.6 at every corner, and
+`model_lock_range` holds the static lock range to at least 2%, the 1.2% budget for drift
+and supply pushing over the largest r. The planted fault `weak_driver` gives the injection
+driver's last stage a quarter of its width. It lowers the static lock range at tt from
+6.04% to 4.80%, and at ss_cold the core no longer starts, so the divider locks over no
+input range, the bench prints a lock range of zero and `model_lock_range` fails.
+
+`make spectrum` draws one flip of each direction on the transistors against the model
+(`build/plots/flip.png`) and the model's spectrum over a PRBS at 25 Msym/s for flip
+spacings of 2.5, 5 and 10 ns (`build/plots/spectrum.png`), from the `model` run at tt
+of a `make test` (or name another with `MODEL_RUN=`). The fitted figures and both plots,
+from the CI run of commit 56fe1f2, are in the datasheet.
 
 ## Sequencer
 
@@ -138,11 +186,49 @@ Icarus Verilog. Its clock (rising on every symbol start), reset and symbol pins 
 sources with 100 ps edges through 100 ohm, read with `en` and `dir` from the
 transmitter's own pins by adc bridges, and `pol` leaves through a dac bridge with 100 ps
 edges and two kit inverters. The d_cosim delay of 300 ps stands for the clock-to-output
-time of a kit flip-flop. `pol` therefore crosses half the supply 0.49 ns after each
-scheduled flip time, where a flip stream would cross it after 0.05 ns, so the EVM sampled
-2 ns after the last flip reads higher than with a flip stream, and the bench also prints
-it with the samples moved by that latency. The XSPICE bridges make ngspice take about 40%
-more time points.
+time of a kit flip-flop. `pol` therefore crosses half the supply about 0.49 ns after each
+scheduled flip time, where a flip stream would cross it after 0.05 ns, so the bench takes
+its EVM 2 ns after each symbol's last flip at `pol`, not at the schedule. The XSPICE
+bridges make ngspice take about 40% more time points.
+
+The sequencer's timing and layout come from the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd), which `flow/run.py` runs from the
+RTL to the routed and filled layout. `flow/config.mk` sets the design, and
+`flow/constraint.sdc` the timing. The flow repairs at the slow (ss, 100 C, 1.60 V) and the
+fast (ff, -40 C, 1.95 V) Liberty with a 5% derate, early and late, on cells and nets. The
+port delays count from the mean clock arrival at the registers, so `flow/post_cts.tcl`
+reads the SDC again once the clock tree exists and only then repairs timing.
+
+| Port | Timing |
+|---|---|
+| `clk` | 200 MHz, 0.2 ns setup and 0.05 ns hold uncertainty |
+| `rst_n`, `en`, `dir` | 0.2 to 1.0 ns after the rising edge |
+| `sym[1:0]` | 0.2 to 0.5 ns after the falling edge |
+| `pol` | 0 to 1.0 ns output delay, 10 fF load |
+
+The `flow` bench runs the script in its own run folder and prints the worst setup and
+hold slack over both corners and `violations`. That count adds the detailed router's
+DRC violations, the markers of the flow's KLayout DRC on the final GDS, antenna
+violations on the final layout, and max slew, capacitance and fanout violations at both
+corners. A failed stage or a missing or unread report line fails the bench. In the CI
+run of commit 56fe1f2 the setup slack was 0.013 ns (slow corner, `sym` to the index
+registers), the hold slack 0.302 ns (fast corner) and every count 0, and the run took
+1.8 CPU-minutes with two threads. The setup margin is thin because the symbol has only
+half a period after the falling edge. With `sym` allowed 1.0 ns after that edge the slack
+was -0.446 ns, so the constraint allows 0.5 ns, taken as the clock-to-output time of a
+falling-edge register in the symbol source at the slow corner. The symbol source must
+meet it.
+
+The `tx` run at `tt` and 27 C, which the power row reads, includes the sequencer as kit
+cells, so that the power row counts it. `wadrota/logic.py` synthesizes the RTL with
+Yosys onto sky130_fd_sc_hd at the typical Liberty (the low-power and probe cells
+excluded) and writes a subcircuit of kit cells in the port order of the kit's SPICE
+library, followed by the kit's own subcircuits of the cells used. The sequencer has its
+own supply at the corner's `vdd`, a 200 MHz clock through 100 ohm with 100 ps edges,
+`rst_n` released at 1 ns, the bench's `en` and `dir`, and `sym` held at 00. Its `pol`
+drives the transmitter, and `tx` fails if `pol` moves. In the CI run of commit 56fe1f2
+the 15 cells drew 10 uW at tt and 27 C, and that run took 13.4 CPU-minutes against 6.9 to 7.5 for the other `tx` runs, because the
+kit cells nearly double the devices that ngspice evaluates at every step. The other
+corners, and tt at -40 and 105 C, leave the sequencer out.
 
 ## Core layout
 
@@ -161,53 +247,12 @@ labelled at the bottom edge.
 capacitance-only extraction (436 fF of wiring), and holds the trim window on the
 extracted core: at 27 C and 1.8 V the mean free-running frequency of the two directions
 must lie above 2.4 GHz at code 4 and below it at code 27. The margins are 7.95% at tt,
-3.38% at ss and 5.25% at ff (CI run of commit 35d072b). On the schematic core, which has
+3.38% at ss and 5.25% at ff (CI run of commit 56fe1f2). On the schematic core, which has
 no wiring at all, the ff margin is 0.0007%, so the code there would trim to 26 or 27
 (`signoff sim signoff/core.toml core --schematic`). A planted fault, a missing via in
 bit 2 of the bank, is caught by LVS. The extraction carries no wire resistance, and
 Magic counts metal 4 over a MIM's top plate as extra plate capacitance, so the extracted
 frequencies read about 1.5% low.
-
-## Sequencer
-
-The sequencer (`rtl/wadrota_seq.sv`) keeps the phase index and toggles `pol` once a clock
-until the index reaches the registered symbol. Its timing and layout come from the kit's
-stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd), which `flow/run.py` runs from the
-RTL to the routed and filled layout. `flow/config.mk` sets the design, and
-`flow/constraint.sdc` the timing. The flow repairs at the slow (ss, 100 C, 1.60 V) and the
-fast (ff, -40 C, 1.95 V) Liberty with a 5% derate, early and late, on cells and nets. The
-port delays count from the mean clock arrival at the registers, so `flow/post_cts.tcl`
-reads the SDC again once the clock tree exists and only then repairs timing.
-
-| Port | Timing |
-|---|---|
-| `clk` | 200 MHz, 0.2 ns setup and 0.05 ns hold uncertainty |
-| `rst_n`, `en`, `dir` | 0.2 to 1.0 ns after the rising edge |
-| `sym[1:0]` | 0.2 to 0.5 ns after the falling edge |
-| `pol` | 0 to 1.0 ns output delay, 10 fF load |
-
-The `flow` bench runs the script in its own run folder and prints the worst setup and
-hold slack over both corners and `violations`. That count adds the detailed router's
-DRC violations, the markers of the flow's KLayout DRC on the final GDS, antenna
-violations on the final layout, and max slew, capacitance and fanout violations at both
-corners. A failed stage or a missing or unread report line fails the bench. In
-`signoff sim signoff/wadrota.toml flow` the setup slack was 0.013 ns (slow corner, `sym`
-to the index registers), the hold slack 0.302 ns (fast corner) and every count 0. The
-run took 1.6 minutes and 1.9 CPU-minutes with two threads. The setup margin is thin
-because the symbol has only half a period after the falling edge.
-
-Every `tx` run at `tt` includes the sequencer as kit cells, so that the power row counts
-it. `wadrota/logic.py` synthesizes the RTL with Yosys onto sky130_fd_sc_hd at the typical
-Liberty (the low-power and probe cells excluded) and writes a subcircuit of kit cells in
-the port order of the kit's SPICE library, followed by the kit's own subcircuits of the
-cells used. The sequencer has its own supply at the corner's `vdd`, a 200 MHz clock
-through 100 ohm with 100 ps edges, `rst_n` released at 1 ns, the bench's `en` and `dir`,
-and `sym` held at 00. Its `pol` drives the transmitter, and `tx` fails if `pol` moves. At
-`tt` and 27 C the 15 cells drew 10.1 uW, the total power was 11.94 mW (11.93 mW before)
-and the output 1.86 dBm (unchanged). The run took 14.0 CPU-minutes against about 6.5
-without the sequencer. The number of time points did not change (66,348 against 66,344 in
-one direction), but the kit cells nearly double the transistors that ngspice evaluates at
-every step. The other corners leave the sequencer out.
 
 ## Crossings
 
@@ -232,20 +277,6 @@ commit bf77837 is 0.028 to 0.049 degrees rms over the three corners, 0.085% of E
 most, and the bias's noise at the tail gate is its largest part. The method and figures
 are in `doc/noise.rst`.
 
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| `vdd` | supply | 1.62 to 1.98 V for buffers, selector, driver, bias and bank |
-| `vddpa` | supply | Same range, centre tap of the transformer primary |
-| `vss` | ground | |
-| `lo_p`, `lo_n` | input | 4.8 GHz differential LO, 0.3 V peak per side open circuit, 50 ohm source |
-| `en` | input | Enable. Low turns the bias, core, buffers and driver off |
-| `dir` | input | 0 advances the output 90 degrees per flip, 1 lags. Change only while `en` is low |
-| `tune4`..`tune0` | input | Tank code. Change only while `en` is low |
-| `pol` | input | Injection polarity. Each toggle is one flip |
-| `rf_p`, `rf_n` | output | Transformer secondary, into 50 ohm |
-
 ## Tools and packages
 
 The project needs these tools on PATH: ngspice 45, Icarus Verilog 13 (`iverilog` and
@@ -263,29 +294,29 @@ reader, GPL-3.0). No Debian package is needed beyond the tools above.
 ## CI run time
 
 CI runs the pytest suite, draws the core and runs `signoff run` on `signoff/core.toml` and
-`signoff/wadrota.toml`. The CI run of commit 35d072b took 15.7 minutes on 8 cores from a
-fresh clone with an empty HOME, and 96.5 CPU-minutes in all. The transmit benches print
+`signoff/wadrota.toml`. The CI run of commit 56fe1f2 took 24.5 minutes on 8 cores from a
+fresh clone with an empty HOME, and 127.3 CPU-minutes in all (7539 s user, 98 s system),
+against a budget of 30 minutes and 150 CPU-minutes. The transmit and model benches print
 their own CPU time (`cpu_min`, the bench and its ngspice runs). The deck benches are one
 ngspice run each, whose wall time equals its CPU time.
 
 | Bench | Runs | CPU minutes each | CPU minutes in all |
 |---|---|---|---|
-| `tx` | 7 | 6.7 to 7.6 | 49.2 |
-| `step` | 11 | 2.2 to 2.8 | 28.4 |
-| `evm` | 3 | 4.8 to 5.2 | 14.9 |
-| `core` (`signoff/core.toml`) | 3 | 0.8 to 0.9 | 2.5 |
-| `lobuf` | 3 | 0.2 | 0.6 |
-| `bias` | 3, and 3 for the planted fault | 0.05 | 0.3 |
-| `biasloop` | 3 | 0.02 | 0.05 |
+| `tx` | 7 | 6.9 to 7.5, and 13.4 with the sequencer at tt | 56.6 |
+| `step` | 11 | 1.6 to 2.3 | 20.0 |
+| `evm` | 3 | 5.9 to 7.8 | 20.9 |
+| `model` | 3 | 2.3, 2.3 and 5.9 at tt | 10.5 |
+| `model`, planted weak driver | 3 | 2.3 to 6.8 | 12.1 |
+| `flow` | 1 | 1.8 | 1.8 |
+| `core` (`signoff/core.toml`) | 3 | under 1 | about 2.5 |
+| `lobuf`, `bias` (and its fault), `biasloop`, `seq` (and its fault) | 14 | under 0.2 | under 1 |
 
-DRC, LVS, extraction and the planted layout fault take under a minute together.
-
-The table predates the sequencer. With it, each of the three `tx` runs at `tt` takes
-about 14 CPU-minutes (one run at 27 C, measured with `signoff sim`), and the `flow` bench
-adds about 2.
+pytest took 76 s, and DRC, LVS, extraction and the planted layout fault under a minute
+together.
 
 ## Documents
 
+- `doc/datasheet.rst`: the user guide and datasheet.
 - `doc/design_review.rst`: the review table of failing cases, with the tail current over
   temperature, the LO path edges and power, the detuning against the lock range, the
   time-step comparison and the crossings.
