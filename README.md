@@ -109,9 +109,9 @@ make noise        # output phase noise estimate at tt, ss_cold and ff_hot, outsi
 `make sim` runs the `tx` and `evm` benches at tt and 27 C, two at a time, prints every
 run's progress as it goes and then every figure, and writes
 `build/plots/constellation.png` and `build/plots/phase.png`. On commit 07c572a it took
-14.7 minutes and 22.6 CPU-minutes on 8 cores, and its first progress line came within
-seconds. The `tx` run takes most of it, because at tt and 27 C it carries the sequencer
-as kit cells.
+14.7 minutes and 22.6 CPU-minutes on 8 cores, and it printed its first progress lines
+within its first minute. The `tx` run takes most of it, because at tt and 27 C it carries
+the sequencer as kit cells.
 
 The transmit benches (`tx`, `step` and `evm`) and `model` are Python commands. Each first
 searches the tank code at 27 C and the nominal 1.8 V on a core-only deck (core,
