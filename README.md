@@ -299,7 +299,7 @@ CI runs the pytest suite, draws the core and runs `signoff run` on `signoff/core
 `signoff/wadrota.toml`. The CI run of commit 56fe1f2 took 24.5 minutes on 8 cores from a
 fresh clone with an empty HOME, and 127.3 CPU-minutes in all (7539 s user, 98 s system),
 against a budget of 30 minutes and 150 CPU-minutes. The run of commit 8f75ae2, which
-changed only documents, took 26.1 minutes and 138.4 CPU-minutes with the same figures in
+changed only documents, plots, the pending list and the plots folder of `make sim`, took 26.1 minutes and 138.4 CPU-minutes with the same figures in
 every row, each bench run 3 to 15% slower. The transmit and model benches print
 their own CPU time (`cpu_min`, the bench and its ngspice runs). The deck benches are one
 ngspice run each, whose wall time equals its CPU time.
