@@ -1,11 +1,11 @@
 """Transmit bench"""
 
-import os
 from functools import cache
 
 import numpy as np
 
 from wadrota import MeasurementError, adler, drift_and_slips, lock_time, logic, mean_product, power_figures, read_raw, sim, transmit, trim, worst_of
+from wadrota.sequencer import CLOCK_PERIOD, KIT_CELL_PROBES, KIT_CELL_RESET_RELEASE_S, kit_cell_driver
 
 STOP_S = 510e-9
 DRIFT_SPAN_S = 400e-9
@@ -19,21 +19,25 @@ SEQUENCER_TEMP = 27.0
 
 
 @cache
-def sequencer(workdir):
+def synthesized(workdir):
+    return logic.synthesize(workdir / "sequencer")
+
+
+def sequencer(corner):
     """The synthesized sequencer in the run that the power row reads.
 
     It idles in tx, and doubles the run's CPU time, so the other corners and tt at -40 and
     105 C leave it out.
     """
-    if os.environ.get("SIGNOFF_CORNER") != SEQUENCER_CORNER or float(os.environ["SIGNOFF_TEMP"]) != SEQUENCER_TEMP:
+    if corner.name != SEQUENCER_CORNER or corner.temp != SEQUENCER_TEMP:
         return None
-    return logic.synthesize(workdir / "sequencer")
+    return synthesized(corner.workdir)
 
 
 def measure(corner, code, direction):
-    netlist = sequencer(corner.workdir)
-    driver = None if netlist is None else transmit.idle_sequencer(netlist, corner.vdd)
-    probes = () if netlist is None else transmit.SEQUENCER
+    netlist = sequencer(corner)
+    driver = None if netlist is None else kit_cell_driver(netlist, corner.vdd)
+    probes = () if netlist is None else KIT_CELL_PROBES
     waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", save_pair=True, driver=driver, probes=probes)
     time = waves.time
 
@@ -85,7 +89,7 @@ def measure(corner, code, direction):
 
 def sequencer_power(time, waves, power, vdd):
     """The sequencer's own supply power, once its idle pol is shown to stay put."""
-    pol = waves["v(pol)"][time > transmit.RESET_RELEASE_S + transmit.CLOCK_PERIOD_S]
+    pol = waves["v(pol)"][time > KIT_CELL_RESET_RELEASE_S + CLOCK_PERIOD]
     if np.ptp(pol) > vdd / 2:
         raise MeasurementError(f"pol swung {np.ptp(pol):.3g} V with symbol 00, so the sequencer did not idle")
     print(f"  sequencer {power.supplies_mw['vseq'] * 1e3:.2f} uW, pol held within {np.ptp(pol) * 1e3:.1f} mV", flush=True)

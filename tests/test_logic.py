@@ -2,7 +2,7 @@
 
 import pytest
 
-from wadrota import MeasurementError, logic, sim, transmit
+from wadrota import MeasurementError, logic, sequencer, sim, transmit
 
 CELLS = {
     "sky130_fd_sc_hd__inv_1": ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
@@ -115,8 +115,8 @@ def test_tx_deck_takes_pol_from_the_sequencer(tmp_path):
     corner = sim.Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     ports = ("clk", "rst_n", "en", "dir", "sym1", "sym0", "pol", "vdd", "vss")
     netlist = logic.Netlist(tmp_path / "wadrota_seq.spice", "wadrota_seq", ports)
-    driver = transmit.idle_sequencer(netlist, corner.vdd)
-    text = transmit.deck(corner, 13, 0, [], 510e-9, "tx", driver=driver, probes=transmit.SEQUENCER)
+    driver = sequencer.kit_cell_driver(netlist, corner.vdd)
+    text = transmit.deck(corner, 13, 0, [], 510e-9, "tx", driver=driver, probes=sequencer.KIT_CELL_PROBES)
     assert "xseq clk rst_n en dir sym1 sym0 pol vseq 0 wadrota_seq\n" in text
     assert "vseq vseq 0 1.8\n" in text
     assert "v_clk clk_src 0 pulse(0 1.8 2.5e-09 1e-10 1e-10 2.4e-09 5e-09)\nr_clk clk_src clk 100\n" in text
@@ -126,7 +126,7 @@ def test_tx_deck_takes_pol_from_the_sequencer(tmp_path):
     # a sequencer whose ports differ from the bench's is refused
     renamed = logic.Netlist(netlist.path, netlist.name, ports[:-3] + ("flip", "vdd", "vss"))
     with pytest.raises(MeasurementError):
-        transmit.idle_sequencer(renamed, corner.vdd)
+        sequencer.kit_cell_driver(renamed, corner.vdd)
 
 
 def test_tx_deck_with_a_driver_takes_no_flip_stream(tmp_path):

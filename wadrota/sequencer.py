@@ -1,4 +1,4 @@
-"""Co-simulated sequencer"""
+"""Sequencer in the transmit decks"""
 
 import shutil
 import subprocess
@@ -19,6 +19,11 @@ BRIDGE_DELAY_S = 10e-12
 # clock-to-output of the kit's sky130_fd_sc_hd__dfrtp_1 at tt with a light load (0.28 to 0.33 ns)
 CLOCK_TO_OUTPUT_S = 300e-12
 INPUTS = ("clk", "rst_n", "en", "dir", "sym1", "sym0")
+
+# the synthesized sequencer idling in tx, and what tx saves of it
+KIT_CELL_PINS = INPUTS + ("pol",)
+KIT_CELL_RESET_RELEASE_S = 1e-9
+KIT_CELL_PROBES = ("v(vseq)", "i(vseq)", "v(pol)")
 
 
 def compile_sequencer(workdir):
@@ -74,16 +79,12 @@ def pol_driver(image, indices, start, vdd, symbol_period=SYMBOL_PERIOD):
     bridges, as do en and dir from the transmitter's own pins. pol leaves through a
     dac bridge and a pair of kit inverters.
     """
-    half = CLOCK_PERIOD / 2
     lines = ["* sequencer co-simulated in Icarus\n"]
     lines.append(sim.kit_cell("sky130_fd_sc_hd__inv_1"))
     lines.append(sim.kit_cell("sky130_fd_sc_hd__inv_2"))
 
     # clock rising at 0 and on every symbol start, reset released before enable
-    lines.append(
-        f"v_clk clk_src 0 pulse(0 {vdd:.4g} 0 {EDGE_S:.4g} {EDGE_S:.4g} {half - EDGE_S:.6g} {CLOCK_PERIOD:.6g})\n"
-        "r_clk clk_src clk 100\n"
-    )
+    lines.append(sim.clock_pin("clk", CLOCK_PERIOD, vdd, 0.0, EDGE_S))
     lines.append(sim.driven_pin("rst_n", sim.edges([RESET_RELEASE_S], 0, EDGE_S), vdd))
     lines.append(symbol_pins(indices, start, vdd, symbol_period))
 
@@ -114,3 +115,22 @@ def pol_flips(time, pol, vdd):
     edges = np.flatnonzero(above[1:] != above[:-1])
     before, after = pol[edges] - vdd / 2, pol[edges + 1] - vdd / 2
     return time[edges] + (time[edges + 1] - time[edges]) * before / (before - after)
+
+
+def kit_cell_driver(netlist, vdd):
+    """Deck text of the synthesized sequencer on its own supply, clocked at 200 MHz, idling on symbol 00."""
+    nets = {"vdd": "vseq", "vss": "0"}
+    if sorted(netlist.ports) != sorted((*KIT_CELL_PINS, *nets)):
+        raise MeasurementError(f"{netlist.path}: ports {' '.join(netlist.ports)} are not those of the bench")
+    pins = " ".join(nets.get(port, port) for port in netlist.ports)
+    return "".join(
+        [
+            f'.include "{netlist.path}"\n',
+            f"xseq {pins} {netlist.name}\n",
+            f"vseq vseq 0 {vdd}\n",
+            sim.clock_pin("clk", CLOCK_PERIOD, vdd, CLOCK_PERIOD / 2, EDGE_S),
+            sim.driven_pin("rst_n", sim.edges([KIT_CELL_RESET_RELEASE_S], 0, EDGE_S), vdd),
+            sim.static_pin("sym1", 0, vdd),
+            sim.static_pin("sym0", 0, vdd),
+        ]
+    )

@@ -16,29 +16,6 @@ LO_PEAK_V = 0.3
 MAX_STEP_S = 10e-12
 SAVED = ("v(rf_p)", "v(rf_n)", "v(vddpa)", "i(vddpa)", "v(vdd)", "i(vdd)")
 PAIR = ("v(xtx.outp)", "v(xtx.outn)", "v(xtx.xcore.cs)")
-SEQUENCER = ("v(vseq)", "i(vseq)", "v(pol)")
-CLOCK_PERIOD_S = 5e-9
-RESET_RELEASE_S = 1e-9
-SEQUENCER_PINS = ("clk", "rst_n", "en", "dir", "sym1", "sym0", "pol")
-
-
-def idle_sequencer(sequencer, vdd):
-    """Deck text of the synthesized sequencer on its own supply, clocked at 200 MHz, idling on symbol 00."""
-    nets = {"vdd": "vseq", "vss": "0"}
-    if sorted(sequencer.ports) != sorted((*SEQUENCER_PINS, *nets)):
-        raise MeasurementError(f"{sequencer.path}: ports {' '.join(sequencer.ports)} are not those of the bench")
-    pins = " ".join(nets.get(port, port) for port in sequencer.ports)
-    return "".join(
-        [
-            f'.include "{sequencer.path}"\n',
-            f"xseq {pins} {sequencer.name}\n",
-            f"vseq vseq 0 {vdd}\n",
-            sim.clock_pin("clk", CLOCK_PERIOD_S, vdd, CLOCK_PERIOD_S / 2),
-            sim.driven_pin("rst_n", sim.edges([RESET_RELEASE_S], 0), vdd),
-            sim.static_pin("sym1", 0, vdd),
-            sim.static_pin("sym0", 0, vdd),
-        ]
-    )
 
 
 def deck(corner, code, direction, flips, stop, title, save_pair=False, driver=None, probes=()):
