@@ -10,6 +10,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import least_squares
 
+from . import sim
 from .envelope import F_OUT, check_record, direction_sign, envelope
 from .errors import MeasurementError
 
@@ -265,20 +266,13 @@ def prbs7(count, seed=0x7F):
 
 def compile_model(workdir, parameters):
     """Compile the model and its driver with these parameters; return the compiled file."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise MeasurementError(f"{tool} not found")
+    if shutil.which("vvp") is None:
+        raise MeasurementError("vvp not found")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "model_parameters.txt").write_text(parameters.check().text())
-    compiled = workdir / "wadrota_adler.vvp"
-    command = ["iverilog", "-g2012", "-o", str(compiled)]
-    command += [f"-P{TOP}.{name}={value}" for name, value in parameters.overrides().items()]
-    command += [str(source) for source in SOURCES]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasurementError(f"iverilog failed: {result.stderr.strip()}")
-    return compiled
+    overrides = {f"{TOP}.{name}": value for name, value in parameters.overrides().items()}
+    return sim.compile_verilog(SOURCES, workdir / "wadrota_adler.vvp", overrides)
 
 
 def run(compiled, direction, flip_times, stop, stem):

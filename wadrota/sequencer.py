@@ -1,8 +1,5 @@
 """Sequencer in the transmit decks"""
 
-import shutil
-import subprocess
-
 import numpy as np
 
 from . import sim
@@ -28,16 +25,7 @@ KIT_CELL_PROBES = ("v(vseq)", "i(vseq)", "v(pol)")
 
 def compile_sequencer(workdir):
     """Compile the sequencer for d_cosim in the run folder; return the image's path."""
-    iverilog = shutil.which("iverilog")
-    if iverilog is None:
-        raise sim.SimulationError("iverilog is not on PATH, so the sequencer cannot be co-simulated")
-    workdir.mkdir(parents=True, exist_ok=True)
-    image = workdir / "wadrota_seq.vvp"
-    if image.exists():
-        image.unlink()
-    result = subprocess.run([iverilog, "-g2012", "-o", str(image), str(SOURCE)], capture_output=True, text=True)
-    if result.returncode != 0 or not image.is_file():
-        raise sim.SimulationError(f"iverilog failed on {SOURCE}:\n{result.stdout}{result.stderr}")
+    image = sim.compile_verilog([SOURCE], workdir / "wadrota_seq.vvp")
     print(f"  compiled {SOURCE.name} for d_cosim", flush=True)
     return image
 

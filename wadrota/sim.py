@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -139,6 +140,25 @@ def includes(corner):
     files = [corner.header, corner.netlist]
     files += [ROOT / "cells" / name for name in ("wadrota_tx.spice", "wadrota_xfmr.spice", "wireload.spice")]
     return "".join(f'.include "{path}"\n' for path in files)
+
+
+def compile_verilog(sources, image, parameters=None):
+    """Compile SystemVerilog sources with Icarus into `image`; `parameters` override the top's."""
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise SimulationError("iverilog is not on PATH")
+    image = Path(image)
+    image.parent.mkdir(parents=True, exist_ok=True)
+    if image.exists():
+        image.unlink()
+    command = [iverilog, "-g2012", "-o", str(image)]
+    command += [f"-P{name}={value}" for name, value in (parameters or {}).items()]
+    command += [str(source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        names = ", ".join(Path(source).name for source in sources)
+        raise SimulationError(f"iverilog failed on {names}:\n{result.stdout}{result.stderr}")
+    return image
 
 
 def run(corner, stem, deck):
