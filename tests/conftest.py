@@ -12,20 +12,21 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 
-@pytest.fixture(scope="session")
-def rc_raw(tmp_path_factory):
-    """Raw files made by ngspice from the RC known-answer deck, in a temporary folder."""
+def run_case(folder, name):
+    """Run ngspice on a deck of tests/cases in `folder`, failing the test if it cannot."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
-        pytest.fail("ngspice is not on PATH, so the raw-file tests cannot run")
-
-    folder = tmp_path_factory.mktemp("rc_sine")
-    deck = folder / "rc_sine.cir"
-    shutil.copy(CASES / "rc_sine.cir", deck)
+        pytest.fail(f"ngspice is not on PATH, so {name} cannot run")
+    deck = folder / name
+    shutil.copy(CASES / name, deck)
     print(f"\nrunning ngspice on {deck}")
-    run = subprocess.run(
-        [ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60
-    )
+    run = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
     if run.returncode != 0:
         pytest.fail(f"ngspice failed on {deck}:\n{run.stdout}\n{run.stderr}")
     return folder
+
+
+@pytest.fixture(scope="session")
+def rc_raw(tmp_path_factory):
+    """Raw files made by ngspice from the RC known-answer deck, in a temporary folder."""
+    return run_case(tmp_path_factory.mktemp("rc_sine"), "rc_sine.cir")

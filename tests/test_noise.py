@@ -1,14 +1,12 @@
 """Noise estimate arithmetic"""
 
 import math
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from conftest import CASES
+from conftest import run_case
 from wadrota import MeasurementError, RawFileError, read_raw
 from wadrota.noise import (
     F_LO,
@@ -71,16 +69,7 @@ def trapezoid_edges(rise_s, fall_s, high_s, period_s, vdd, count=12, step=0.25e-
 
 @pytest.fixture(scope="module")
 def rc_noise(tmp_path_factory):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH, so the noise spectrum tests cannot run")
-    folder = tmp_path_factory.mktemp("rc_noise")
-    shutil.copy(CASES / "rc_noise.cir", folder / "rc_noise.cir")
-    print(f"\nrunning ngspice on {folder / 'rc_noise.cir'}")
-    run = subprocess.run([ngspice, "-b", "rc_noise.cir"], cwd=folder, capture_output=True, text=True, timeout=60)
-    if run.returncode != 0:
-        pytest.fail(f"ngspice failed on rc_noise.cir:\n{run.stdout}\n{run.stderr}")
-    return folder / "rc_noise.raw"
+    return run_case(tmp_path_factory.mktemp("rc_noise"), "rc_noise.cir") / "rc_noise.raw"
 
 
 def test_resistor_noise_of_an_rc(rc_noise):
