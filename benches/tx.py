@@ -4,7 +4,7 @@ from functools import cache
 
 import numpy as np
 
-from wadrota import MeasurementError, adler, drift_and_slips, lock_time, logic, mean_product, power_figures, read_raw, sim, transmit, trim, worst_of
+from wadrota import MeasurementError, adler, drift_and_slips, lock_time, logic, mean_product, power_figures, read_raw, sim, stress, transmit, trim, worst_of
 from wadrota.sequencer import CLOCK_PERIOD, KIT_CELL_PROBES, KIT_CELL_RESET_RELEASE_S, kit_cell_driver
 
 STOP_S = 510e-9
@@ -34,11 +34,18 @@ def sequencer(corner):
     return synthesized(corner.workdir)
 
 
+def core_devices(corner, code, direction):
+    """The core's MOSFETs as the deck sees them, for the stress figures."""
+    deck = transmit.deck(corner, code, direction, [], STOP_S, "tx")
+    return stress.core_devices(sim.circuit_text(corner) + deck)
+
+
 def measure(corner, code, direction):
     netlist = sequencer(corner)
     driver = None if netlist is None else kit_cell_driver(netlist, corner.vdd)
-    probes = () if netlist is None else KIT_CELL_PROBES
-    waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", save_pair=True, driver=driver, probes=probes)
+    devices = core_devices(corner, code, direction)
+    probes = stress.saved_vectors(devices) + (() if netlist is None else KIT_CELL_PROBES)
+    waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", driver=driver, probes=probes)
     time = waves.time
 
     # lock, then drift and slips over the next 400 ns
@@ -67,6 +74,11 @@ def measure(corner, code, direction):
     vds = max(np.max(waves["v(xtx.outp)"][quiet] - source), np.max(waves["v(xtx.outn)"][quiet] - source))
     vgd = np.max(np.abs(waves["v(xtx.outp)"][quiet] - waves["v(xtx.outn)"][quiet]))
 
+    # every terminal pair of every core device over the same part
+    worst = stress.peak_stress(waves, devices, quiet)
+    for group, (peak, device, terminals) in sorted(worst.items()):
+        print(f"  dir {direction}: stress {group} {peak:.3f} V, {terminals} of {device}", flush=True)
+
     figures = {
         "lock_ns": lock * 1e9,
         "drift_deg": drift_deg,
@@ -74,6 +86,7 @@ def measure(corner, code, direction):
         **power.figures(),
         "vds_peak_v": float(vds),
         "vgd_peak_v": float(vgd),
+        **stress.stress_figures(worst),
         "core_ma": power.core_mw / corner.vdd,
     }
     if netlist is not None:

@@ -15,7 +15,7 @@ def worst_rule(name):
         return "sum"
     if name in LOWER_IS_WORSE or name.endswith("_min") or "_min_" in name:
         return "min"
-    if name in HIGHER_IS_WORSE or name.endswith("_max") or "_max_" in name:
+    if name in HIGHER_IS_WORSE or name.startswith("stress_") or name.endswith("_max") or "_max_" in name:
         return "max"
     raise MeasurementError(f"no rule for the worse value of figure {name!r}")
 

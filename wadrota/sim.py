@@ -136,10 +136,21 @@ def load_and_supplies(corner):
     )
 
 
+TOP_CELLS = ("wadrota_tx.spice", "wadrota_xfmr.spice", "wireload.spice")
+
+
 def includes(corner):
-    files = [corner.header, corner.netlist]
-    files += [ROOT / "cells" / name for name in ("wadrota_tx.spice", "wadrota_xfmr.spice", "wireload.spice")]
+    files = [corner.header, corner.netlist] + [ROOT / "cells" / name for name in TOP_CELLS]
     return "".join(f'.include "{path}"\n' for path in files)
+
+
+def circuit_text(corner):
+    """Every netlist that a transmit deck includes but the models, as one text."""
+    files = [corner.netlist] + [ROOT / "cells" / name for name in TOP_CELLS]
+    missing = [str(path) for path in files if not Path(path).is_file()]
+    if missing:
+        raise SimulationError(f"netlist not found: {', '.join(missing)}")
+    return "".join(Path(path).read_text() for path in files)
 
 
 def compile_verilog(sources, image, parameters=None):

@@ -15,10 +15,9 @@ LO_PEAK_V = 0.3
 # within 0.41 points of 5 ps runs at tt and at ss, 1.62 V, 105 C, for 38% fewer points
 MAX_STEP_S = 10e-12
 SAVED = ("v(rf_p)", "v(rf_n)", "v(vddpa)", "i(vddpa)", "v(vdd)", "i(vdd)")
-PAIR = ("v(xtx.outp)", "v(xtx.outn)", "v(xtx.xcore.cs)")
 
 
-def deck(corner, code, direction, flips, stop, title, save_pair=False, driver=None, probes=()):
+def deck(corner, code, direction, flips, stop, title, driver=None, probes=()):
     """Deck of the whole transmitter: LO through 50 ohm, pins through 100 ohm, 50 ohm load.
 
     pol follows the flip stream `flips` through 100 ohm, or else `driver`, deck text
@@ -45,18 +44,22 @@ def deck(corner, code, direction, flips, stop, title, save_pair=False, driver=No
         driver = sim.driven_pin("pol", sim.edges(list(flips), 0), vdd)
     lines.append(driver)
 
-    saved = SAVED + (PAIR if save_pair else ()) + tuple(probes)
+    saved = saved_vectors(probes)
     lines.append(".save " + " ".join(saved) + "\n")
     lines.append(f".tran 2p {stop:.6g} 0 {MAX_STEP_S:.4g}\n")
     lines.append(".control\nrun\nwrite @RAW@ " + " ".join(saved) + "\n.endc\n.end\n")
     return "".join(lines)
 
 
-def run(corner, code, direction, flips, stop, title, save_pair=False, driver=None, probes=()):
+def saved_vectors(probes):
+    return tuple(dict.fromkeys(SAVED + tuple(probes)))
+
+
+def run(corner, code, direction, flips, stop, title, driver=None, probes=()):
     """Run one enable-and-lock record; return its waveforms and the differential output."""
     stem = f"{title}_d{direction}"
-    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, save_pair, driver, probes))
-    required = ("time",) + SAVED + (PAIR if save_pair else ()) + tuple(probes)
+    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, driver, probes))
+    required = ("time",) + saved_vectors(probes)
     waves = read_raw(raw, required=required)
     return waves, waves.differential("v(rf_p)", "v(rf_n)")
 
