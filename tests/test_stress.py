@@ -126,3 +126,12 @@ def test_missing_vector_fails():
     vectors = {name: waves[name] for name in waves.names if name != "v(xtx.xcore.tail)"}
     with pytest.raises(RawFileError, match="tail"):
         stress.peak_stress(Waveforms("synthetic", "tran", vectors), found, slice(None))
+
+
+def test_gate_to_bulk_left_out():
+    # an injection gate 2.1 V over the substrate but 1.8 V over its source reads 1.8 V
+    found = devices("schematic.spice")
+    waves = waves_for(found, {"v(inj)": 2.1, "v(xtx.xcore.tail)": 0.3, "v(vdd)": VDD})
+    worst = stress.peak_stress(waves, found, slice(None))
+    assert worst["inj"][0] == pytest.approx(1.8)
+    assert worst["inj"][2] == "gate-source"

@@ -2,14 +2,15 @@
 
 import re
 from dataclasses import dataclass
-from itertools import combinations
-
 import numpy as np
 
 from .errors import MeasurementError
 
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_", re.I)
 TERMINALS = ("drain", "gate", "source", "bulk")
+# Gate to bulk is left out: an off device holds its gate near its bulk, and an inverted
+# channel, not the bulk, faces the gate of an on device.
+PAIRS = (("drain", "gate"), ("drain", "source"), ("drain", "bulk"), ("gate", "source"), ("source", "bulk"))
 # The pair's drains sit at vddpa and swing above it, so their junctions to the
 # substrate see vddpa plus the single-ended swing in any centre-tapped NMOS tank.
 # Only the oxide and channel pairs are held to the budget; the junctions get their own figure.
@@ -164,7 +165,7 @@ def peak_stress(waves, devices, window):
 
     worst = {}
     for device in devices:
-        for first, second in combinations(TERMINALS, 2):
+        for first, second in PAIRS:
             difference = np.abs(voltage(device.nets[first]) - voltage(device.nets[second]))
             peak = float(np.max(difference)) if np.ndim(difference) else float(difference)
             group = device.group
