@@ -32,7 +32,9 @@ def test_schematic_names_and_groups():
     assert found["xbank.xd0p"].group == "pull"
     assert found["xbank.xu0p"].group == "pull"
     assert found["xbank.xu0p"].nets["bulk"] == "vdd"
-    assert len(found) == 7
+    assert found["xbank.xg0n"].group == "pull"
+    assert found["xbank.xg0n"].nets["source"] == "xtx.xcore.xbank.mid"
+    assert len(found) == 8
 
 
 def test_extracted_names_and_groups():

@@ -7,6 +7,7 @@ import numpy as np
 from .errors import MeasurementError
 
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_", re.I)
+MIM = re.compile(r"^sky130_fd_pr__cap_mim_", re.I)
 TERMINALS = ("drain", "gate", "source", "bulk")
 # Gate to bulk is left out: an off device holds its gate near its bulk, and an inverted
 # channel, not the bulk, faces the gate of an on device.
@@ -16,8 +17,6 @@ PAIRS = (("drain", "gate"), ("drain", "source"), ("drain", "bulk"), ("gate", "so
 # Only the oxide and channel pairs are held to the budget; the junctions get their own figure.
 PAIR_OXIDE = {("drain", "gate"), ("gate", "source"), ("drain", "source")}
 TANK = {"outp", "outn"}
-SUPPLIES = {"vdd", "vss"}
-BANK_GATE = re.compile(r"^(tune\d|dir)$")
 GROUND = {"0", "gnd"}
 
 
@@ -27,7 +26,8 @@ class Device:
 
     path: str
     nets: dict
-    group: str
+    names: dict
+    group: str = ""
 
 
 def parse(text):
@@ -59,8 +59,12 @@ def parse(text):
     return cells, top
 
 
-def classify(nets):
-    """Device group from the core-level names of its terminals."""
+def classify(nets, plates):
+    """Device group from the core-level names of its terminals.
+
+    A bank switch joins two capacitor plates. Every other device that is none of the
+    named ones (plate pulls, park devices and their supply) is a pull device.
+    """
     drain, gate, source = nets["drain"], nets["gate"], nets["source"]
     if drain == gate == source:
         return "dummy"
@@ -70,9 +74,9 @@ def classify(nets):
         return "inj"
     if gate == "nbias":
         return "tail"
-    if BANK_GATE.match(gate):
-        return "pull" if drain in SUPPLIES or source in SUPPLIES else "bank"
-    return "other"
+    if drain in plates and source in plates:
+        return "bank"
+    return "pull"
 
 
 def core_devices(text, core="xtx.xcore", depth_limit=6):
@@ -86,6 +90,7 @@ def core_devices(text, core="xtx.xcore", depth_limit=6):
     cells, top = parse(text)
     prefix = core + "."
     devices = []
+    plates = set()
     reached = []
 
     def walk(instances, path, deck_names, core_names, depth):
@@ -93,7 +98,7 @@ def core_devices(text, core="xtx.xcore", depth_limit=6):
             raise MeasurementError(f"subcircuit nesting too deep at {path}")
         for words in instances:
             name, rest = words[0], words[1:]
-            model_index = next((i for i, word in enumerate(rest) if MOSFET.match(word) or word in cells), None)
+            model_index = next((i for i, word in enumerate(rest) if MOSFET.match(word) or MIM.match(word) or word in cells), None)
             if model_index is None:
                 continue
             model, nodes = rest[model_index], rest[:model_index]
@@ -106,13 +111,17 @@ def core_devices(text, core="xtx.xcore", depth_limit=6):
                     return None
                 return core_names.get(node, f"{path[len(prefix):]}{node}")
 
+            if MIM.match(model):
+                if core_names is not None:
+                    plates.update(named(node) for node in nodes)
+                continue
             if MOSFET.match(model):
                 if core_names is None:
                     continue
                 if len(nodes) != 4:
                     raise MeasurementError(f"{path}{name}: a MOSFET with {len(nodes)} nodes")
-                nets = dict(zip(TERMINALS, (named(node) for node in nodes)))
-                devices.append(Device(f"{path[len(prefix):]}{name}", dict(zip(TERMINALS, (deck(node) for node in nodes))), classify(nets)))
+                deck_nodes = dict(zip(TERMINALS, (deck(node) for node in nodes)))
+                devices.append(Device(f"{path[len(prefix):]}{name}", deck_nodes, dict(zip(TERMINALS, (named(node) for node in nodes)))))
                 continue
 
             ports = cells[model][0]
@@ -136,6 +145,9 @@ def core_devices(text, core="xtx.xcore", depth_limit=6):
         raise MeasurementError(f"the deck has no instance {core}")
     if not devices:
         raise MeasurementError(f"no MOSFET found under {core}")
+    plates -= TANK
+    for device in devices:
+        device.group = classify(device.names, plates)
     return devices
 
 

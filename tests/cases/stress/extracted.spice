@@ -8,6 +8,7 @@ X4 xbank_p0 tune0 xbank_n0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 X5 vss tune0 xbank_p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X6 cs cs cs vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
 X7 outp xbank_p0 sky130_fd_pr__cap_mim_m3_1 l=3 w=3
+X8 xbank_n0 outn sky130_fd_pr__cap_mim_m3_1 l=3 w=3
 .ends mini_core
 
 .subckt mini_tx vdd vss inj tune0

@@ -6,6 +6,7 @@ xs0 p0 tune0 n0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 xd0p p0 tune0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xu0p p0 tune0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ pull-up
+xg0n n0 tune0 mid mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 $ park to mid
 .ends mini_bank
 
 .subckt mini_core outp outn inj nbias tune0 vdd vss
