@@ -7,6 +7,7 @@ ren_step en_step_src en_step 100
 xbias_step en_step nbias_step vdd_step 0 wadrota_bias
 vtail_step tail_step 0 0.3
 xtail_step tail_step nbias_step 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96 $ core tail
+xunit_step nbias_step nbias_step 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core's tail reference
 cwire_step nbias_step 0 8f $ estimated 50 um bias line
 
 * supply ramp from 0 V over 10 to 110 ns, enable following the supply
@@ -16,6 +17,7 @@ ren_ramp en_ramp_src en_ramp 100
 xbias_ramp en_ramp nbias_ramp vdd_ramp 0 wadrota_bias
 vtail_ramp tail_ramp 0 0.3
 xtail_ramp tail_ramp nbias_ramp 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96 $ core tail
+xunit_ramp nbias_ramp nbias_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core's tail reference
 cwire_ramp nbias_ramp 0 8f $ estimated 50 um bias line
 
 .control

@@ -19,12 +19,14 @@ iprobe_cgm 0 nref_gate dc 0 ac 0
 * load on nbias, as in the bias bench
 vtail tail 0 0.3
 xtail tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96 $ core tail
+xunit nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core's tail reference
 cwire nbias 0 8f $ estimated 50 um bias line
 
 * closed reference copy, to show the probes leave the operating point alone
 xclosed en nbias_ref vdd 0 wadrota_bias
 vtail_ref tail_ref 0 0.3
 xtail_ref tail_ref nbias_ref 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96 $ core tail
+xunit_ref nbias_ref nbias_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core's tail reference
 cwire_ref nbias_ref 0 8f $ estimated 50 um bias line
 
 .control

@@ -7,9 +7,12 @@
 .subckt wadrota_bank outp outn tune4 tune3 tune2 tune1 tune0 dir vdd vss
 
 * fixed part
-* 11.5 um square MIM (270 fF) leaves the trimmed code between 4 and 27 at every process
-* corner both on the schematic and with the drawn wiring, which adds about 5% of the tank
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+* 273 fF leaves the trimmed code between 4 and 27 at every process corner both on the
+* schematic and with the drawn wiring, which adds about 5% of the tank. Two anti-parallel
+* halves give each tank line one bottom plate. At 5.655 um their area and edge capacitance
+* add up to the 273 fF of one 11.5 um square.
+xcfixp outp outn sky130_fd_pr__cap_mim_m3_1 w=11.5 l=5.655
+xcfixn outn outp sky130_fd_pr__cap_mim_m3_1 w=11.5 l=5.655
 
 * bit 0
 * 3 um square MIM (20 fF a side, 10 fF differential) is about 0.8% of the tank frequency

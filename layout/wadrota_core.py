@@ -16,11 +16,11 @@ PAIR_L = 0.15
 PAIR_NF = 6
 INJ_W = 60.0
 INJ_L = 0.15
-INJ_NF = 6
+INJ_NF = 10
 TAIL_W = 220.0
 TAIL_L = 0.5
 TAIL_NF = 22
-TAIL_ROWS = 1
+UNIT_W = 2.0
 SWITCH_L = 0.15
 BIT_SWITCH = {0: (3.0, 1), 1: (6.0, 1), 2: (12.0, 2), 3: (24.0, 4), 4: (48.0, 8)}
 DIR_SWITCH = (30.0, 5)
@@ -28,6 +28,7 @@ PULL_W = 0.42
 PULL_L = 0.15
 MIM_UNIT = 3.0
 MIM_FIXED = 11.5
+MIM_HALF = 5.655
 MIM_DIR = 7.0
 BITS = 5
 
@@ -46,6 +47,12 @@ UNIT_SPACE = 1.0
 UNIT_COLUMNS = 4
 PLATE_MARGIN = 0.3
 PULL_DEPTH = 3.2
+MIM_GAP = 1.1
+FEED_W = 6.0
+FEED_LANDING = 5.5
+VSS_BAND = 3.1
+INJ_BAND = 1.735
+DRAIN_BAND = 1.96
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -318,116 +325,207 @@ def gate_bar(canvas, row, low, contacts=()):
     return cy
 
 
-def draw_pair_block(canvas, base, bus):
-    """Pair, injection switch and tail source inside one p-tap ring.
+def bands(bottom, heights, gap=0.3, inset=0.075):
+    """Metal 2 bands of the given heights across a row, bottom to top."""
+    spans = []
+    y = bottom + inset
+    for height in heights:
+        spans.append((snap(y), snap(y + height)))
+        y += height + gap
+    return spans
 
-    Returns the ring's top and the height where each bus line ends.
+
+def gate_bars(canvas, row):
+    """Poly bars on every active gate at both ends, each strapped on metal 1; returns their heights."""
+    x0, x1 = row.gates[1][0], row.gates[-2][1]
+    for gx0, gx1 in row.gates[1:-1]:
+        canvas.box("poly", gx0, row.bottom - 0.47, gx1, row.top + 0.47)
+    heights = []
+    for y0, y1 in ((row.bottom - 0.47, row.bottom - 0.12), (row.top + 0.12, row.top + 0.47)):
+        cy = snap((y0 + y1) / 2)
+        canvas.box("poly", x0, y0, x1, y1)
+        canvas.cuts("licon", x0 + 0.13, cy - 0.085, x1 - 0.13, cy + 0.085)
+        canvas.box("li", x0 + 0.05, y0 + 0.02, x1 - 0.05, y1 - 0.02)
+        canvas.box("npc", row.left - 0.1, cy - 0.185, row.right + 0.1, cy + 0.185)
+        canvas.cuts("mcon", x0 + 0.13, cy - 0.085, x1 - 0.13, cy + 0.085)
+        canvas.box("m1", x0 + 0.07, cy - 0.145, x1 - 0.07, cy + 0.145)
+        heights.append(cy)
+    return heights
+
+
+def couple_pad(canvas, x0, x1, edge, up):
+    """Poly pad bridging a gate couple beyond the diffusion edge, with two licons to a metal 1 pad.
+
+    Returns the pad's centre x and the metal 1 span.
     """
-    tail_rows = []
-    fingers = [TAIL_NF // TAIL_ROWS + (1 if r < TAIL_NF % TAIL_ROWS else 0) for r in range(TAIL_ROWS)]
-    tail_w = TAIL_W / TAIL_NF
+    sign = 1 if up else -1
+    cx = snap((x0 + x1) / 2)
 
-    # draw the tail rows, every other one mirrored
-    y = base + RING_TAP + RING_GAP
-    for r, count in enumerate(fingers):
-        nets = ["vss"] + ["vss" if i % 2 == 0 else "tail" for i in range(count + 1)]
-        nets.append(nets[-1])
-        if r % 2:
-            nets = nets[::-1]
-        row = Row.centred(y, tail_w, TAIL_L, nets)
-        tail_rows.append(row)
-        y += tail_w + 1.0
-    ring_in = snap(max(-row.left for row in tail_rows) + RING_GAP)
+    def span(near, far):
+        return sorted((edge + sign * near, edge + sign * far))
+
+    poly, licon, li, mcon, metal = span(0.1, 0.79), span(0.2, 0.71), span(0.14, 0.79), span(0.19, 0.72), span(0.13, 0.78)
+    canvas.box("poly", x0, poly[0], x1, poly[1])
+    canvas.cuts("licon", cx - 0.085, licon[0], cx + 0.085, licon[1])
+    canvas.box("li", cx - 0.165, li[0], cx + 0.165, li[1])
+    canvas.cuts("mcon", cx - 0.085, mcon[0], cx + 0.085, mcon[1])
+    canvas.box("m1", cx - 0.16, metal[0], cx + 0.16, metal[1])
+    return cx, metal
+
+
+def draw_pair_block(canvas, base, bus):
+    """Tail reference, tail, injection switch and pair inside one p-tap ring.
+
+    Returns the ring's top, the height where each bus line ends, and the parts that
+    carry the tail current, for the current and resistance table.
+    """
+    half = max(x for line in bus.values() for x in line)
+    nbias_x = snap(sum(bus["nbias"]) / 2)
+    vss_x = bus["vss"]
+    riser = (half + 0.5, half + 1.3)
+    cs_riser = (half - 1.1, half + 0.1)
+    vss_pad = (snap(max(-bus["inj"][0], bus["nbias"][1]) + 0.4), FEED_LANDING + 1.1)
+
+    # draw the tail's reference unit on the axis, its gate pad below
+    unit = Row.centred(snap(base + RING_TAP + RING_GAP + 0.5), UNIT_W, TAIL_L, ["vss", "nbias"])
+    unit.draw(canvas, low=0.5, high=0.13)
+    gx0, gx1 = unit.gates[0]
+    pad_x, pad_y = poly_contact(canvas, gx0, unit.bottom - 0.5, gx1, unit.bottom - 0.15)
+    drain = unit.regions[1]
+    canvas.box("li", pad_x - 0.165, pad_y - 0.165, drain[1] - 0.06, pad_y + 0.165)
+    canvas.box("li", drain[0] + 0.06, pad_y, drain[1] - 0.06, unit.bottom + 0.1)
+    tap_y = snap(unit.bottom + UNIT_W / 2)
+    canvas.box("m1", drain[0] + 0.015, tap_y - 0.2, nbias_x + 0.25, tap_y + 0.2)
+    m1_up(canvas, nbias_x, tap_y, "m3")
+
+    # place the tail row above it
+    nets = ["vss"] + ["vss" if i % 2 == 0 else "tail" for i in range(TAIL_NF + 1)] + ["vss"]
+    tail = Row.centred(snap(unit.top + 0.7), TAIL_W / TAIL_NF, TAIL_L, nets)
+    tail.draw(canvas, low=0.13, high=0.47)
+    bar_y = gate_bar(canvas, tail, low=False, contacts=[nbias_x])
+    m1_up(canvas, nbias_x, bar_y, "m3")
+    dummy_pad(canvas, tail, 0, False)
+    dummy_pad(canvas, tail, len(tail.gates) - 1, False)
+    ring_in = snap(-tail.left + RING_GAP)
     ring_out = ring_in + RING_TAP
 
-    nbias_x = sum(bus["nbias"]) / 2
-    vss_x = bus["vss"]
-    half = max(x for line in bus.values() for x in line)
-    riser = (half + 0.5, half + 1.3)
-    for row in tail_rows:
-        row.draw(canvas, low=0.13, high=0.47)
-        cy = gate_bar(canvas, row, low=False, contacts=[nbias_x])
-        m1_up(canvas, nbias_x, cy, "m3")
-        dummy_pad(canvas, row, 0, False)
-        dummy_pad(canvas, row, len(row.gates) - 1, False)
-        row.strap(canvas, "vss", row.bottom + 0.05, row.bottom + 0.9, -ring_out + 0.05, ring_out - 0.05)
-        row.strap(canvas, "tail", row.bottom + 1.2, row.top - 0.25)
-        for sign in (-1, 1):
-            canvas.cuts("via1", sign * (ring_in + RING_TAP / 2) - 0.075, row.bottom + 0.135,
-                        sign * (ring_in + RING_TAP / 2) + 0.075, row.bottom + 0.815)
-        canvas.cuts("via2", vss_x[0] + 0.09, row.bottom + 0.14, vss_x[1] - 0.09, row.bottom + 0.81)
-        canvas.pair_cuts("via2", riser[0] + 0.09, row.bottom + 1.29, riser[1] - 0.09, row.top - 0.34)
+    # strap the sources low and the drains high
+    vss_band = (snap(tail.bottom + 0.05), snap(tail.bottom + 0.05 + VSS_BAND))
+    tail_band = (snap(vss_band[1] + 0.4), snap(tail.top - 0.25))
+    tail.strap(canvas, "vss", *vss_band, -ring_out + 0.05, ring_out - 0.05)
+    tail.strap(canvas, "tail", *tail_band)
+    for sign in (-1, 1):
+        x = sign * (ring_in + RING_TAP / 2)
+        canvas.cuts("via1", x - 0.075, vss_band[0] + 0.085, x + 0.075, vss_band[1] - 0.085)
 
-    # place the injection switch above the tail, its gate bar below
-    inj_w = INJ_W / INJ_NF
+    # tie the unit's source into the source band
+    source = unit.regions[0]
+    canvas.cuts("via1", source[0] + 0.07, unit.bottom + 0.1, source[1] - 0.07, unit.top - 0.1)
+    canvas.box("m2", source[0] - 0.015, unit.bottom + 0.05, source[1] + 0.015, vss_band[0] + 0.5)
+
+    # land the metal 5 feed on the source band through metal 4 and two metal 3 pads
+    canvas.box("m5", -FEED_LANDING, vss_band[0], FEED_LANDING, vss_band[1])
+    canvas.cuts("via4", -FEED_LANDING + 0.31, vss_band[0] + 0.31, FEED_LANDING - 0.31, vss_band[1] - 0.31)
+    canvas.box("m4", -vss_pad[1], vss_band[0], vss_pad[1], vss_band[1])
+    canvas.pair("m3", vss_pad[0], vss_band[0], vss_pad[1], vss_band[1])
+    for cut in ("via2", "via3"):
+        canvas.pair_cuts(cut, vss_pad[0] + 0.09, vss_band[0] + 0.09, vss_pad[1] - 0.09, vss_band[1] - 0.09)
+    canvas.cuts("via2", vss_x[0] + 0.09, vss_band[0] + 0.09, vss_x[1] - 0.09, vss_band[1] - 0.09)
+
+    # place the injection switch above the tail, gates contacted at both ends
     nets = ["tail", "tail"] + ["cs" if i % 2 == 0 else "tail" for i in range(INJ_NF)] + ["tail"]
-    inj_y = snap(tail_rows[-1].top + 0.47 + 0.7 + 0.47)
-    inj = Row.centred(inj_y, inj_w, INJ_L, nets)
+    inj = Row.centred(snap(tail.top + 1.97), INJ_W / INJ_NF, INJ_L, nets)
     inj.draw(canvas, low=0.13, high=0.13)
     canvas.box("lvtn", inj.left - 0.18, inj.bottom - 0.18, inj.right + 0.18, inj.top + 0.18)
-    inj_x = sum(bus["inj"]) / 2
-    cy = gate_bar(canvas, inj, low=True, contacts=[inj_x])
-    m1_up(canvas, inj_x, cy, "m3")
     dummy_pad(canvas, inj, 0, True)
     dummy_pad(canvas, inj, len(inj.gates) - 1, True)
-    tail_band, cs_band = strap_bands(inj.bottom, inj_w, 2, gap=0.4, inset=0.25)
-    inj.strap(canvas, "tail", *tail_band, -riser[1] - 0.1, riser[1] + 0.1)
-    inj.strap(canvas, "cs", *cs_band)
-    canvas.pair_cuts("via2", riser[0] + 0.09, tail_band[0] + 0.09, riser[1] - 0.09, tail_band[1] - 0.09)
+    bar_low, bar_high = gate_bars(canvas, inj)
+
+    # land the injection line on the lower gate bar and run it on over the switch to the upper
+    # Metal 3 over the switch keeps the join off the substrate, where metal 1 around the
+    # row's ends loaded the line with 3 fF more.
+    landing = (bus["inj"][0] - 0.5, bar_low - 0.75, bus["inj"][1] + 0.5, bar_low + 0.145)
+    upper = (bus["inj"][0] - 0.1, bar_high - 0.145, bus["inj"][1] + 0.1, bar_high + 0.255)
+    for x0, y0, x1, y1 in (landing, upper):
+        for metal in ("m1", "m2", "m3"):
+            canvas.box(metal, x0, y0, x1, y1)
+        for cut in ("via1", "via2"):
+            canvas.cuts(cut, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085)
+    canvas.box("m3", bus["inj"][0], landing[3], bus["inj"][1], upper[1])
+
+    # strap the switch: tail at both ends, the common source in the middle
+    low_tail, inj_cs, high_tail = bands(inj.bottom, [INJ_BAND] * 3, inset=0.1)
+    for band in (low_tail, high_tail):
+        inj.strap(canvas, "tail", *band, -riser[1] - 0.1, riser[1] + 0.1)
+        canvas.pair_cuts("via2", riser[0] + 0.09, band[0] + 0.09, riser[1] - 0.09, band[1] - 0.09)
+    inj.strap(canvas, "cs", *inj_cs, -cs_riser[1] - 0.1, cs_riser[1] + 0.1)
+    canvas.pair_cuts("via2", cs_riser[0] + 0.09, inj_cs[0] + 0.09, cs_riser[1] - 0.09, inj_cs[1] - 0.09)
 
     # join the tail node on metal 3
-    canvas.pair("m3", riser[0], tail_rows[0].bottom + 1.2, riser[1], tail_band[1])
+    canvas.pair_cuts("via2", riser[0] + 0.09, tail_band[0] + 0.09, riser[1] - 0.09, tail_band[1] - 0.09)
+    canvas.pair("m3", riser[0], tail_band[0], riser[1], high_tail[1])
 
-    # place the cross-coupled pair above the switch
-    pair_w = PAIR_W / PAIR_NF
-    pair_y = snap(inj.top + 0.8)
-    pair = Row.centred(pair_y, pair_w, PAIR_L, pair_nets())
+    # place the cross-coupled pair above the switch, the common source strap between the drains
+    pair = Row.centred(snap(inj.top + 4.75), PAIR_W / PAIR_NF, PAIR_L, pair_nets())
     pair.draw(canvas, low=0.13, high=0.13)
     dummy_pad(canvas, pair, 0, True)
     dummy_pad(canvas, pair, len(pair.gates) - 1, True)
-    cs_strap, outn_strap, outp_strap = strap_bands(pair.bottom, pair_w, 3)
-    bus_y = {"outp": (pair.top + 1.0, pair.top + 1.6), "outn": (pair.top + 2.0, pair.top + 2.6)}
+    outn_band, pair_cs, outp_band = bands(pair.bottom, [DRAIN_BAND, PAIR_W / PAIR_NF - 0.75 - 2 * DRAIN_BAND, DRAIN_BAND])
     stack_x = (TANK_X[0] + 0.4, TANK_X[1] - 0.4)
-    pair.strap(canvas, "cs", *cs_strap)
-    pair.strap(canvas, "outn", *outn_strap, pair.left, stack_x[1])
-    pair.strap(canvas, "outp", *outp_strap, -stack_x[1], pair.right)
+    pair.strap(canvas, "cs", *pair_cs, -cs_riser[1] - 0.1, cs_riser[1] + 0.1)
+    pair.strap(canvas, "outn", *outn_band, pair.left, stack_x[1])
+    pair.strap(canvas, "outp", *outp_band, -stack_x[1], pair.right)
+    canvas.pair_cuts("via2", cs_riser[0] + 0.09, pair_cs[0] + 0.09, cs_riser[1] - 0.09, pair_cs[1] - 0.09)
 
-    # bridge each gate couple over its drain and raise it to its gate bus
-    drains = [i for i, net in enumerate(pair.nets) if net in ("outp", "outn")]
+    # Each common source riser runs on over one drain strap, the outp one on the left and
+    # the outn one on the right, so that both tank lines see the same riser.
+    canvas.pair("m3", cs_riser[0], inj_cs[0], cs_riser[1], outp_band[1])
+
+    # contact each gate couple at both ends and run it to its gate buses above and below
+    buses = {}
+    for edge, sign in ((pair.top, 1), (pair.bottom, -1)):
+        canvas.box("npc", pair.left - 0.1, edge + sign * 0.1, pair.right + 0.1, edge + sign * 0.81)
+        for net, near in (("outp", 1.1), ("outn", 2.1)):
+            buses[edge, net] = tuple(sorted((edge + sign * near, edge + sign * (near + 0.6))))
     risers = {"outp": [], "outn": []}
-    for region in drains:
-        left, right = pair.gates[region - 1], pair.gates[region]
-        canvas.box("poly", left[0], pair.top, left[1], pair.top + 0.55)
-        canvas.box("poly", right[0], pair.top, right[1], pair.top + 0.55)
-        cx, cy = poly_contact(canvas, left[0], pair.top + 0.2, right[1], pair.top + 0.55)
-        li_to_m1(canvas, cx, cy)
-        gate_net = "outn" if pair.nets[region] == "outp" else "outp"
-        top = bus_y[gate_net][1] - 0.05
-        canvas.box("m1", cx - 0.16, cy - 0.16, cx + 0.16, top)
-        canvas.box("via1", cx - 0.075, top - 0.235, cx + 0.075, top - 0.085)
+    for region, net in enumerate(pair.nets):
+        if net not in risers:
+            continue
+        gate_net = "outn" if net == "outp" else "outp"
+        x0, x1 = pair.gates[region - 1][0], pair.gates[region][1]
+        for edge in (pair.top, pair.bottom):
+            lines = buses[edge, gate_net]
+            cx, metal = couple_pad(canvas, x0, x1, edge, edge == pair.top)
+            canvas.box("m1", cx - 0.16, min(metal[0], lines[0]), cx + 0.16, max(metal[1], lines[1]))
+            canvas.cuts("via1", cx - 0.075, lines[0] + 0.06, cx + 0.075, lines[1] - 0.06)
         risers[gate_net].append(cx)
-    canvas.box("m2", -stack_x[1], bus_y["outp"][0], max(risers["outp"]) + 0.2, bus_y["outp"][1])
-    canvas.box("m2", min(risers["outn"]) - 0.2, bus_y["outn"][0], stack_x[1], bus_y["outn"][1])
+    for edge in (pair.top, pair.bottom):
+        canvas.box("m2", -stack_x[1], buses[edge, "outp"][0], max(risers["outp"]) + 0.2, buses[edge, "outp"][1])
+        canvas.box("m2", min(risers["outn"]) - 0.2, buses[edge, "outn"][0], stack_x[1], buses[edge, "outn"][1])
 
     # tap the tank lines, metal 2 to metal 5
+    low, high = buses[pair.bottom, "outn"][0], buses[pair.top, "outn"][1]
     for sign in (-1, 1):
         x0, x1 = sorted((sign * stack_x[0], sign * stack_x[1]))
-        canvas.stack(x0, outn_strap[0], x1, bus_y["outn"][1], "m2", "m5")
-
-    # join the common source on metal 3
-    canvas.pair("m3", 1.0, cs_band[0], 1.6, cs_strap[1])
-    canvas.pair_cuts("via2", 1.09, cs_band[0] + 0.09, 1.51, cs_band[1] - 0.09)
-    canvas.pair_cuts("via2", 1.09, cs_strap[0] + 0.09, 1.51, cs_strap[1] - 0.09)
+        canvas.stack(x0, low, x1, high, "m2", "m5")
 
     # close the ring and drop the vss bus line onto its lower side
-    top = snap(bus_y["outn"][1] + RING_GAP + RING_TAP)
+    top = snap(high + RING_GAP + RING_TAP)
     guard_ring(canvas, -ring_out, base, ring_out, top)
     canvas.cuts("via1", vss_x[0] + 0.1, base + 0.1, vss_x[1] - 0.1, base + RING_TAP - 0.1)
     canvas.box("m2", vss_x[0], base, vss_x[1], base + RING_TAP)
     canvas.cuts("via2", vss_x[0] + 0.1, base + 0.065, vss_x[1] - 0.1, base + RING_TAP - 0.065)
 
-    ends = {"vss": tail_rows[-1].bottom + 0.9, "nbias": tail_rows[-1].top + 0.55, "inj": cy + 0.25}
-    return top, ends
+    ends = {"vss": vss_band[1], "nbias": bar_y + 0.25, "inj": landing[3], "feed": vss_band[1]}
+    parts = {
+        "tail": tail, "inj": inj, "pair": pair,
+        "vss_band": vss_band, "tail_band": tail_band, "vss_pad": vss_pad,
+        "inj_bands": {"tail": [low_tail, high_tail], "cs": [inj_cs]},
+        "pair_bands": {"outn": [outn_band], "cs": [pair_cs], "outp": [outp_band]},
+        "riser": riser, "cs_riser": cs_riser, "stack_x": stack_x, "buses": buses,
+        "landing": landing, "upper": upper,
+    }
+    return top, ends, parts
 
 
 def switch_nets(fingers):
@@ -545,21 +643,31 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
 
 
 def draw_fixed_cap(canvas, bottom):
-    """Fixed MIM on the axis, top plate to outp, bottom plate to outn; returns its top."""
+    """Fixed MIM as two anti-parallel halves on the axis; returns the top.
+
+    The lower half has its top plate on outn, the upper one on outp, so each tank line
+    carries one bottom plate.
+    """
     side = MIM_FIXED / 2
-    y0, y1 = bottom + PLATE_MARGIN, bottom + PLATE_MARGIN + MIM_FIXED
-    canvas.box("m3", -side - PLATE_MARGIN, bottom, TANK_X[1], y1 + PLATE_MARGIN)
-    canvas.box("capm", -side, y0, side, y1)
-    canvas.cuts("via3", -side + 0.14, y0 + 0.14, side - 0.14, y1 - 0.14)
-    canvas.box("m4", -TANK_X[1], y0 - 0.1, side + 0.1, y1 + 0.1)
-    canvas.cuts("via4", -TANK_X[1] + 0.31, y0 - 0.1 + 0.31, -TANK_X[0] - 0.31, y1 + 0.1 - 0.31)
-    canvas.box("m4", TANK_X[0], y0, TANK_X[1], y1)
-    canvas.cuts("via3", TANK_X[0] + 0.09, y0 + 0.09, TANK_X[1] - 0.09, y1 - 0.09)
-    canvas.cuts("via4", TANK_X[0] + 0.31, y0 + 0.31, TANK_X[1] - 0.31, y1 - 0.31)
-    return y1 + PLATE_MARGIN
+    y = bottom
+    for plate_sign in (1, -1):
+        y0, y1 = y + PLATE_MARGIN, y + PLATE_MARGIN + MIM_HALF
+        tank = (plate_sign * TANK_X[0], plate_sign * TANK_X[1])
+        canvas.box("m3", -plate_sign * TANK_X[1], y, plate_sign * (side + PLATE_MARGIN), y1 + PLATE_MARGIN)
+        canvas.box("capm", -side, y0, side, y1)
+        canvas.cuts("via3", -side + 0.14, y0 + 0.14, side - 0.14, y1 - 0.14)
+        canvas.box("m4", -plate_sign * (side + 0.1), y0 - 0.1, plate_sign * TANK_X[1], y1 + 0.1)
+        x0, x1 = sorted(tank)
+        canvas.cuts("via4", x0 + 0.31, y0 - 0.1 + 0.31, x1 - 0.31, y1 + 0.1 - 0.31)
+        canvas.box("m4", -x1, y0, -x0, y1)
+        canvas.cuts("via3", -x1 + 0.09, y0 + 0.09, -x0 - 0.09, y1 - 0.09)
+        canvas.cuts("via4", -x1 + 0.31, y0 + 0.31, -x0 - 0.31, y1 - 0.31)
+        y = y1 + PLATE_MARGIN + MIM_GAP
+    return y - MIM_GAP
 
 
-def main():
+def draw():
+    """The whole core in a new layout; returns the layout, its cell and the pair block's parts."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(TOP)
@@ -580,7 +688,7 @@ def main():
 
     print("drawing the pair block", flush=True)
     base = snap(y)
-    top, block_ends = draw_pair_block(canvas, base, bus)
+    top, block_ends, parts = draw_pair_block(canvas, base, bus)
     ends.update(block_ends)
 
     print("drawing the fixed capacitor", flush=True)
@@ -590,7 +698,16 @@ def main():
     # run the bus lines up from their pins at the bottom edge
     for net, (x0, x1) in bus.items():
         canvas.box("m3", x0, 0.0, x1, ends[net])
-        canvas.label("m3", net, x0, 0.0, x1, 0.8)
+        if net != "vss":
+            canvas.label("m3", net, x0, 0.0, x1, 0.8)
+
+    # feed vss on metal 5 from its pin to the tail, and join the metal 3 line at the pin
+    canvas.box("m5", -FEED_W / 2, 0.0, FEED_W / 2, ends["feed"])
+    canvas.label("m5", "vss", -FEED_W / 2, 0.0, FEED_W / 2, 2.0)
+    x0, x1 = bus["vss"]
+    canvas.box("m4", x0 - 0.2, 0.2, x1 + 0.2, 1.4)
+    canvas.cuts("via3", x0 + 0.09, 0.29, x1 - 0.09, 1.31)
+    canvas.cuts("via4", x0, 0.4, x1, 1.2)
 
     # take the tank lines out at the top on metal 5
     canvas.box("m5", -TANK_X[1], 1.0, -TANK_X[0], top)
@@ -600,6 +717,12 @@ def main():
 
     box = cell.dbbox()
     canvas.box("boundary", box.left, box.bottom, box.right, box.top)
+    return layout, cell, parts
+
+
+def main():
+    layout, cell, _ = draw()
+    box = cell.dbbox()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
     print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2", flush=True)
