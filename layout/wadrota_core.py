@@ -22,10 +22,15 @@ TAIL_L = 0.5
 TAIL_NF = 22
 TAIL_ROWS = 1
 SWITCH_L = 0.15
-BIT_SWITCH = {0: (3.0, 1), 1: (6.0, 1), 2: (12.0, 2), 3: (24.0, 4), 4: (48.0, 8)}
+BIT_SWITCH = {0: (4.5, 1), 1: (9.0, 1), 2: (18.0, 3), 3: (30.0, 5), 4: (63.0, 9)}
 DIR_SWITCH = (30.0, 5)
 PULL_W = 0.42
 PULL_L = 0.15
+PARK_W = 1.0
+PARK_L = 0.35
+PARK_BODY = 10.0
+PARK_SEGMENTS = 4
+MID_CAP = (3.0, 4.0)
 MIM_UNIT = 3.0
 MIM_FIXED = 11.5
 MIM_DIR = 7.0
@@ -36,16 +41,18 @@ SD = 0.29
 TANK_X = (7.5, 10.5)
 BUS_SPACE = 0.4
 BUS = [
-    ("tune4", 0.5), ("tune2", 0.5), ("tune0", 0.5), ("vdd", 0.8), ("inj", 0.5),
+    ("tune4", 0.5), ("tune2", 0.5), ("tune0", 0.5), ("vdd", 0.8), ("mid", 0.5), ("inj", 0.5),
     ("vss", 0.8), ("nbias", 0.5), ("dir", 0.5), ("tune1", 0.5), ("tune3", 0.5),
 ]
+PORTS = ["outp", "outn", "inj", "nbias", "tune4", "tune3", "tune2", "tune1", "tune0", "dir", "vdd", "vss"]
 RING_TAP = 0.5
 RING_GAP = 1.0
 BAND_GAP = 1.6
 UNIT_SPACE = 1.0
 UNIT_COLUMNS = 4
 PLATE_MARGIN = 0.3
-PULL_DEPTH = 3.2
+PULL_DEPTH = 3.7
+PARK_PITCH = 0.6
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -53,7 +60,7 @@ LAYERS = {
     "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
-    "capm": (89, 44), "boundary": (235, 4),
+    "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
 }
 PINS = {"m3": ((70, 16), (70, 5)), "m5": ((72, 16), (72, 5))}
 
@@ -168,26 +175,22 @@ class Row:
         span = len(nets) * SD + fingers * length
         return cls(snap(-span / 2), bottom, width, length, nets)
 
-    def draw(self, canvas, implant="nsdm", low=0.13, high=0.13, spans=None):
-        """Diffusion, implant, gates from low under to high over, and contacted strips to metal 1.
-
-        spans limits the metal 1 of a net's strips to one height range.
-        """
+    def draw(self, canvas, implant="nsdm", low=0.13, high=0.13):
+        """Diffusion, implant, gates from low under to high over, and contacted strips to metal 1."""
         canvas.box("diff", self.left, self.bottom, self.right, self.top)
         canvas.box(implant, self.left - 0.125, self.bottom - 0.125, self.right + 0.125, self.top + 0.125)
         for x0, x1 in self.gates:
             canvas.box("poly", x0, self.bottom - low, x1, self.top + high)
-        for (x0, x1), net in zip(self.regions, self.nets):
-            self.strip(canvas, x0, x1, (spans or {}).get(net))
+        for x0, x1 in self.regions:
+            self.strip(canvas, x0, x1)
 
-    def strip(self, canvas, x0, x1, span=None):
+    def strip(self, canvas, x0, x1):
         width = self.top - self.bottom
         end = 0.04 if width > 1.0 else snap((width - 0.33) / 2)
         canvas.cuts("licon", x0 + 0.06, self.bottom + end + 0.08, x1 - 0.06, self.top - end - 0.08)
         canvas.box("li", x0 + 0.06, self.bottom + end, x1 - 0.06, self.top - end)
-        y0, y1 = span or (self.bottom + end - 0.02, self.top - end + 0.02)
-        canvas.cuts("mcon", x0 + 0.06, max(y0, self.bottom + end) + 0.06, x1 - 0.06, min(y1, self.top - end) - 0.06)
-        canvas.box("m1", x0 + 0.015, y0, x1 - 0.015, y1)
+        canvas.cuts("mcon", x0 + 0.06, self.bottom + end + 0.06, x1 - 0.06, self.top - end - 0.06)
+        canvas.box("m1", x0 + 0.015, self.bottom + end - 0.02, x1 - 0.015, self.top - end + 0.02)
 
     def strap(self, canvas, net, y0, y1, left=None, right=None):
         """Metal 2 strap across the row, with vias from the strips of its net."""
@@ -431,9 +434,27 @@ def draw_pair_block(canvas, base, bus):
 
 
 def switch_nets(fingers):
-    """Alternating plate nets of a bank switch; an even count puts the right plate at both ends."""
-    first = 0 if fingers % 2 else 1
-    return ["p" if (i + first) % 2 == 0 else "n" for i in range(fingers + 1)]
+    """Alternating plate nets of a bank switch, left plate first.
+
+    The count is odd, so the row mirrored across the axis, with the plates exchanged,
+    is the same row and both tank lines see the same switch.
+    """
+    if fingers % 2 == 0:
+        raise ValueError("a bank switch is drawn mirrored, so its finger count must be odd")
+    return ["p" if i % 2 == 0 else "n" for i in range(fingers + 1)]
+
+
+def switch_row(ys, switch):
+    """The switch's finger row and its two strap bands, n below p.
+
+    The bands stay under 3 um, where metal 2 would need wide-metal spacing to the gate landings.
+    """
+    width, fingers = switch
+    finger = width / fingers
+    row = Row.centred(ys, finger, SWITCH_L, switch_nets(fingers))
+    inset = max(0.075, snap((finger - 0.3 - 2 * 2.95) / 2))
+    n_band, p_band = strap_bands(ys, finger, 2, inset=inset)
+    return row, n_band, p_band
 
 
 def band_height(switch, units, unit):
@@ -446,22 +467,69 @@ def band_height(switch, units, unit):
     return snap(max(block, devices)), snap(block), finger
 
 
+def park_rows(top):
+    """Centre lines of the park resistor's segments, top first."""
+    return [snap(top - k * PARK_PITCH) for k in range(PARK_SEGMENTS)]
+
+
+def draw_park(canvas, inner, top, sign):
+    """Park resistor: one res_high_po segment a row, running away from the axis on side sign.
+
+    The first and last segments end at inner, where metal 1 lands on their heads, and the
+    rest join head to head on local interconnect. Returns the x where that metal 1 lands.
+    """
+    head = 2.08
+    outer = inner + 2 * head + PARK_BODY
+    rows = park_rows(top)
+
+    def box(layer, x0, y0, x1, y1):
+        canvas.box(layer, sign * x0, y0, sign * x1, y1)
+
+    def cuts(layer, x0, y0, x1, y1):
+        left, right = sorted((sign * x0, sign * x1))
+        canvas.cuts(layer, left, y0, right, y1)
+
+    # draw the segments with a contact slot in each head
+    for y in rows:
+        box("poly", inner, y - 0.175, outer, y + 0.175)
+        box("polyres", inner + head, y - 0.175, outer - head, y + 0.175)
+        box("licon", inner + 0.08, y - 0.095, inner + head, y + 0.095)
+        box("licon", outer - head, y - 0.095, outer - 0.08, y + 0.095)
+
+    # join the heads in turn, outer end first
+    for k in range(PARK_SEGMENTS - 1):
+        x0, x1 = (outer - head - 0.08, outer) if k % 2 == 0 else (inner, inner + head + 0.08)
+        box("li", x0, rows[k + 1] - 0.175, x1, rows[k] + 0.175)
+
+    # land metal 1 on the two free heads
+    for y in (rows[0], rows[-1]):
+        box("li", inner, y - 0.175, inner + head + 0.08, y + 0.175)
+        cuts("mcon", inner + 0.1, y - 0.085, inner + head + 0.02, y + 0.085)
+        box("m1", inner + 0.045, y - 0.145, inner + head + 0.035, y + 0.145)
+
+    # mark the resistor body and cover it with its implant and masks
+    box("psdm", inner - 0.11, rows[-1] - 0.285, outer + 0.11, rows[0] + 0.285)
+    box("npc", inner - 0.095, rows[-1] - 0.27, outer + 0.095, rows[0] + 0.27)
+    box("rpm", inner - 0.2, rows[-1] - 0.635, outer + 0.2, rows[0] + 0.635)
+    return sign * (inner + 0.3)
+
+
 def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
-    """One bank bit: a mirrored pair of MIM blocks, their switch and pull devices on the axis."""
+    """One bank bit: a mirrored pair of MIM blocks, their switch, pull-downs and park devices on the axis.
+
+    Returns the band's top, the heights of its gate bar and mid rail, and the switch
+    row with its n and p strap bands.
+    """
     height, block_h, finger = band_height(switch, units, unit)
     top = bottom + height
     cap_x = half + 1.5
     pull_x = half + 0.75
 
-    # place the switch row and the pull devices below it
+    # place the switch row, full metal 1 on every strip, and the pull devices below it
     devices = finger + 0.13 + PULL_DEPTH
     ys = snap(bottom + (height - devices) / 2 + PULL_DEPTH)
-    # Each plate's metal 1 covers only its own strap, so the p and n strips do not face
-    # each other along the fingers and the switch's off capacitance stays low. Local
-    # interconnect carries the rest of each finger, at some cost in on-resistance.
-    row = Row.centred(ys, finger, SWITCH_L, switch_nets(switch[1]))
-    n_band, p_band = strap_bands(ys, finger, 2)
-    row.draw(canvas, low=0.12, high=0.13, spans={"p": p_band, "n": n_band})
+    row, n_band, p_band = switch_row(ys, switch)
+    row.draw(canvas, low=0.12, high=0.13)
     bar = (ys - 0.47, ys - 0.12)
     canvas.box("poly", -pull_x - 0.075, bar[0], pull_x + 0.075, bar[1])
     for x0, x1 in row.gates:
@@ -474,31 +542,46 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     li_to_m1(canvas, tune_x, bar_y)
     m1_up(canvas, tune_x, bar_y, "m3")
 
+    # Each plate is parked at mid through its park resistor and a low-Vt PMOS in its own
+    # well at mid. A standard PMOS with its well at vdd barely conducts at mid, so its
+    # drain followed the plate and rectified the swing, pulling the plate low.
     nmos = (ys - 1.0, ys - 0.58)
-    pmos = (ys - 2.08, ys - 1.66)
+    pmos = (snap(ys - 1.6 - PARK_W), ys - 1.6)
+    nmos_y = snap(sum(nmos) / 2)
+    pmos_y = snap(sum(pmos) / 2)
     for sign in (-1, 1):
         nets = ["supply", "plate"] if sign > 0 else ["plate", "supply"]
-        left = pull_x - 0.075 - SD if sign > 0 else -pull_x - 0.075 - SD
-        for (y0, y1), implant in ((nmos, "nsdm"), (pmos, "psdm")):
-            pull = Row(snap(left), y0, PULL_W, PULL_L, nets)
-            pull.draw(canvas, implant=implant, low=0.0, high=0.0)
-        canvas.box("poly", sign * pull_x - 0.075, pmos[0] - 0.13, sign * pull_x + 0.075, bar[0] + 0.01)
+        pull = Row(snap(sign * pull_x - PULL_L / 2 - SD), nmos[0], PULL_W, PULL_L, nets)
+        pull.draw(canvas, implant="nsdm", low=0.0, high=0.0)
+        park = Row(snap(sign * pull_x - PARK_L / 2 - SD), pmos[0], PARK_W, PARK_L, nets)
+        park.draw(canvas, implant="psdm", low=0.13, high=0.13)
+        canvas.box("lvtn", park.left - 0.18, pmos[0] - 0.18, park.right + 0.18, pmos[1] + 0.18)
+        canvas.box("psdm", sign * (pull_x - PARK_L / 2 - SD - 0.125), pmos[0] - 0.125, sign * (pull_x + 1.0), pmos[1] + 0.125)
+        canvas.box("poly", sign * pull_x - 0.075, pmos[1], sign * pull_x + 0.075, bar[0] + 0.01)
         outer = sign * (pull_x + 0.075 + SD / 2)
-        canvas.box("li", outer - 0.085, pmos[0] + 0.045, outer + 0.085, nmos[1] - 0.045)
-        canvas.box("via1", outer - 0.075, sum(nmos) / 2 - 0.075, outer + 0.075, sum(nmos) / 2 + 0.075)
-    canvas.box("nsdm", -pull_x - 0.6, nmos[0] - 0.125, pull_x + 0.6, ys)
-    canvas.box("nwell", -pull_x - 0.6, pmos[0] - 0.28, pull_x + 0.6, pmos[1] + 0.18)
+        canvas.box("via1", outer - 0.075, nmos_y - 0.075, outer + 0.075, nmos_y + 0.075)
 
-    # run the supply rails at the pull devices, with an n-tap and a p-tap strip
+        # run the plate into the park resistor and its far end back to the PMOS drain
+        landing = draw_park(canvas, pull_x + 1.0, nmos_y, sign)
+        last = park_rows(nmos_y)[-1]
+        canvas.box("m1", sign * (pull_x + 0.09), nmos_y - 0.125, landing, nmos_y + 0.125)
+        drain = park.regions[-1] if sign > 0 else park.regions[0]
+        canvas.box("m1", drain[0] + 0.015, last - 0.125, drain[1] - 0.015, pmos_y)
+        canvas.box("m1", sign * (pull_x + PARK_L / 2 + 0.015), last - 0.125, landing, last + 0.125)
+    canvas.box("nsdm", -pull_x - 0.6, nmos[0] - 0.125, pull_x + 0.6, ys)
+    canvas.box("nwell", -pull_x - 0.7, pmos[0] - 0.28, pull_x + 0.7, pmos[1] + 0.18)
+
+    # run vss along the pull-downs and mid along the park PMOS, with an n-tap on mid and a p-tap strip
     inner = pull_x - 0.075 - 0.015
     canvas.box("m1", -inner, nmos[0] + 0.025, inner, nmos[1] - 0.025)
+    inner = pull_x - PARK_L / 2 - 0.015
     canvas.box("m1", -inner, pmos[0] + 0.025, inner, pmos[1] - 0.025)
     canvas.box("tap", -0.3, pmos[0], 0.3, pmos[1])
-    canvas.box("nsdm", -0.425, pmos[0] - 0.125, 0.425, pmos[1] + 0.125)
+    canvas.box("nsdm", -0.425, pmos[0] - 0.125, 0.425, nmos[0])
     canvas.cuts("licon", -0.2, pmos[0] + 0.125, 0.2, pmos[1] - 0.125)
     canvas.box("li", -0.25, pmos[0] + 0.045, 0.25, pmos[1] - 0.045)
     canvas.cuts("mcon", -0.2, pmos[0] + 0.125, 0.2, pmos[1] - 0.125)
-    ptap = (ys - 3.2, ys - 2.8)
+    ptap = (ys - PULL_DEPTH, ys - PULL_DEPTH + 0.4)
     canvas.box("tap", -half, ptap[0], half, ptap[1])
     canvas.box("psdm", -half - 0.125, ptap[0] - 0.125, half + 0.125, ptap[1] + 0.125)
     canvas.box("li", -half, ptap[0], half, ptap[1])
@@ -506,17 +589,16 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     canvas.cuts("licon", -half + 0.1, ptap[0] + 0.115, half - 0.1, ptap[1] - 0.115)
     canvas.cuts("mcon", -half + 0.1, ptap[0] + 0.115, half - 0.1, ptap[1] - 0.115)
     vss_x = snap(sum(bus["vss"]) / 2)
-    vdd_x = snap(sum(bus["vdd"]) / 2)
-    m1_up(canvas, vss_x, snap(sum(nmos) / 2), "m3")
+    mid_x = snap(sum(bus["mid"]) / 2)
+    m1_up(canvas, vss_x, nmos_y, "m3")
     m1_up(canvas, vss_x, snap(sum(ptap) / 2), "m3")
-    m1_up(canvas, vdd_x, snap(sum(pmos) / 2), "m3")
+    m1_up(canvas, mid_x, pmos_y, "m3")
 
-    # strap the plates and drop into each bottom plate
+    # strap the plates and drop into each bottom plate, the risers mirrored
     row.strap(canvas, "p", *p_band, -(half + 1.35), row.right)
     row.strap(canvas, "n", *n_band, row.left, half + 1.35)
     riser = pull_x + 0.075 + SD / 2
-    canvas.box("m2", -riser - 0.16, nmos[0], -riser + 0.16, p_band[1])
-    canvas.box("m2", riser - 0.16, nmos[0], riser + 0.16, n_band[1])
+    canvas.pair("m2", riser - 0.16, nmos[0], riser + 0.16, p_band[1])
     canvas.cuts("via2", -(half + 1.35) + 0.085, p_band[0] + 0.085, -(half + 0.6) - 0.085, p_band[1] - 0.085)
     canvas.cuts("via2", half + 0.6 + 0.085, n_band[0] + 0.085, half + 1.35 - 0.085, n_band[1] - 0.085)
 
@@ -541,7 +623,53 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
         y = cap_y + (index // columns) * (unit + UNIT_SPACE)
         canvas.pair("capm", x, y, x + unit, y + unit)
         canvas.pair_cuts("via3", x + 0.14, y + 0.14, x + unit - 0.14, y + unit - 0.14, keepout)
-    return top, bar_y, snap(sum(pmos) / 2)
+    return top, bar_y, pmos_y, (row, n_band, p_band)
+
+
+def draw_mid(canvas, bottom, bus, half):
+    """Mid-supply divider, two park resistors in series from vdd to vss, and its MOS capacitor.
+
+    Returns the band's top and where the vdd and mid lines start and end.
+    """
+    vdd_x = snap(sum(bus["vdd"]) / 2)
+    mid_x = snap(sum(bus["mid"]) / 2)
+    vss_x = snap(sum(bus["vss"]) / 2)
+
+    # run a p-tap strip along the bottom
+    ptap = (bottom, bottom + 0.4)
+    canvas.box("tap", -half, ptap[0], half, ptap[1])
+    canvas.box("psdm", -half - 0.125, ptap[0] - 0.125, half + 0.125, ptap[1] + 0.125)
+    canvas.box("li", -half, ptap[0], half, ptap[1])
+    canvas.box("m1", -half, ptap[0], half, ptap[1])
+    canvas.cuts("licon", -half + 0.1, ptap[0] + 0.115, half - 0.1, ptap[1] - 0.115)
+    canvas.cuts("mcon", -half + 0.1, ptap[0] + 0.115, half - 0.1, ptap[1] - 0.115)
+    m1_up(canvas, vss_x, snap(sum(ptap) / 2), "m3")
+
+    # draw the upper resistor on the left and the lower one on the right
+    first = snap(bottom + 0.9 + (PARK_SEGMENTS - 1) * PARK_PITCH)
+    last = park_rows(first)[-1]
+    inner = half + 1.75
+    left = draw_park(canvas, inner, first, -1)
+    right = draw_park(canvas, inner, first, 1)
+    canvas.box("m1", left, first - 0.125, vdd_x, first + 0.125)
+    canvas.box("m1", left, last - 0.125, mid_x, last + 0.125)
+    canvas.box("m1", mid_x, first - 0.125, right, first + 0.125)
+    canvas.box("m1", vss_x, last - 0.125, right, last + 0.125)
+    for x, y in ((vdd_x, first), (mid_x, last), (mid_x, first), (vss_x, last)):
+        canvas.box("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        m1_up(canvas, x, y, "m3")
+
+    # place the MOS capacitor above, gate on mid, diffusion on vss
+    width, length = MID_CAP
+    cap = Row.centred(snap(first + 0.8), width, length, ["vss", "vss"])
+    cap.draw(canvas, low=0.13, high=0.47)
+    cx, cy = poly_contact(canvas, mid_x - 0.2, cap.top + 0.12, mid_x + 0.2, cap.top + 0.47)
+    li_to_m1(canvas, cx, cy)
+    m1_up(canvas, cx, cy, "m3")
+    cap.strap(canvas, "vss", cap.bottom + 0.3, cap.bottom + 0.9)
+    canvas.cuts("via2", vss_x - 0.3, cap.bottom + 0.35, vss_x + 0.3, cap.bottom + 0.85)
+    top = snap(cap.top + 0.7)
+    return top, {"mid": last - 0.25}, {"vdd": first + 0.25, "mid": cy + 0.25}
 
 
 def draw_fixed_cap(canvas, bottom):
@@ -567,15 +695,18 @@ def main():
     bus, half = bus_lines()
     ends = {}
 
-    # draw the bank bands from the direction offset up
-    y = 1.0
+    # draw the mid-supply divider, then the bank bands from the direction offset up
+    print("drawing the mid-supply divider", flush=True)
+    top, starts, mid_ends = draw_mid(canvas, 1.0, bus, half)
+    ends.update(mid_ends)
+    y = snap(top + BAND_GAP)
     bands = [("dir", DIR_SWITCH, 1, MIM_DIR)]
     bands += [(f"tune{bit}", BIT_SWITCH[bit], 2**bit, MIM_UNIT) for bit in range(BITS)]
     for tune, switch, units, unit in bands:
         print(f"drawing the {tune} band: {units} x {unit:g} um MIM a side, switch {switch[0]:g} um in {switch[1]}", flush=True)
-        top, bar_y, vdd_y = draw_band(canvas, y, switch, units, unit, tune, bus, half)
+        top, bar_y, mid_y, _ = draw_band(canvas, y, switch, units, unit, tune, bus, half)
         ends[tune] = bar_y + 0.25
-        ends["vdd"] = vdd_y + 0.25
+        ends["mid"] = mid_y + 0.25
         y = top + BAND_GAP
 
     print("drawing the pair block", flush=True)
@@ -587,10 +718,15 @@ def main():
     top = draw_fixed_cap(canvas, top + 1.5)
     top = snap(top + 1.0)
 
-    # run the bus lines up from their pins at the bottom edge
+    # end each pair of mirrored control lines at one height, so they load outp and outn alike
+    for left, right in (("tune4", "tune3"), ("tune2", "tune1"), ("tune0", "dir")):
+        ends[left] = ends[right] = max(ends[left], ends[right])
+
+    # run the bus lines up from their pins at the bottom edge; mid stays inside the bank
     for net, (x0, x1) in bus.items():
-        canvas.box("m3", x0, 0.0, x1, ends[net])
-        canvas.label("m3", net, x0, 0.0, x1, 0.8)
+        canvas.box("m3", x0, starts.get(net, 0.0), x1, ends[net])
+        if net in PORTS:
+            canvas.label("m3", net, x0, 0.0, x1, 0.8)
 
     # take the tank lines out at the top on metal 5
     canvas.box("m5", -TANK_X[1], 1.0, -TANK_X[0], top)
