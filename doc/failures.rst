@@ -62,6 +62,23 @@ phase still moving 10 degrees can meet. The lock band is now 2 degrees, under ha
 drift allowance. This makes the lock row harder, not easier: the same records give lock
 times of 10.0 to 14.6 ns instead of 7.9 to 14.6 ns, and drift of 1.4 to 2.6 degrees.
 
+**Off bank plates pulled below mid-supply.** The off plates were first parked at mid
+through their 44 kohm park resistors and a 0.42 um pfet_01v8 with its well at ``vdd``.
+With its source at mid and 0.9 V of body bias, that PMOS barely conducted, so its drain
+swung with the plate and the device rectified. The plates then averaged 0.77 to 0.81 V
+against a mid of 1.05 V and reached -0.28 V, forward-biasing the switch junctions. A
+1 um pfet_01v8 in a well at mid still left them 0.12 V low, reaching -0.16 V. The
+pfet_01v8_lvt now used (1 um, L = 0.35 um, well at mid) leaves them 16 mV low. Each
+figure is a free-running core-only run of the schematic at ff, 1.98 V, -40 C, code 19,
+``dir`` 0.
+
+**Bank switches widened for a drawn Q of 40.** Every switch widened about 1.6 times
+(bit 3 to 38.5 um, bit 4 to 83.6 um) gave a drawn branch Q of 43 to 53 at ff, 1.98 V,
+-40 C (``layout/bank_branches.py``), but its off capacitance moved code 4 at ss below
+2.4 GHz, a trim margin of -0.09% (``signoff sim signoff/core.toml core --corner ss``).
+Bits 3 and 4 are now 30 and 63 um, which keeps a margin of 0.84% there and a drawn Q of
+35 and 34 for those two bits at ff, 1.98 V, -40 C.
+
 Bias
 ----
 
