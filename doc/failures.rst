@@ -73,7 +73,7 @@ figure is a free-running core-only run of the schematic at ff, 1.98 V, -40 C, co
 ``dir`` 0.
 
 **Bank switches widened for a drawn Q of 40.** Every switch widened about 1.6 times
-(bit 3 to 38.5 um, bit 4 to 83.6 um) gave a drawn branch Q of 43 to 53 at ff, 1.98 V,
+(bit 3 to 38.5 um, bit 4 to 83.6 um) gave a drawn branch Q of 43 to 52 at ff, 1.98 V,
 -40 C (``layout/bank_branches.py``), but its off capacitance moved code 4 at ss below
 2.4 GHz, a trim margin of -0.09% (``signoff sim signoff/core.toml core --corner ss``).
 Bits 3 and 4 are now 30 and 63 um, which keeps a margin of 0.84% there and a drawn Q of
