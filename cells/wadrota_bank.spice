@@ -20,7 +20,7 @@ xseg4 s3 b vss sky130_fd_pr__res_high_po_0p35 l=10
 .subckt wadrota_bank outp outn tune4 tune3 tune2 tune1 tune0 dir vdd vss
 
 * mid-supply
-xmid_top vdd mid vss wadrota_bank_park $ 20 uA at 1.98 V, mid carries only leakage
+xmid_top vdd mid vss wadrota_bank_park $ about 23 uA at 1.98 V, since mid carries only leakage
 xmid_bot mid vss vss wadrota_bank_park
 xmid_cap vss mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 100 fF holds mid while bits switch
 
