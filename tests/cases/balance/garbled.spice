@@ -1,0 +1,2 @@
+* Balance test netlist: a value with no number
+C0 outp vss big
