@@ -1,11 +1,9 @@
 """Transmit bench"""
 
-from functools import cache
-
 import numpy as np
 
-from wadrota import MeasurementError, adler, drift_and_slips, lock_time, logic, mean_product, power_figures, read_raw, sim, stress, transmit, trim, worst_of
-from wadrota.sequencer import CLOCK_PERIOD, KIT_CELL_PROBES, KIT_CELL_RESET_RELEASE_S, kit_cell_driver
+from wadrota import adler, drift_and_slips, lock_time, logic, mean_product, power_figures, read_raw, sim, stress, transmit, trim, worst_of
+from wadrota.sequencer import KIT_CELL_PROBES, idle_deck, idle_power
 
 STOP_S = 510e-9
 DRIFT_SPAN_S = 400e-9
@@ -18,20 +16,19 @@ SEQUENCER_CORNER = "tt"
 SEQUENCER_TEMP = 27.0
 
 
-@cache
-def synthesized(workdir):
-    return logic.synthesize(workdir / "sequencer")
+def sequencer_power(corner):
+    """Supply power of the synthesized sequencer, which the power row counts at tt and 27 C.
 
-
-def sequencer(corner):
-    """The synthesized sequencer in the run that the power row reads.
-
-    It idles in tx, and doubles the run's CPU time, so the other corners and tt at -40 and
-    105 C leave it out.
+    It idles in tx, so a short run of its own gives the same power for a small part of
+    a transmit run's CPU time. Other corners and temperatures leave it out.
     """
     if corner.name != SEQUENCER_CORNER or corner.temp != SEQUENCER_TEMP:
         return None
-    return synthesized(corner.workdir)
+    netlist = logic.synthesize(corner.workdir / "sequencer")
+    raw = sim.run(corner, "tx_sequencer", idle_deck(corner, netlist, transmit.ENABLE_S))
+    power_mw, swing = idle_power(read_raw(raw, required=("time",) + KIT_CELL_PROBES), corner.vdd)
+    print(f"  sequencer {power_mw * 1e3:.2f} uW, pol held within {swing * 1e3:.1f} mV", flush=True)
+    return power_mw
 
 
 def core_devices(corner, code, direction):
@@ -41,11 +38,8 @@ def core_devices(corner, code, direction):
 
 
 def measure(corner, code, direction):
-    netlist = sequencer(corner)
-    driver = None if netlist is None else kit_cell_driver(netlist, corner.vdd)
     devices = core_devices(corner, code, direction)
-    probes = stress.saved_vectors(devices) + (() if netlist is None else KIT_CELL_PROBES)
-    waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", driver=driver, probes=probes)
+    waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", probes=stress.saved_vectors(devices))
     time = waves.time
 
     # lock, then drift and slips over the next 400 ns
@@ -64,8 +58,6 @@ def measure(corner, code, direction):
         "vddpa": (waves["v(vddpa)"], waves["i(vddpa)"]),
         "vdd": (waves["v(vdd)"], waves["i(vdd)"]),
     }
-    if netlist is not None:
-        supplies["vseq"] = (waves["v(vseq)"], waves["i(vseq)"])
     power = power_figures(time, output, supplies, "vddpa", STOP_S)
 
     # pair drain-source and gate-drain peaks over the locked part, each gate on the other drain
@@ -89,8 +81,6 @@ def measure(corner, code, direction):
         **stress.stress_figures(worst),
         "core_ma": power.core_mw / corner.vdd,
     }
-    if netlist is not None:
-        figures["seq_mw"] = sequencer_power(time, waves, power, corner.vdd)
     print(f"  dir {direction}: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()), flush=True)
 
     # static lock phase and free-running frequency at this corner, for the lock range
@@ -98,15 +88,6 @@ def measure(corner, code, direction):
     free = trim.free_frequency(corner, code, direction, FREE_SETTLE_S, FREE_STOP_S, stem="free")
     print(f"  dir {direction}: static phase {phase:.2f} deg, free running {free / 1e9:.4f} GHz", flush=True)
     return figures, phase, adler.detuning(free, direction)
-
-
-def sequencer_power(time, waves, power, vdd):
-    """The sequencer's own supply power, once its idle pol is shown to stay put."""
-    pol = waves["v(pol)"][time > KIT_CELL_RESET_RELEASE_S + CLOCK_PERIOD]
-    if np.ptp(pol) > vdd / 2:
-        raise MeasurementError(f"pol swung {np.ptp(pol):.3g} V with symbol 00, so the sequencer did not idle")
-    print(f"  sequencer {power.supplies_mw['vseq'] * 1e3:.2f} uW, pol held within {np.ptp(pol) * 1e3:.1f} mV", flush=True)
-    return power.supplies_mw["vseq"]
 
 
 def quiescent_deck(corner, code):
@@ -137,10 +118,13 @@ def quiescent_current(corner, code):
 def combine(corner, code, results):
     (advance, phase_advance, detuning_advance), (lag, phase_lag, detuning_lag) = results
     core_ma = min(advance.pop("core_ma"), lag.pop("core_ma"))
-    seq_mw = [figures.pop("seq_mw") for figures in (advance, lag) if "seq_mw" in figures]
     figures = worst_of(advance, lag)
-    if seq_mw:
-        figures["seq_mw"] = max(seq_mw)
+
+    # the sequencer's own power, where the power row counts it
+    seq_mw = sequencer_power(corner)
+    if seq_mw is not None:
+        figures["seq_mw"] = seq_mw
+        figures["power_mw"] += seq_mw
 
     # lock range from the two static phases, and each direction's detuning over it
     span = adler.lock_range(phase_advance, phase_lag, detuning_advance, detuning_lag)

@@ -1,8 +1,9 @@
 """Sequencer netlist writer"""
 
+import numpy as np
 import pytest
 
-from wadrota import MeasurementError, logic, sequencer, sim, transmit
+from wadrota import MeasurementError, Waveforms, logic, sequencer, sim, transmit
 
 CELLS = {
     "sky130_fd_sc_hd__inv_1": ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
@@ -111,22 +112,46 @@ def test_sequencer_synthesizes_onto_kit_cells(tmp_path):
         assert f".subckt {cell} " in text
 
 
-def test_tx_deck_takes_pol_from_the_sequencer(tmp_path):
+def test_idle_deck_runs_the_sequencer_alone(tmp_path):
     corner = sim.Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     ports = ("clk", "rst_n", "en", "dir", "sym1", "sym0", "pol", "vdd", "vss")
     netlist = logic.Netlist(tmp_path / "wadrota_seq.spice", "wadrota_seq", ports)
-    driver = sequencer.kit_cell_driver(netlist, corner.vdd)
-    text = transmit.deck(corner, 13, 0, [], 510e-9, "tx", driver=driver, probes=sequencer.KIT_CELL_PROBES)
+    text = sequencer.idle_deck(corner, netlist, 10e-9)
     assert "xseq clk rst_n en dir sym1 sym0 pol vseq 0 wadrota_seq\n" in text
     assert "vseq vseq 0 1.8\n" in text
     assert "v_clk clk_src 0 pulse(0 1.8 2.5e-09 1e-10 1e-10 2.4e-09 5e-09)\nr_clk clk_src clk 100\n" in text
+    assert "v_en en_src 0 pwl(0 0 1e-08 0 1.01e-08 1.8)\n" in text
+    assert "xload pol 0 0 vdd vdd pol_load sky130_fd_sc_hd__inv_2\n" in text
     assert "v_pol" not in text
     assert "i(vseq)" in text
+    assert str(tmp_path / "cells.spice") not in text
 
     # a sequencer whose ports differ from the bench's is refused
     renamed = logic.Netlist(netlist.path, netlist.name, ports[:-3] + ("flip", "vdd", "vss"))
     with pytest.raises(MeasurementError):
         sequencer.kit_cell_driver(renamed, corner.vdd)
+
+
+def idle_record(pol, current=-10e-6, stop=60e-9):
+    time = np.linspace(0, stop, 6001)
+    vectors = {"time": time, "v(vseq)": np.full_like(time, 1.8), "i(vseq)": np.full_like(time, current), "v(pol)": pol(time)}
+    return Waveforms("synthetic", "tran", vectors)
+
+
+def test_idle_power_known_answer():
+    # 10 uA from 1.8 V is 18 uW; a larger draw before the window does not count
+    waves = idle_record(lambda time: np.zeros_like(time))
+    waves["i(vseq)"][waves.time < 15e-9] = -1e-3
+    power_mw, swing = sequencer.idle_power(waves, 1.8)
+    assert power_mw == pytest.approx(18e-3, rel=1e-6)
+    assert swing == 0
+
+
+def test_idle_power_refuses_a_moving_pol_and_a_short_record():
+    with pytest.raises(MeasurementError, match="did not idle"):
+        sequencer.idle_power(idle_record(lambda time: 1.8 * (time > 30e-9)), 1.8)
+    with pytest.raises(MeasurementError, match="shorter"):
+        sequencer.idle_power(idle_record(lambda time: np.zeros_like(time), stop=30e-9), 1.8)
 
 
 def test_tx_deck_with_a_driver_takes_no_flip_stream(tmp_path):

@@ -7,6 +7,7 @@ from .envelope import check_record
 from .errors import MeasurementError
 from .evm import SYMBOL_PERIOD
 from .phase import FLIP_SPACING
+from .power import supply_power
 
 SOURCE = sim.ROOT / "rtl" / "wadrota_seq.sv"
 CLOCK_PERIOD = FLIP_SPACING
@@ -17,10 +18,12 @@ BRIDGE_DELAY_S = 10e-12
 CLOCK_TO_OUTPUT_S = 300e-12
 INPUTS = ("clk", "rst_n", "en", "dir", "sym1", "sym0")
 
-# the synthesized sequencer idling in tx, and what tx saves of it
+# the synthesized sequencer idling on its own, and what its run saves
 KIT_CELL_PINS = INPUTS + ("pol",)
 KIT_CELL_RESET_RELEASE_S = 1e-9
 KIT_CELL_PROBES = ("v(vseq)", "i(vseq)", "v(pol)")
+IDLE_STOP_S = 60e-9
+IDLE_SPAN_S = 8 * CLOCK_PERIOD
 
 
 def compile_sequencer(workdir):
@@ -122,3 +125,35 @@ def kit_cell_driver(netlist, vdd):
             sim.static_pin("sym0", 0, vdd),
         ]
     )
+
+
+def idle_deck(corner, netlist, enable_s):
+    """The synthesized sequencer alone, idling on symbol 00 once en rises, pol into a kit inverter."""
+    vdd = corner.vdd
+    lines = ["* Wadrota sequencer idle power\n", f'.include "{corner.header}"\n']
+    lines.append(sim.kit_cell("sky130_fd_sc_hd__inv_2"))
+    lines.append(kit_cell_driver(netlist, vdd))
+    lines.append(sim.driven_pin("en", sim.edges([enable_s], 0, EDGE_S), vdd))
+    lines.append(sim.static_pin("dir", 0, vdd))
+    lines.append(f"vdd vdd 0 {vdd}\n")
+
+    # the selector's pol input, about two small inverters
+    lines.append("xload pol 0 0 vdd vdd pol_load sky130_fd_sc_hd__inv_2\n")
+    lines.append(f".tran 5p {IDLE_STOP_S:.4g} 0 20p\n")
+    lines.append(f".control\nrun\nwrite @RAW@ {' '.join(KIT_CELL_PROBES)}\n.endc\n.end\n")
+    return "".join(lines)
+
+
+def idle_power(waves, vdd):
+    """Supply power in mW over the last whole clock periods, once pol is shown to stay put; and pol's swing."""
+    time = waves.time
+    pol = waves["v(pol)"][time > KIT_CELL_RESET_RELEASE_S + CLOCK_PERIOD]
+    if pol.size == 0:
+        raise MeasurementError("the sequencer record ends before its reset is released")
+    swing = float(np.ptp(pol))
+    if swing > vdd / 2:
+        raise MeasurementError(f"pol swung {swing:.3g} V with symbol 00, so the sequencer did not idle")
+    stop = time[-1]
+    if stop < IDLE_SPAN_S + KIT_CELL_RESET_RELEASE_S:
+        raise MeasurementError(f"the sequencer record is {stop * 1e9:.3g} ns, shorter than its window")
+    return 1e3 * supply_power(time, waves["v(vseq)"], waves["i(vseq)"], stop - IDLE_SPAN_S, stop), swing
