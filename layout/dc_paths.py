@@ -37,23 +37,26 @@ TECH_CONTACT = {"ndc": "diff_licon", "pc": "poly_licon", "mcon": "mcon", "m2c": 
                 "m3c": "via2", "via3": "via3", "via4": "via4"}
 
 
-def ratings():
+def ratings(path=LEF):
     """DC ratings at Tj 90 C from the kit's tech LEF: mA per um of width, or per cut."""
     found, layer = {}, None
-    for line in LEF.read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         start = re.match(r"LAYER (\S+)$", line.strip())
         if start:
             layer = LEF_NAMES.get(start.group(1))
         value = re.search(r"DCCURRENTDENSITY AVERAGE ([\d.]+)", line)
         if value and layer:
             found[layer] = float(value.group(1))
+    missing = sorted(set(LEF_NAMES.values()) - set(found))
+    if missing:
+        raise ValueError(f"no DC rating for {', '.join(missing)} in {path}")
     return found
 
 
-def resistances():
+def resistances(path=TECH):
     """Sheet resistance in ohm per square and contact resistance in ohm per cut from Magic's tech file."""
     found = {}
-    for line in TECH.read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         words = line.split()
         if len(words) >= 3 and words[0] == "resist":
             name = re.match(r"\(?([^)/]+)", words[1]).group(1)
@@ -63,6 +66,9 @@ def resistances():
             for name in words[1].split(","):
                 if name in TECH_CONTACT:
                     found.setdefault(TECH_CONTACT[name], float(words[2]) / 1000)
+    missing = sorted((set(TECH_RESIST.values()) | set(TECH_CONTACT.values())) - set(found))
+    if missing:
+        raise ValueError(f"no resistance for {', '.join(missing)} in {path}")
     return found
 
 
