@@ -8,6 +8,7 @@ import numpy as np
 from wadrota import (
     PATTERN,
     SYMBOL_PERIOD,
+    MeasurementError,
     NotLockedError,
     adler,
     envelope,
@@ -119,9 +120,15 @@ def combine(corner, code, runs):
     figures = ratios(span)
     print(f"  lock range {100 * span:.3f}%, r {figures['r0']:.3f} and {figures['r1']:.3f}", flush=True)
 
-    # delay, envelope and the lock range of the settling, from the flips
-    fit = model.fit_flips([run.record for run in runs], detuning0, detuning1, span)
-    ratio = model.check_settling(fit, span)
+    # delay, envelope and the lock range of the settling, from the flips. Flips that the
+    # model's equations do not follow leave the static figures standing, measured on the
+    # transistors, and the rows that need a model without a figure.
+    try:
+        fit = model.fit_flips([run.record for run in runs], detuning0, detuning1, span)
+        ratio = model.check_settling(fit, span)
+    except MeasurementError as error:
+        print(f"  no model: {error}", flush=True)
+        return figures
     print(
         f"  flips: delay {fit.delay_s * 1e12:.0f} ps, envelope {fit.tau_s * 1e12:.0f} ps, share {fit.share:.3f}, "
         f"lock range {100 * fit.lock_range:.3f}%, residual {fit.residual_deg:.2f} deg",
