@@ -79,6 +79,34 @@ figure is a free-running core-only run of the schematic at ff, 1.98 V, -40 C, co
 Bits 3 and 4 are now 30 and 63 um, which keeps a margin of 0.84% there and a drawn Q of
 35 and 34 for those two bits at ff, 1.98 V, -40 C.
 
+**Pair over the 2.0 V stress budget at the fast corner.** ``tx`` at ff_hot, -40 C
+prints a pair stress of 2.30 V on the first layout and 2.37 V on the present one (CI runs
+of commits 7d84a68 and 36aa55c), drain to source, which is also the other device's gate to
+source. The tail current there is the largest of any corner, 5.97 mA against 4.35 mA at
+ss_cold, 105 C, and the tank swing follows it. Each attempt changed the bias or the tail
+and was judged by ``signoff sim signoff/wadrota.toml tx`` at ff_hot (-40 C, then 105 C) and
+at ss_cold, 105 C, on branches that were not kept.
+
+1. A bias output with a PTAT slope, so that the tail falls toward cold: 2.13 V at -40 C
+   but 2.25 V at 105 C. The hot end then holds the limit instead.
+2. A flat tail current over temperature at the present level: 2.24 V and 2.21 V.
+3. A flat tail current of 4.3 mA at every corner: 1.90 V and 1.86 V, but -2.50 dBm at
+   ss_cold, 105 C against -1.2 dBm, the 1.4 dB that a swing shrunk everywhere costs.
+4. A lower tail at every corner, with the Vgs-branch fix of the bias and output weights of
+   five core copies and two Vgs copies: 1.92 V at ff_hot, -40 C and -1.80 dBm at ss_cold,
+   105 C, but the model no longer followed the transistors at tt (``model`` bench,
+   ``evm_gap_pp`` 4.90 points against the ``model_agreement`` limit of 2).
+5. On top of 4, a tail of 330 um with a 3 um reference unit: -1.51 dBm at ss_cold, 105 C,
+   but 2.08 V at ff_hot, -40 C. A wider tail raises the swing at both corners by about
+   0.7 dB, so it does not flatten the spread.
+
+None met the budget at both temperature ends without costing a row or the margin at
+ss_cold, so the design keeps the present tail and the row ``stress_pair`` stays open in
+``signoff/pending`` with its figure. The spread comes from the tail current following
+process and temperature, about 1.37 times from ss_cold, 105 C to ff_hot, -40 C. Closing it
+needs a swing that follows the corner (an amplitude loop, whose stability must then be
+shown) or a thick-oxide pair, at the cost of the pair's headroom at ss.
+
 Bias
 ----
 
@@ -198,6 +226,17 @@ window. A divider that gives no output locks over no input range, so the bench n
 a lock range of zero in that case, and the project row ``model_lock_range`` holds the
 static lock range to at least 2%. That floor is the architecture's budget of 1.2% for drift
 and supply pushing, which the smaller detuning must exceed, over the largest r of 0.6.
+
+**Planted weak driver not caught, again.** After the bank's park to mid-supply and the
+pair's new drawing, the same fault gave a ``model`` run at tt whose flips the model's
+equations did not follow (30.2 degrees rms after the fit), and the bench stopped with an
+error there, so the sign-off tool again found no row that went from met to missed (CI run
+of commit 36aa55c). The static lock range and r are measured on the transistors before the
+fit and do not depend on it. The bench now prints them whatever the fit gives, and leaves
+only the rows that need a fitted model without a figure. With the fault, ``signoff sim
+signoff/wadrota.toml model`` on a copy of commit 4e4d458 gave a lock range of 4.38% and r of
+0.35 and 0.45 at tt, with no model, and a lock range of zero at ss_cold, where the core
+does not start, so ``model_lock_range`` goes from met to missed.
 
 Run time
 --------
