@@ -220,17 +220,18 @@ was -0.446 ns, so the constraint allows 0.5 ns, taken as the clock-to-output tim
 falling-edge register in the symbol source at the slow corner. The symbol source must
 meet it.
 
-The `tx` run at `tt` and 27 C, which the power row reads, includes the sequencer as kit
-cells, so that the power row counts it. `wadrota/logic.py` synthesizes the RTL with
-Yosys onto sky130_fd_sc_hd at the typical Liberty (the low-power and probe cells
+The `tx` run at `tt` and 27 C, which the power row reads, counts the sequencer's power
+from a short run of its own at the same corner. `wadrota/logic.py` synthesizes the RTL
+with Yosys onto sky130_fd_sc_hd at the typical Liberty (the low-power and probe cells
 excluded) and writes a subcircuit of kit cells in the port order of the kit's SPICE
-library, followed by the kit's own subcircuits of the cells used. The sequencer has its
-own supply at the corner's `vdd`, a 200 MHz clock through 100 ohm with 100 ps edges,
-`rst_n` released at 1 ns, the bench's `en` and `dir`, and `sym` held at 00. Its `pol`
-drives the transmitter, and `tx` fails if `pol` moves. In the CI run of commit 56fe1f2
-the 15 cells drew 10 uW at tt and 27 C, and that run took 13.4 CPU-minutes against 6.9 to 7.5 for the other `tx` runs, because the
-kit cells nearly double the devices that ngspice evaluates at every step. The other
-corners, and tt at -40 and 105 C, leave the sequencer out.
+library, followed by the kit's own subcircuits of the cells used. That deck gives the
+sequencer its own supply at the corner's `vdd`, a 200 MHz clock through 100 ohm with
+100 ps edges, `rst_n` released at 1 ns, `en` at the transmitter's enable time, `dir` low,
+`sym` held at 00 and `pol` into a kit inverter, and runs for 60 ns. The power is taken
+over its last eight clock periods, and `tx` fails if `pol` moves. The sequencer idles on
+symbol 00 in the transmit run, so its supply current does not depend on the core. It drew
+10.08 uW at tt and 27 C (`signoff sim signoff/wadrota.toml tx --corner tt --at temp=27`
+on commit 372dbec). The other corners, and tt at -40 and 105 C, leave it out.
 
 ## Core layout
 
