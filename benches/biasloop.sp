@@ -35,9 +35,10 @@ op
 let itail_ua = -i(vtail)*1e6
 let vgs_v = v(vgs)
 let nref_v = v(nref)
+let follower_vds_v = v(xdut.pvgs) - v(vgs)
 let itail_ref_ua = -i(vtail_ref)*1e6
 let op_error_pct = (itail_ua/itail_ref_ua - 1)*100
-print itail_ua itail_ref_ua op_error_pct vgs_v nref_v
+print itail_ua itail_ref_ua op_error_pct vgs_v nref_v follower_vds_v
 
 * Vgs-over-resistor loop, voltage then current injection
 alter vprobe_vgs acmag = 1

@@ -39,21 +39,24 @@ xvgs_r vgs vss vss sky130_fd_pr__res_high_po_0p35 l=44.7 $ 45 kohm, 12 uA at 27 
 * It stays in depletion until drive passes its threshold, so it delays the start
 * less than a MIM capacitor of the same value.
 xvgs_comp vss drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7.5 fF at tt once inverted
-xvgs_da pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ two units, so each copy carries half
-xvgs_db pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ second unit
+* The diodes set the follower's headroom, since pvgs sits one Vsg under vdd.
+* Units of 1.125 um dropped 1.01 V at ss, 1.62 V, -40 C with low R and left
+* xvgs_f in triode with no loop gain, so every device on pvgs is four times wider.
+xvgs_da pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.75 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ W/L 6 keeps xvgs_f 90 mV above Vdsat at ss, 1.62 V, -40 C, low R, two units so each copy carries half
+xvgs_db pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.75 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ second unit
 
 * summed output
-* Four core copies and five half copies of the Vgs branch put a third of the
+* Four core copies and five near-half copies of the Vgs branch put a third of the
 * output on the constant-gm term, which cancels the temperature slope of both.
 xout_ra nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight 4
 xout_rb nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight
 xout_rc nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight
 xout_rd nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight
-xout_va nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ Vgs weight 2.5
-xout_vb nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ Vgs weight
-xout_vc nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ Vgs weight
-xout_vd nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ Vgs weight
-xout_ve nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ Vgs weight
+xout_va nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 $ Vgs weight 2.37, 5% under the diodes, whose smaller Vds would otherwise add 2.6% to the tail at tt
+xout_vb nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 $ Vgs weight
+xout_vc nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 $ Vgs weight
+xout_vd nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 $ Vgs weight
+xout_ve nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 $ Vgs weight
 
 * output charge boost
 * The boost is a current, not a switch. What the detector copies deliver
@@ -61,7 +64,7 @@ xout_ve nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.
 * into nbias, so the boost fades as nbias nears its trip point at about 80%
 * of the final current and cannot overshoot it. The diode settles the rest.
 xboost_dr kick pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ detector current, core part
-xboost_dv kick pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ detector current, Vgs part, same mix as the output
+xboost_dv kick pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 $ detector current, Vgs part, sized as the output copies to keep their mix
 xboost_sense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.28 of the unit within 4% at every corner, narrower devices spread 12%
 xboost_k kick kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ takes the excess, small so kick moves fast
 xboost_m boostg kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror gain 4
@@ -69,7 +72,7 @@ xboost_g boostg boostg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as
 xboost_p nbias boostg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror gain 4, up to 150 uA, standard Vt leaks little when hot
 * Without a bleed boostg would float just under vdd after the trip and leak
 * a slowly falling 1-2% into nbias for tens of ns.
-xboost_bleed boostg pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ 6 uA, on pvgs so its swing does not disturb the core
+xboost_bleed boostg pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.75 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ 6 uA, diode size, on pvgs so its swing does not disturb the core
 xoff_boostg boostg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 
 * start-up
