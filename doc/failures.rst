@@ -122,6 +122,88 @@ against 0.9 ns at ss_cold), and the start-up injector was shortened from 0.5 to 
 win that back. ``start_ns`` and ``settle1_ns`` are no larger at any corner or temperature
 end, and the largest overshoot rose from 1.14% to 1.19% at ff, -40 C.
 
+**Vgs loop without gain at ss, 1.62 V, -40 C with low R.** At this crossing the two PMOS
+diodes ``xvgs_da`` and ``xvgs_db`` (1.125/0.75 um) dropped 1.01 V, which left the follower
+``xvgs_f`` 26 mV of drain-source voltage against a Vdsat of 190 mV. The Vgs loop had
+-8.6 dB of gain and no unity-gain crossing, ``pm_deg`` read 0, and the tail ran at 6.09 mA
+(``signoff sim crossings/crossings.toml biasloop --corner ss_m40c_1v62_rclow --samples 0``,
+commit 4e4d458). Each attempt below resized both diodes and every copy on ``pvgs``
+(``xout_va`` to ``xout_ve``, ``xboost_dv``, ``xboost_bleed``) alike. The figures come from
+``biasloop`` at that crossing and from ``bias`` at tt, ss_cold and ff_hot, each at the
+corner's own temperature (``signoff sim signoff/wadrota.toml bias biasloop --corner CORNER
+--at temp=-40,27,105 --samples 0``), on the working tree of commit 4e4d458 with only the
+bias cell changed. The tail columns compare ``itail_ua`` with commit 4e4d458 (5055, 4760 and
+5396 uA), and the start is the worst ``start_ns`` over the three corners and temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diodes and copies (um)
+     - Gain (dB)
+     - Margin (deg)
+     - Follower Vds (mV)
+     - Start (ns)
+     - Tail tt, ss_cold, ff_hot (%)
+   * - 2.25/0.75
+     - 18.7
+     - 80.4
+     - 110
+     - not run
+     - not run
+   * - 3.375/0.75
+     - 20.1
+     - 72.1
+     - 153
+     - 17.9
+     - +1.9, +0.8, +2.4
+   * - 4.5/0.75
+     - 20.4
+     - 69.8
+     - 180
+     - 18.5
+     - +2.6, +0.7, +3.4
+   * - 4.5/0.75, two fingers
+     - 20.5
+     - 69.1
+     - 192
+     - 18.4
+     - +2.6, +1.2, +3.5
+   * - 6/1
+     - 20.2
+     - 70.5
+     - 165
+     - 22.9
+     - +1.3, +1.4, +0.8
+   * - 6/1, ``xvgs_r`` 46 kohm
+     - 20.4
+     - 70.0
+     - 167
+     - 23.1
+     - 0.0, 0.0, -0.3
+
+Every set from 3.375 um up regulates, with the follower 50 to 90 mV above its Vdsat of
+about 104 mV. The wider diodes drop less, so the output copies see a larger drain-source
+voltage than the diodes and carry more, most at ff_hot, where the supply is highest. The
+6/1 set with 46 kohm held the tail within 0.3% at every corner, but its 6 um2 gates load
+``pvgs``, so ``start_ns`` rose from 9.5 to 18.1 ns at tt. In a ``tx`` run at tt and 27 C
+(``signoff sim signoff/wadrota.toml tx --corner tt --at temp=27 --samples 0``, the working
+tree of commit 4e4d458 with that cell) lock came at 19.17 ns against 12.08 ns on commit
+4e4d458, and the output power was the same within 0.01 dB.
+
+The design keeps the two-finger 4.5/0.75 um diodes and bleed, and retrims the output copies
+and ``xboost_dv`` to 4.27 um, which keeps their mix with the core copies. Copies of 4.33 and
+4.29 um left the tail 0.75% and 0.32% high at tt. With 4.27 um the loop has 20.5 dB and
+69.1 degrees at the crossing and 57.2 degrees or more at the three corners and both
+temperature ends, the follower has 192 mV, and the tail is 5061, 4694 and 5471 uA at tt,
+ss_cold and ff_hot (+0.1%, -1.4% and +1.4%). ``start_ns`` is 18.4 ns at worst, at ss_cold,
+against 17.1 ns before (same commands, commit 53a7e78). Over -40 to 105 C the tail stays
+within +4.0% and -4.7% of its 27 C value at tt, +3.2% and -4.3% at ss_cold, and +4.5% and
+-4.8% at ff_hot, against +4.4% and -5.2%, +4.0% and -5.0%, and +4.7% and -5.3% before. The
+same ``tx`` run at tt and 27 C on commit 53a7e78 gave a quiescent tail of 5.523 mA against
+5.517 mA, 2.08 dBm, 23.9% efficiency and 11.91 mW of total power as before, and lock at
+14.17 ns against 12.08 ns. ``biasloop`` now prints the follower's drain-source voltage as
+``follower_vds_v``.
+
 LO path
 -------
 
