@@ -204,6 +204,13 @@ same ``tx`` run at tt and 27 C on commit 53a7e78 gave a quiescent tail of 5.523 
 14.17 ns against 12.08 ns. ``biasloop`` now prints the follower's drain-source voltage as
 ``follower_vds_v``.
 
+The crossing run on commit 53a7e78 (the command of ``make crossings`` with ``-j 1``) met every
+``bias``, ``biasloop``, ``lobuf`` and ``lopath`` row at all five crossings, with a Vgs loop
+margin of 56.6 degrees or more and a bias start of 17.7 ns or less. It missed ``step_min``
+at ss, 1.62 V, -40 C with low R and C, where ``dir`` 1 at code 16 stepped 89.4, -89.3,
+89.3 and so on. ``step`` at that crossing on commit 4e4d458 gave the same steps to 0.01
+degree, so the miss does not come from the bias and is still open.
+
 LO path
 -------
 
