@@ -2,7 +2,6 @@
 """Bank branches as drawn"""
 
 import argparse
-import importlib.util
 import math
 import os
 import re
@@ -14,41 +13,13 @@ from pathlib import Path
 import klayout.db as db
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import dc_paths  # noqa: E402
+
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-TECH = PDK / "libs.tech/magic/sky130A.tech"
 MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
 FREQUENCY = 2.4e9
 TRIAL_VDS = 1e-3
-
-
-def load_layout():
-    spec = importlib.util.spec_from_file_location("wadrota_core_layout", HERE / "wadrota_core.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def tech_resistances():
-    """Sheet (ohm/sq) and contact (ohm/cut) resistances of the typical extraction style."""
-    if not TECH.is_file():
-        raise SystemExit(f"Magic tech file not found: {TECH}")
-    text = TECH.read_text()
-    start = text.index("Resistances are in milliohms per square")
-    block = text[start:text.index("variants (hrhc)", start)]
-    values = {}
-    for kind, names, milliohm in re.findall(r"^\s*(resist|contact)\s+(\S+)\s+(\d+)", block, re.M):
-        for name in re.split(r"[,/()]+", names):
-            if name:
-                values.setdefault((kind, name), int(milliohm) / 1000)
-    wanted = {
-        "m1": ("resist", "allm1"), "m2": ("resist", "allm2"),
-        "m3": ("resist", "allm3"), "licon": ("contact", "ndc"), "mcon": ("contact", "mcon"),
-        "via1": ("contact", "m2c"), "via2": ("contact", "m3c"),
-    }
-    missing = [key for key, entry in wanted.items() if entry not in values]
-    if missing:
-        raise SystemExit(f"no resistance for {', '.join(missing)} in {TECH}")
-    return {key: values[entry] for key, entry in wanted.items()}
 
 
 def count(layout, cell, layer, box):
@@ -93,7 +64,7 @@ def branch_wiring(core, switch, tune, ohm):
         above = row.top - p_band[1]
         metal = sheet * (below**3 + above**3) / (3 * finger**2)
         share = served / total
-        strip_ohm += (ohm["licon"] / licons + ohm["mcon"] / mcons + metal + ohm["via1"] / vias) * share**2
+        strip_ohm += (ohm["diff_licon"] / licons + ohm["mcon"] / mcons + metal + ohm["via1"] / vias) * share**2
 
     # strap current grows strip by strip toward the drop at its left end
     drop_x = -(half + 0.975)
@@ -180,9 +151,9 @@ def main():
     parser.add_argument("--temp", type=float, default=27.0)
     args = parser.parse_args()
 
-    core = load_layout()
-    ohm = tech_resistances()
-    print(f"sheet and contact resistances from {TECH.name}: " + ", ".join(f"{k} {v:g}" for k, v in ohm.items()), flush=True)
+    core = dc_paths.core
+    ohm = dc_paths.resistances()
+    print(f"sheet and contact resistances from {dc_paths.TECH.name}: " + ", ".join(f"{k} {v:g}" for k, v in ohm.items()), flush=True)
     omega = 2 * math.pi * FREQUENCY
     branches = [(f"tune{bit}", core.BIT_SWITCH[bit], 2**bit, core.MIM_UNIT) for bit in range(core.BITS)]
     branches.append(("dir", core.DIR_SWITCH, 1, core.MIM_DIR))
