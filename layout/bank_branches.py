@@ -16,6 +16,8 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import dc_paths  # noqa: E402
 
+core = dc_paths.core
+
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
 FREQUENCY = 2.4e9
@@ -97,29 +99,42 @@ def branch_lines(core, name, switch, units, unit, level, vdd):
         f"v{name}p {name}_outp 0 dc {vdd} ac 0.5\nv{name}n {name}_outn 0 dc {vdd} ac 0.5 180\n",
         f"x{name}cp {name}_outp {name}_p sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={units}\n",
         f"x{name}cn {name}_outn {name}_n sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={units}\n",
-        f"x{name}s {name}_p {gate} {name}_n 0 sky130_fd_pr__nfet_01v8 w={width} l={core.SWITCH_L} nf={fingers} "
+        f"x{name}s {name}_p {gate} {name}_n 0 {core.SWITCH_MODEL} w={width} l={core.SWITCH_L} nf={fingers} "
         f"ad={area} as={area} pd={perimeter} ps={perimeter}\n",
     ]
     for side in ("p", "n"):
         plate = f"{name}_{side}"
-        lines.append(f"x{name}d{side} {plate} {gate} 0 0 sky130_fd_pr__nfet_01v8 w={pull[0]} l={pull[1]} "
+        lines.append(f"x{name}d{side} {plate} {gate} low 0 sky130_fd_pr__nfet_01v8 w={pull[0]} l={pull[1]} "
                      f"ad={pull[2]} as={pull[2]} pd={pull[3]} ps={pull[3]}\n")
-        nodes = [plate] + [f"{plate}{k}" for k in range(1, core.PARK_SEGMENTS)] + [f"{plate}_q"]
-        for k in range(core.PARK_SEGMENTS):
-            lines.append(f"x{name}r{side}{k} {nodes[k]} {nodes[k + 1]} 0 sky130_fd_pr__res_high_po_0p35 l={core.PARK_BODY}\n")
+        lines.append(park_string(f"x{name}r{side}", plate, f"{plate}_q"))
         lines.append(f"x{name}g{side} {plate}_q {gate} mid mid sky130_fd_pr__pfet_01v8_lvt w={park[0]} l={park[1]} "
                      f"ad={park[2]} as={park[2]} pd={park[3]} ps={park[3]}\n")
     if level:
-        lines.append(f"v{name}ch {name}_ch 0 {TRIAL_VDS}\nx{name}ch {name}_ch vdd 0 0 sky130_fd_pr__nfet_01v8 "
+        lines.append(f"e{name}cs {name}_cs 0 low 0 1\nv{name}ch {name}_ch {name}_cs {TRIAL_VDS}\n"
+                     f"x{name}ch {name}_ch vdd {name}_cs 0 {core.SWITCH_MODEL} "
                      f"w={width} l={core.SWITCH_L} nf={fingers} ad={area} as={area} pd={perimeter} ps={perimeter}\n")
     return "".join(lines)
+
+
+def park_string(prefix, a, b):
+    """One park resistor, its segments in series from a to b."""
+    nodes = [a] + [f"{prefix}_{k}" for k in range(1, core.PARK_SEGMENTS)] + [b]
+    return "".join(f"{prefix}{k} {nodes[k]} {nodes[k + 1]} 0 sky130_fd_pr__res_high_po_0p35 l={core.PARK_BODY}\n"
+                   for k in range(core.PARK_SEGMENTS))
+
+
+def divider_lines():
+    """The drawn divider: vdd, a low segment, a park string, mid, a park string, low, a low segment, ground."""
+    return (f"xdivt vdd divt 0 sky130_fd_pr__res_high_po_0p35 l={core.LOW_BODY}\n"
+            + park_string("xdivu", "divt", "mid") + park_string("xdivl", "mid", "low")
+            + f"xdivb low 0 0 sky130_fd_pr__res_high_po_0p35 l={core.LOW_BODY}\n")
 
 
 def simulate(core, branches, corner, vdd, temp):
     """Channel resistance and admittance at 2.4 GHz of every branch, on and off, in one ngspice run."""
     lines = [f"* bank branches\n.lib \"{MODELS}\" {corner}\n.temp {temp}\n.option num_threads=1\n",
-             f"vdd vdd 0 {vdd}\nvmid mid 0 {vdd / 2}\n"]
-    control = ["op\n"]
+             f"vdd vdd 0 {vdd}\n", divider_lines()]
+    control = ["op\n", "print v(mid) v(low)\n"]
     names = []
     for tune, switch, units, unit in branches:
         for level in (1, 0):
@@ -139,8 +154,10 @@ def simulate(core, branches, corner, vdd, temp):
     channels = [float(value) for value in re.findall(r"^\S+ / \(-i\(v\S+_onch\)\) = (\S+)", text, re.M)]
     admittances = [complex(float(a), float(b)) for a, b in
                    re.findall(r"^-i\(v\S+p\) / \(\S+ - \S+\) = (\S+),\s*(\S+)", text, re.M)]
-    if result.returncode != 0 or len(channels) != len(branches) or len(admittances) != len(names):
+    rails = {name: float(value) for name, value in re.findall(r"^v\((mid|low)\) = (\S+)", text, re.M)}
+    if result.returncode != 0 or len(channels) != len(branches) or len(admittances) != len(names) or len(rails) != 2:
         raise SystemExit(f"the branch simulation failed\n{text[-3000:]}")
+    print(f"divider: mid {rails['mid']:.3f} V, low {rails['low']:.3f} V", flush=True)
     return {tune: (channels[i], admittances[2 * i], admittances[2 * i + 1]) for i, (tune, *_) in enumerate(branches)}
 
 
@@ -151,7 +168,6 @@ def main():
     parser.add_argument("--temp", type=float, default=27.0)
     args = parser.parse_args()
 
-    core = dc_paths.core
     ohm = dc_paths.resistances()
     print(f"sheet and contact resistances from {dc_paths.TECH.name}: " + ", ".join(f"{k} {v:g}" for k, v in ohm.items()), flush=True)
     omega = 2 * math.pi * FREQUENCY
@@ -182,7 +198,7 @@ def main():
         print(f"| {tune} | {switch[0]:g} um in {switch[1]} | {area:g} | {channel:.2f} | {side:.2f} | {series:.2f} "
               f"| {c_on * 1e15:.2f} | {q_on:.1f} | {q_model:.1f} | {c_off * 1e15:.2f} | {q_off:.1f} |")
     print()
-    print(f"Channel: kit model, {TRIAL_VDS * 1e3:g} mV across the switch with its gate at {args.vdd:g} V. Wiring: licons, "
+    print(f"Channel: kit model, {TRIAL_VDS * 1e3:g} mV across the switch with its gate at {args.vdd:g} V and its source at the low rail. Wiring: licons, "
           "mcons, metal 1 beyond the strap, via1s, the metal 2 strap, the via2 drop and the metal 3 stub of one side, "
           "counted in the drawn band. C and Q: AC simulation of one branch at 2.4 GHz, kit devices with the drawn "
           "sizes, the park strings and PMOS to an ideal mid at half the supply; the off figures leave out wiring "

@@ -21,19 +21,21 @@ TAIL_W = 220.0
 TAIL_L = 0.5
 TAIL_NF = 22
 UNIT_W = 2.0
+SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 SWITCH_L = 0.15
-BIT_SWITCH = {0: (4.5, 1), 1: (9.0, 1), 2: (18.0, 3), 3: (30.0, 5), 4: (63.0, 9)}
-DIR_SWITCH = (30.0, 5)
+BIT_SWITCH = {0: (5.8, 1), 1: (12.9, 3), 2: (27.0, 5), 3: (57.2, 11), 4: (120.7, 17)}
+DIR_SWITCH = (36.05, 7)
 PULL_W = 0.42
 PULL_L = 0.15
 PARK_W = 1.0
 PARK_L = 0.35
 PARK_BODY = 10.0
 PARK_SEGMENTS = 4
+LOW_BODY = 7.0
 MID_CAP = (3.0, 4.0)
 MIM_UNIT = 3.0
 MIM_FIXED = 11.5
-MIM_HALF = 5.655
+MIM_HALF = 5.0
 MIM_DIR = 7.0
 BITS = 5
 
@@ -565,18 +567,23 @@ def band_height(switch, units, unit):
     return snap(max(block, devices)), snap(block), finger
 
 
-def park_rows(top):
+def park_rows(top, count=PARK_SEGMENTS):
     """Centre lines of the park resistor's segments, top first."""
-    return [snap(top - k * PARK_PITCH) for k in range(PARK_SEGMENTS)]
+    return [snap(top - k * PARK_PITCH) for k in range(count)]
 
 
-def draw_park(canvas, inner, top, sign):
+PARK_HEAD = 2.08
+
+
+def draw_park(canvas, inner, top, sign, low=False):
     """Park resistor: one res_high_po segment a row, running away from the axis on side sign.
 
     The first and last segments end at inner, where metal 1 lands on their heads, and the
     rest join head to head on local interconnect. Returns the x where that metal 1 lands.
+    With low set, a short segment of LOW_BODY follows the last one from inner, with its
+    free head at the far end, and the metal 1 on the last head taps the join.
     """
-    head = 2.08
+    head = PARK_HEAD
     outer = inner + 2 * head + PARK_BODY
     rows = park_rows(top)
 
@@ -604,11 +611,26 @@ def draw_park(canvas, inner, top, sign):
         box("li", inner, y - 0.175, inner + head + 0.08, y + 0.175)
         cuts("mcon", inner + 0.1, y - 0.085, inner + head + 0.02, y + 0.085)
         box("m1", inner + 0.045, y - 0.145, inner + head + 0.035, y + 0.145)
+    bottom = rows[-1]
+
+    # add the short segment below, joined at inner, its far head landed on metal 1
+    if low:
+        y = snap(rows[-1] - PARK_PITCH)
+        end = inner + 2 * head + LOW_BODY
+        box("poly", inner, y - 0.175, end, y + 0.175)
+        box("polyres", inner + head, y - 0.175, end - head, y + 0.175)
+        box("licon", inner + 0.08, y - 0.095, inner + head, y + 0.095)
+        box("licon", end - head, y - 0.095, end - 0.08, y + 0.095)
+        box("li", inner, y - 0.175, inner + head + 0.08, rows[-1] + 0.175)
+        box("li", end - head - 0.08, y - 0.175, end, y + 0.175)
+        cuts("mcon", end - head - 0.02, y - 0.085, end - 0.1, y + 0.085)
+        box("m1", end - head - 0.035, y - 0.145, end - 0.045, y + 0.145)
+        bottom = y
 
     # mark the resistor body and cover it with its implant and masks
-    box("psdm", inner - 0.11, rows[-1] - 0.285, outer + 0.11, rows[0] + 0.285)
-    box("npc", inner - 0.095, rows[-1] - 0.27, outer + 0.095, rows[0] + 0.27)
-    box("rpm", inner - 0.2, rows[-1] - 0.635, outer + 0.2, rows[0] + 0.635)
+    box("psdm", inner - 0.11, bottom - 0.285, outer + 0.11, rows[0] + 0.285)
+    box("npc", inner - 0.095, bottom - 0.27, outer + 0.095, rows[0] + 0.27)
+    box("rpm", inner - 0.2, bottom - 0.635, outer + 0.2, rows[0] + 0.635)
     return sign * (inner + 0.3)
 
 
@@ -628,6 +650,7 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     ys = snap(bottom + (height - devices) / 2 + PULL_DEPTH)
     row, n_band, p_band = switch_row(ys, switch)
     row.draw(canvas, low=0.12, high=0.13)
+    canvas.box("lvtn", row.left - 0.18, row.bottom - 0.18, row.right + 0.18, row.top + 0.18)
     bar = (ys - 0.47, ys - 0.12)
     canvas.box("poly", -pull_x - 0.075, bar[0], pull_x + 0.075, bar[1])
     for x0, x1 in row.gates:
@@ -669,7 +692,7 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     canvas.box("nsdm", -pull_x - 0.6, nmos[0] - 0.125, pull_x + 0.6, ys)
     canvas.box("nwell", -pull_x - 0.7, pmos[0] - 0.28, pull_x + 0.7, pmos[1] + 0.18)
 
-    # run vss along the pull-downs and mid along the park PMOS, with an n-tap on mid and a p-tap strip
+    # run the low rail along the pull-downs and mid along the park PMOS, with an n-tap on mid and a p-tap strip
     inner = pull_x - 0.075 - 0.015
     canvas.box("m1", -inner, nmos[0] + 0.025, inner, nmos[1] - 0.025)
     inner = pull_x - PARK_L / 2 - 0.015
@@ -688,7 +711,8 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
     canvas.cuts("mcon", -half + 0.1, ptap[0] + 0.115, half - 0.1, ptap[1] - 0.115)
     vss_x = snap(sum(bus["vss"]) / 2)
     mid_x = snap(sum(bus["mid"]) / 2)
-    m1_up(canvas, vss_x, nmos_y, "m3")
+    low_x = snap(sum(bus["vdd"]) / 2)
+    m1_up(canvas, low_x, nmos_y, "m3")
     m1_up(canvas, vss_x, snap(sum(ptap) / 2), "m3")
     m1_up(canvas, mid_x, pmos_y, "m3")
 
@@ -721,15 +745,16 @@ def draw_band(canvas, bottom, switch, units, unit, tune, bus, half):
         y = cap_y + (index // columns) * (unit + UNIT_SPACE)
         canvas.pair("capm", x, y, x + unit, y + unit)
         canvas.pair_cuts("via3", x + 0.14, y + 0.14, x + unit - 0.14, y + unit - 0.14, keepout)
-    return top, bar_y, pmos_y, (row, n_band, p_band)
+    return top, bar_y, (pmos_y, nmos_y), (row, n_band, p_band)
 
 
 def draw_mid(canvas, bottom, bus, half):
-    """Mid-supply divider, two park resistors in series from vdd to vss, and its MOS capacitor.
+    """Mid-supply and low rail divider from vdd to vss, and the MOS capacitor on mid.
 
-    Returns the band's top and where the vdd and mid lines start and end.
+    Returns the band's top and where the vdd, mid and low lines start and end.
     """
     vdd_x = snap(sum(bus["vdd"]) / 2)
+    low_x = vdd_x
     mid_x = snap(sum(bus["mid"]) / 2)
     vss_x = snap(sum(bus["vss"]) / 2)
 
@@ -743,17 +768,32 @@ def draw_mid(canvas, bottom, bus, half):
     canvas.cuts("mcon", -half + 0.1, ptap[0] + 0.115, half - 0.1, ptap[1] - 0.115)
     m1_up(canvas, vss_x, snap(sum(ptap) / 2), "m3")
 
-    # draw the upper resistor on the left and the lower one on the right
-    first = snap(bottom + 0.9 + (PARK_SEGMENTS - 1) * PARK_PITCH)
+    # Each side is a park string and a short segment. The left one runs from vdd at its
+    # far head to mid, the right one from mid to vss at its far head, and the low rail is
+    # tapped between the right string and its short segment.
+    first = snap(bottom + 0.9 + PARK_SEGMENTS * PARK_PITCH)
     last = park_rows(first)[-1]
+    short = snap(last - PARK_PITCH)
     inner = half + 1.75
-    left = draw_park(canvas, inner, first, -1)
-    right = draw_park(canvas, inner, first, 1)
-    canvas.box("m1", left, first - 0.125, vdd_x, first + 0.125)
-    canvas.box("m1", left, last - 0.125, mid_x, last + 0.125)
-    canvas.box("m1", mid_x, first - 0.125, right, first + 0.125)
-    canvas.box("m1", vss_x, last - 0.125, right, last + 0.125)
-    for x, y in ((vdd_x, first), (mid_x, last), (mid_x, first), (vss_x, last)):
+    left = draw_park(canvas, inner, first, -1, low=True)
+    right = draw_park(canvas, inner, first, 1, low=True)
+    far = inner + 2 * PARK_HEAD + LOW_BODY - PARK_HEAD / 2
+
+    # join both strings to mid at the top row
+    canvas.box("m1", left, first - 0.125, right, first + 0.125)
+
+    # run vdd in to the left far head along the bottom row
+    canvas.box("m1", -far, short - 0.125, vdd_x, short + 0.125)
+
+    # take the right far head down to the p-tap strip's metal 1
+    canvas.box("m1", half - 0.2, ptap[0], far + 0.16, ptap[1])
+    canvas.box("m1", far - 0.16, ptap[0], far + 0.16, short + 0.125)
+
+    # lift the low tap two rows before crossing to the low line, clear of vdd's landing
+    tap = park_rows(first)[1]
+    canvas.box("m1", right - 0.125, last, right + 0.125, tap)
+    canvas.box("m1", low_x, tap - 0.125, right, tap + 0.125)
+    for x, y in ((vdd_x, short), (mid_x, first), (low_x, tap)):
         canvas.box("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         m1_up(canvas, x, y, "m3")
 
@@ -767,7 +807,7 @@ def draw_mid(canvas, bottom, bus, half):
     cap.strap(canvas, "vss", cap.bottom + 0.3, cap.bottom + 0.9)
     canvas.cuts("via2", vss_x - 0.3, cap.bottom + 0.35, vss_x + 0.3, cap.bottom + 0.85)
     top = snap(cap.top + 0.7)
-    return top, {"mid": last - 0.25}, {"vdd": first + 0.25, "mid": cy + 0.25}
+    return top, {"mid": first - 0.25, "low": tap - 0.25}, {"vdd": short + 0.25, "mid": cy + 0.25}
 
 
 def draw_fixed_cap(canvas, bottom):
@@ -812,9 +852,10 @@ def draw():
     bands += [(f"tune{bit}", BIT_SWITCH[bit], 2**bit, MIM_UNIT) for bit in range(BITS)]
     for tune, switch, units, unit in bands:
         print(f"drawing the {tune} band: {units} x {unit:g} um MIM a side, switch {switch[0]:g} um in {switch[1]}", flush=True)
-        top, bar_y, mid_y, _ = draw_band(canvas, y, switch, units, unit, tune, bus, half)
+        top, bar_y, (mid_y, low_y), _ = draw_band(canvas, y, switch, units, unit, tune, bus, half)
         ends[tune] = bar_y + 0.25
         ends["mid"] = mid_y + 0.25
+        ends["low"] = low_y + 0.25
         y = top + BAND_GAP
 
     print("drawing the pair block", flush=True)
@@ -835,6 +876,9 @@ def draw():
         canvas.box("m3", x0, starts.get(net, 0.0), x1, ends[net])
         if net in PORTS and net != "vss":
             canvas.label("m3", net, x0, 0.0, x1, 0.8)
+
+    # run the low rail in the vdd track above the divider
+    canvas.box("m3", bus["vdd"][0], starts["low"], bus["vdd"][1], ends["low"])
 
     # feed vss on metal 5 from its pin to the tail, and join the metal 3 line at the pin
     canvas.box("m5", -FEED_W / 2, 0.0, FEED_W / 2, ends["feed"])
