@@ -201,7 +201,7 @@ def main():
     print(f"Channel: kit model, {TRIAL_VDS * 1e3:g} mV across the switch with its gate at {args.vdd:g} V and its source at the low rail. Wiring: licons, "
           "mcons, metal 1 beyond the strap, via1s, the metal 2 strap, the via2 drop and the metal 3 stub of one side, "
           "counted in the drawn band. C and Q: AC simulation of one branch at 2.4 GHz, kit devices with the drawn "
-          "sizes, the park strings and PMOS to an ideal mid at half the supply; the off figures leave out wiring "
+          "sizes, the park strings and PMOS to mid and the pull-downs to the low rail of the divider; the off figures leave out wiring "
           "resistance and extracted wiring capacitance.")
     return 0
 
