@@ -13,7 +13,7 @@ xseg4 s3 b vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * One differential bit is a MIM from each tank side to a low-Vt switch that ties the two
 * plates together. When on, the plates sit at the low rail through the small pull-downs,
-* because the tank's common mode rings them about 0.18 V either side of their DC level
+* because the tank's common mode rings them by 0.15 to 0.19 V either side of their DC level
 * and the switch gate at vdd would see more than 2.0 V from a plate held at vss. When off, each
 * plate is parked at mid through its park resistor and a small PMOS, so it swings about
 * mid-supply instead of about vdd and no junction on it is forward biased. The PMOS opens

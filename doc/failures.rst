@@ -79,6 +79,37 @@ figure is a free-running core-only run of the schematic at ff, 1.98 V, -40 C, co
 Bits 3 and 4 are now 30 and 63 um, which keeps a margin of 0.84% there and a drawn Q of
 35 and 34 for those two bits at ff, 1.98 V, -40 C.
 
+**On bank plates ringing below vss.** With the on plates held at vss by the 0.42 um
+pull-downs, ``stress_bank_v`` and ``stress_pull_v`` were 2.12 V at ff_hot, -40 C against the
+2.0 V budget (``signoff sim signoff/wadrota.toml tx --corner ff_hot --at temp=-40``, commit
+4e4d458, code 16). The peak was from the gate of bit 4, at ``vdd``, to its plates. The
+record shows that the plates of the on bit followed the tank's 4.8 GHz common mode through
+their MIMs, from -0.19 to +0.18 V (0.34 V peak to peak), with only 0.04 V across the switch,
+and the gate moved from 1.89 to 2.06 V. Each on plate faces about 320 fF of MIM against some
+60 fF of its own to ground, so a pull-down would need about 100 ohm to hold it, as wide as
+the switch. The pull-downs now return to a low rail at 7.7% of ``vdd`` (0.15 V at 1.98 V),
+tapped from the mid-supply divider by a 7 um res_high_po segment at each end, so mid stays
+at half the supply. With the switches below, the same run gave 1.946 V for both figures
+with ``dir`` 0 (same command, commit 34968d7, code 19), now from the gate of bit 1 to its
+plates. The on plates of bit 4 then swung from 0.00 to 0.31 V, and the off plates reached
+1.82 V, where they had reached 1.94 V.
+
+**Bank switches at a drawn Q of 40.** ``python3 layout/bank_branches.py`` (tt, 1.8 V, 27 C)
+gave a drawn Q of 33.0, 32.8, 29.2, 23.5 and 23.4 for bits 0 to 4 and 36.5 for the
+direction branch on commit 4e4d458. The licons dominate the wiring, because an inner strip
+serves two fingers and each diffusion contact is 185 ohm. The switches are now
+nfet_01v8_lvt, whose lower threshold gives about 5% less channel resistance at 9% less
+plate capacitance than nfet_01v8 of the same size, and are 5.8, 12.9, 27, 57.2 and
+120.7 um for bits 0 to 4 and 36.05 um for the direction. With their sources at the low
+rail they give a drawn Q of 41.5, 40.7, 41.2, 41.5, 40.9 and 41.3 (commit 34968d7). Their
+off capacitance at code 4 rose from 28.9 to 42.4 fF, and with the 273 fF fixed MIM the trim
+margin at ss fell from 0.13% to -2.02% (``signoff sim signoff/core.toml core --corner ss``,
+4e4d458 and the switches of 34968d7 before the MIM was cut). A fixed MIM of 255 fF
+(5.225 um halves) gave 0.05% at ss and 4.82% at ff, and 240 fF (5.0 um) gives 1.19% at ss
+and 4.04% at ff (commit 34968d7), against 6.06% at ff before. The schematic core has no
+wiring, so its code-27 frequency at ff, which had a margin of 0.014%, now lies above
+2.4 GHz.
+
 Bias
 ----
 
