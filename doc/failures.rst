@@ -90,8 +90,9 @@ and the gate moved from 1.89 to 2.06 V. Each on plate faces about 320 fF of MIM 
 the switch. The pull-downs now return to a low rail at 7.7% of ``vdd`` (0.15 V at 1.98 V),
 tapped from the mid-supply divider by a 7 um res_high_po segment at each end, so mid stays
 at half the supply. With the switches below, the same run gave 1.946 V for both figures
-with ``dir`` 0 (same command, commit 34968d7, code 19), now from the gate of bit 1 to its
-plates. The on plates of bit 4 then swung from 0.00 to 0.31 V, and the off plates reached
+with ``dir`` 0 and 1.933 V with ``dir`` 1 (same command, commits 34968d7 and 1253332, code
+19), now from the gate of bit 1 to its plates. Both runs printed these per direction and
+then met the bench's 30 minute time-out, so the bench printed no figure (see Run time). The on plates of bit 4 then swung from 0.00 to 0.31 V, and the off plates reached
 1.82 V, where they had reached 1.94 V.
 
 **Bank switches at a drawn Q of 40.** ``python3 layout/bank_branches.py`` (tt, 1.8 V, 27 C)
@@ -108,7 +109,8 @@ margin at ss fell from 0.13% to -2.02% (``signoff sim signoff/core.toml core --c
 (5.225 um halves) gave 0.05% at ss and 4.82% at ff, and 240 fF (5.0 um) gives 1.19% at ss
 and 4.04% at ff (commit 34968d7), against 6.06% at ff before. The schematic core has no
 wiring, so its code-27 frequency at ff, which had a margin of 0.014%, now lies above
-2.4 GHz.
+2.4 GHz, a margin of -2.37% (``signoff sim signoff/core.toml core --schematic --corner
+ff``, commit 350fbb4), and the schematic would trim above code 27 there.
 
 Bias
 ----
@@ -232,6 +234,15 @@ and supply pushing, which the smaller detuning must exceed, over the largest r o
 
 Run time
 --------
+
+**Bank switches cost run time.** The low-Vt switches are drawn in 44 fingers where there
+were 24, and Magic extracts each finger as its own transistor, so the extracted core has
+20 more MOSFETs and 35 more capacitors. The tank-code deck at ff, code 15, took 48.8 s
+against 39.9 s for the deck of commit 4e4d458, both run side by side on the shared machine.
+The ``tx`` run at ff_hot, -40 C took 20.5 minutes there on 4e4d458, and twice it did not
+finish in the bench's 30 minutes on 34968d7 (the search also tried four codes in place of
+three, because the code moved from 16 to 19). Fewer extracted nodes would win this back,
+for example park strings in two segments and fewer, longer switch fingers.
 
 **Time step cut to 2 ps.** The start-up noise held each value for 10 ps, and ngspice
 limits its step to a fifth of that hold, so every full-circuit run took 2 ps steps
