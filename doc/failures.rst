@@ -110,7 +110,10 @@ margin at ss fell from 0.13% to -2.02% (``signoff sim signoff/core.toml core --c
 and 4.04% at ff (commit 34968d7), against 6.06% at ff before. The schematic core has no
 wiring, so its code-27 frequency at ff, which had a margin of 0.014%, now lies above
 2.4 GHz, a margin of -2.37% (``signoff sim signoff/core.toml core --schematic --corner
-ff``, commit 350fbb4), and the schematic would trim above code 27 there.
+ff``, commit 350fbb4), and the schematic would trim above code 27 there. On the extracted core the codes are 12 at
+tt, 6 at ss and 19 at ff, and the output is -0.81 dBm at 19.5% efficiency at ss_cold,
+105 C (``signoff sim signoff/wadrota.toml tx --corner ss_cold --at temp=105``, commit
+34968d7) and 2.18 dBm at 24.4% at tt, 27 C (``--corner tt --at temp=27``, commit 1253332).
 
 Bias
 ----
