@@ -113,7 +113,7 @@ wiring, so its code-27 frequency at ff, which had a margin of 0.014%, now lies a
 ff``, commit 350fbb4), and the schematic would trim above code 27 there. On the extracted core the codes are 12 at
 tt, 6 at ss and 19 at ff, and the output is -0.81 dBm at 19.5% efficiency at ss_cold,
 105 C (``signoff sim signoff/wadrota.toml tx --corner ss_cold --at temp=105``, commit
-34968d7) and 2.18 dBm at 24.4% at tt, 27 C (``--corner tt --at temp=27``, commit 1253332).
+34968d7) and 2.18 dBm at 24.4% at tt, 27 C (``--corner tt --at temp=27``, commit 350fbb4).
 
 Bias
 ----
