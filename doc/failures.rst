@@ -92,8 +92,9 @@ tapped from the mid-supply divider by a 7 um res_high_po segment at each end, so
 at half the supply. With the switches below, the same run gave 1.946 V for both figures
 with ``dir`` 0 and 1.933 V with ``dir`` 1 (same command, commits 34968d7 and 1253332, code
 19), now from the gate of bit 1 to its plates. Both runs printed these per direction and
-then met the bench's 30 minute time-out, so the bench printed no figure (see Run time). The on plates of bit 4 then swung from 0.00 to 0.31 V, and the off plates reached
-1.82 V, where they had reached 1.94 V.
+then met the bench's 30 minute time-out, so the bench printed no figure (see Run time).
+The on plates of bit 4 then swung from 0.00 to 0.31 V, and the off plates reached 1.82 V,
+where they had reached 1.94 V.
 
 **Bank switches at a drawn Q of 40.** ``python3 layout/bank_branches.py`` (tt, 1.8 V, 27 C)
 gave a drawn Q of 33.0, 32.8, 29.2, 23.5 and 23.4 for bits 0 to 4 and 36.5 for the
@@ -110,8 +111,8 @@ margin at ss fell from 0.13% to -2.02% (``signoff sim signoff/core.toml core --c
 and 4.04% at ff (commit 34968d7), against 6.06% at ff before. The schematic core has no
 wiring, so its code-27 frequency at ff, which had a margin of 0.014%, now lies above
 2.4 GHz, a margin of -2.37% (``signoff sim signoff/core.toml core --schematic --corner
-ff``, commit 350fbb4), and the schematic would trim above code 27 there. On the extracted core the codes are 12 at
-tt, 6 at ss and 19 at ff, and the output is -0.81 dBm at 19.5% efficiency at ss_cold,
+ff``, commit 350fbb4), and the schematic would trim above code 27 there. On the extracted
+core the codes are 12 at tt, 6 at ss and 19 at ff, and the output is -0.81 dBm at 19.5% efficiency at ss_cold,
 105 C (``signoff sim signoff/wadrota.toml tx --corner ss_cold --at temp=105``, commit
 34968d7) and 2.18 dBm at 24.4% at tt, 27 C (``--corner tt --at temp=27``, commit 350fbb4).
 
@@ -243,7 +244,7 @@ were 24, and Magic extracts each finger as its own transistor, so the extracted 
 20 more MOSFETs and 35 more capacitors. The tank-code deck at ff, code 15, took 48.8 s
 against 39.9 s for the deck of commit 4e4d458, both run side by side on the shared machine.
 The ``tx`` run at ff_hot, -40 C took 20.5 minutes there on 4e4d458, and twice it did not
-finish in the bench's 30 minutes on 34968d7 (the search also tried four codes in place of
+finish in the bench's 30 minutes on 34968d7 and 1253332 (the search also tried four codes in place of
 three, because the code moved from 16 to 19). Fewer extracted nodes would win this back,
 for example park strings in two segments and fewer, longer switch fingers.
 
