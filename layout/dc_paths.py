@@ -16,10 +16,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 LEF = KIT / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 TECH = KIT / "libs.tech/magic/sky130A.tech"
 
-# Tail current of the bias bench at ff_hot, 105 C, the largest DC current of the core.
-# The paths are sized for 6 mA, which also covers ff at -40 C.
-ITAIL = 5.4
-IDESIGN = 6.0
+# Tail current of the bias bench at ff_hot, 105 C, where the ratings apply. The paths are
+# also held at 6.1 mA, which covers the 6.01 mA at ff, -40 C.
+ITAIL = 5.47
+IDESIGN = 6.1
 
 # The injection gate's capacitance is the design review's 105 fF, above the 81 to 95 fF
 # of the on device at ff to ss in ngspice. Each pair side's gate holds 60 fF at ss in
