@@ -2,7 +2,6 @@
 """Bank branches as drawn"""
 
 import argparse
-import importlib.util
 import math
 import os
 import re
@@ -14,41 +13,15 @@ from pathlib import Path
 import klayout.db as db
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import dc_paths  # noqa: E402
+
+core = dc_paths.core
+
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-TECH = PDK / "libs.tech/magic/sky130A.tech"
 MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
 FREQUENCY = 2.4e9
 TRIAL_VDS = 1e-3
-
-
-def load_layout():
-    spec = importlib.util.spec_from_file_location("wadrota_core_layout", HERE / "wadrota_core.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def tech_resistances():
-    """Sheet (ohm/sq) and contact (ohm/cut) resistances of the typical extraction style."""
-    if not TECH.is_file():
-        raise SystemExit(f"Magic tech file not found: {TECH}")
-    text = TECH.read_text()
-    start = text.index("Resistances are in milliohms per square")
-    block = text[start:text.index("variants (hrhc)", start)]
-    values = {}
-    for kind, names, milliohm in re.findall(r"^\s*(resist|contact)\s+(\S+)\s+(\d+)", block, re.M):
-        for name in re.split(r"[,/()]+", names):
-            if name:
-                values.setdefault((kind, name), int(milliohm) / 1000)
-    wanted = {
-        "m1": ("resist", "allm1"), "m2": ("resist", "allm2"),
-        "m3": ("resist", "allm3"), "licon": ("contact", "ndc"), "mcon": ("contact", "mcon"),
-        "via1": ("contact", "m2c"), "via2": ("contact", "m3c"),
-    }
-    missing = [key for key, entry in wanted.items() if entry not in values]
-    if missing:
-        raise SystemExit(f"no resistance for {', '.join(missing)} in {TECH}")
-    return {key: values[entry] for key, entry in wanted.items()}
 
 
 def count(layout, cell, layer, box):
@@ -93,7 +66,7 @@ def branch_wiring(core, switch, tune, ohm):
         above = row.top - p_band[1]
         metal = sheet * (below**3 + above**3) / (3 * finger**2)
         share = served / total
-        strip_ohm += (ohm["licon"] / licons + ohm["mcon"] / mcons + metal + ohm["via1"] / vias) * share**2
+        strip_ohm += (ohm["diff_licon"] / licons + ohm["mcon"] / mcons + metal + ohm["via1"] / vias) * share**2
 
     # strap current grows strip by strip toward the drop at its left end
     drop_x = -(half + 0.975)
@@ -126,29 +99,42 @@ def branch_lines(core, name, switch, units, unit, level, vdd):
         f"v{name}p {name}_outp 0 dc {vdd} ac 0.5\nv{name}n {name}_outn 0 dc {vdd} ac 0.5 180\n",
         f"x{name}cp {name}_outp {name}_p sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={units}\n",
         f"x{name}cn {name}_outn {name}_n sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m={units}\n",
-        f"x{name}s {name}_p {gate} {name}_n 0 sky130_fd_pr__nfet_01v8 w={width} l={core.SWITCH_L} nf={fingers} "
+        f"x{name}s {name}_p {gate} {name}_n 0 {core.SWITCH_MODEL} w={width} l={core.SWITCH_L} nf={fingers} "
         f"ad={area} as={area} pd={perimeter} ps={perimeter}\n",
     ]
     for side in ("p", "n"):
         plate = f"{name}_{side}"
-        lines.append(f"x{name}d{side} {plate} {gate} 0 0 sky130_fd_pr__nfet_01v8 w={pull[0]} l={pull[1]} "
+        lines.append(f"x{name}d{side} {plate} {gate} low 0 sky130_fd_pr__nfet_01v8 w={pull[0]} l={pull[1]} "
                      f"ad={pull[2]} as={pull[2]} pd={pull[3]} ps={pull[3]}\n")
-        nodes = [plate] + [f"{plate}{k}" for k in range(1, core.PARK_SEGMENTS)] + [f"{plate}_q"]
-        for k in range(core.PARK_SEGMENTS):
-            lines.append(f"x{name}r{side}{k} {nodes[k]} {nodes[k + 1]} 0 sky130_fd_pr__res_high_po_0p35 l={core.PARK_BODY}\n")
+        lines.append(park_string(f"x{name}r{side}", plate, f"{plate}_q"))
         lines.append(f"x{name}g{side} {plate}_q {gate} mid mid sky130_fd_pr__pfet_01v8_lvt w={park[0]} l={park[1]} "
                      f"ad={park[2]} as={park[2]} pd={park[3]} ps={park[3]}\n")
     if level:
-        lines.append(f"v{name}ch {name}_ch 0 {TRIAL_VDS}\nx{name}ch {name}_ch vdd 0 0 sky130_fd_pr__nfet_01v8 "
+        lines.append(f"e{name}cs {name}_cs 0 low 0 1\nv{name}ch {name}_ch {name}_cs {TRIAL_VDS}\n"
+                     f"x{name}ch {name}_ch vdd {name}_cs 0 {core.SWITCH_MODEL} "
                      f"w={width} l={core.SWITCH_L} nf={fingers} ad={area} as={area} pd={perimeter} ps={perimeter}\n")
     return "".join(lines)
+
+
+def park_string(prefix, a, b):
+    """One park resistor, its segments in series from a to b."""
+    nodes = [a] + [f"{prefix}_{k}" for k in range(1, core.PARK_SEGMENTS)] + [b]
+    return "".join(f"{prefix}{k} {nodes[k]} {nodes[k + 1]} 0 sky130_fd_pr__res_high_po_0p35 l={core.PARK_BODY}\n"
+                   for k in range(core.PARK_SEGMENTS))
+
+
+def divider_lines():
+    """The drawn divider: vdd, a low segment, a park string, mid, a park string, low, a low segment, ground."""
+    return (f"xdivt vdd divt 0 sky130_fd_pr__res_high_po_0p35 l={core.LOW_BODY}\n"
+            + park_string("xdivu", "divt", "mid") + park_string("xdivl", "mid", "low")
+            + f"xdivb low 0 0 sky130_fd_pr__res_high_po_0p35 l={core.LOW_BODY}\n")
 
 
 def simulate(core, branches, corner, vdd, temp):
     """Channel resistance and admittance at 2.4 GHz of every branch, on and off, in one ngspice run."""
     lines = [f"* bank branches\n.lib \"{MODELS}\" {corner}\n.temp {temp}\n.option num_threads=1\n",
-             f"vdd vdd 0 {vdd}\nvmid mid 0 {vdd / 2}\n"]
-    control = ["op\n"]
+             f"vdd vdd 0 {vdd}\n", divider_lines()]
+    control = ["op\n", "print v(mid) v(low)\n"]
     names = []
     for tune, switch, units, unit in branches:
         for level in (1, 0):
@@ -168,8 +154,10 @@ def simulate(core, branches, corner, vdd, temp):
     channels = [float(value) for value in re.findall(r"^\S+ / \(-i\(v\S+_onch\)\) = (\S+)", text, re.M)]
     admittances = [complex(float(a), float(b)) for a, b in
                    re.findall(r"^-i\(v\S+p\) / \(\S+ - \S+\) = (\S+),\s*(\S+)", text, re.M)]
-    if result.returncode != 0 or len(channels) != len(branches) or len(admittances) != len(names):
+    rails = {name: float(value) for name, value in re.findall(r"^v\((mid|low)\) = (\S+)", text, re.M)}
+    if result.returncode != 0 or len(channels) != len(branches) or len(admittances) != len(names) or len(rails) != 2:
         raise SystemExit(f"the branch simulation failed\n{text[-3000:]}")
+    print(f"divider: mid {rails['mid']:.3f} V, low {rails['low']:.3f} V", flush=True)
     return {tune: (channels[i], admittances[2 * i], admittances[2 * i + 1]) for i, (tune, *_) in enumerate(branches)}
 
 
@@ -180,9 +168,8 @@ def main():
     parser.add_argument("--temp", type=float, default=27.0)
     args = parser.parse_args()
 
-    core = load_layout()
-    ohm = tech_resistances()
-    print(f"sheet and contact resistances from {TECH.name}: " + ", ".join(f"{k} {v:g}" for k, v in ohm.items()), flush=True)
+    ohm = dc_paths.resistances()
+    print(f"sheet and contact resistances from {dc_paths.TECH.name}: " + ", ".join(f"{k} {v:g}" for k, v in ohm.items()), flush=True)
     omega = 2 * math.pi * FREQUENCY
     branches = [(f"tune{bit}", core.BIT_SWITCH[bit], 2**bit, core.MIM_UNIT) for bit in range(core.BITS)]
     branches.append(("dir", core.DIR_SWITCH, 1, core.MIM_DIR))
@@ -211,10 +198,10 @@ def main():
         print(f"| {tune} | {switch[0]:g} um in {switch[1]} | {area:g} | {channel:.2f} | {side:.2f} | {series:.2f} "
               f"| {c_on * 1e15:.2f} | {q_on:.1f} | {q_model:.1f} | {c_off * 1e15:.2f} | {q_off:.1f} |")
     print()
-    print(f"Channel: kit model, {TRIAL_VDS * 1e3:g} mV across the switch with its gate at {args.vdd:g} V. Wiring: licons, "
+    print(f"Channel: kit model, {TRIAL_VDS * 1e3:g} mV across the switch with its gate at {args.vdd:g} V and its source at the low rail. Wiring: licons, "
           "mcons, metal 1 beyond the strap, via1s, the metal 2 strap, the via2 drop and the metal 3 stub of one side, "
           "counted in the drawn band. C and Q: AC simulation of one branch at 2.4 GHz, kit devices with the drawn "
-          "sizes, the park strings and PMOS to an ideal mid at half the supply; the off figures leave out wiring "
+          "sizes, the park strings and PMOS to mid and the pull-downs to the low rail of the divider; the off figures leave out wiring "
           "resistance and extracted wiring capacitance.")
     return 0
 
