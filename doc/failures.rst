@@ -138,6 +138,70 @@ and 4.04% at ff (commit 34968d7), against 6.06% at ff before. The schematic core
 wiring, so its code-27 frequency at ff, which had a margin of 0.014%, now lies above
 2.4 GHz.
 
+**Wrong-way steps at ss, 1.62 V, -40 C with low R and C.** ``signoff sim
+crossings/crossings.toml step --corner ss_m40c_1v62_rclow --samples 0`` on commit 64b5363
+(the redrawn bank merged) trims to code 19 (2.4419 and 2.3718 GHz at 27 C) and steps 90.0,
+89.7, 90.2 and so on with ``dir`` 0, but 89.3, -89.2, 89.2, -89.2 with ``dir`` 1, so
+``step_min`` is -89.23 degrees against 80 (8.8 CPU-minutes). Every flip from ``pol`` 1 to 0
+turns the output the wrong way. The figures below come from the same deck with the
+injection gate, ``cs``, ``tail`` and the driver's nodes saved, run in a scratch folder.
+
+At this crossing code 19 free-runs at 2.44505 and 2.37514 GHz, so d0 is 1.877% and d1
+1.036%. The static phases with ``pol`` 0 (9.91 and -5.20 degrees) give a lock range of
+5.60%, r0 = 0.335 and r1 = 0.185, and those with ``pol`` 1 give 5.89% and r1 = 0.176. The
+two polarities inject alike: the gate's 4.8 GHz component is 0.613 and 0.618 V, 180.2
+degrees apart, and its duty is 58.5% in both. The gate rises in 74 ps and falls in 43 ps,
+from 0.11 to 1.62 V, against 47.9 and 29.3 ps in ``lopath`` at the same crossing, whose
+switch has fixed drain and source voltages.
+
+The cause is the driver. A flip leaves one pulse of a whole LO period at ``mx``, which is
+the 180 degree step itself. The chain is too slow at this corner to pass that pulse cleanly,
+so it also loses the next two LO periods. After a flip from 0 to 1 the gate stays high from
+373 to 998 ps after the flip, so the tail runs as DC. After a flip from 1 to 0 it stays low
+from 357 to 786 ps, so the tail is off and ``cs`` floats at 0.91 to 1.11 V. With the pair
+off, the tank rings above its free-running frequency. In the first nanosecond after a
+flip from 1 to 0 the output moves +1.8, +4.0 and +5.4 degrees at 0.6, 0.8 and 1.0 ns, where
+free running with ``dir`` 1 would take it about -9 degrees. It then carries on forward to
++87.5 degrees. After a flip from 0 to 1 it moves -4.9, -10.6 and -12.6 degrees and steps
+correctly. In ``dir`` 0 the same forward push helps, so that direction passes. The loss
+starts at ``n1``, which swings only -0.01 to 1.29 V when locked, and ``n2``, which stays at
+0.99 to 1.72 V through the period after a flip from 0 to 1.
+
+A scratch deck of the LO path alone (both buffers, the selector and the driver into the
+60 um switch with 0.8 V on its drain and 0.12 V on its source, the wire loads of
+``cells/wireload.spice``, and ``pol`` through 100 ohm with 100 ps edges) shows the same loss.
+The longest gate pulse after the two flips is 438 and 232 ps at this crossing, 428 and
+222 ps at ss_cold, 223 and 201 ps at tt and 217 and 202 ps at ff_hot, where one LO period is
+208 ps. The loss is therefore there at ss_cold too, where ``step`` passes. Why it does
+there was not traced.
+
+Each attempt was judged first on that LO-path deck. None was kept, and no file of the
+design was changed.
+
+1. A larger r1. Code 20 at this crossing gives d0 = 1.179%, d1 = 1.679%, a lock range of
+   5.60% and r1 = 0.300, and ``dir`` 1 still steps 89.5, -89.4 and so on (scratch transmit
+   runs at code 20). The forward push outweighs the margin of asin(r) below r = 0.3, so
+   the trim or a larger direction offset cannot close this crossing alone.
+2. The first three stages (a first NMOS of 0.8 to 1.6 um, each PMOS 1.8 to 3.5 times its
+   NMOS), both transmission gates and the buffer's output inverter 1 to 2 times wider, in
+   55 sizes at this crossing. Most kept the 400 ps loss after one of the two flips or lost the
+   other. Several of them stopped the gate altogether, and others left its duty at 20 to
+   40% and its swing under 90%.
+3. Every stage's PMOS at 3, 3.5 or 4 times its NMOS, in all six stages, with a first NMOS of
+   0.8 or 1.2 um. At both ss ends the loss stayed at 400 ps or more, and at 4 times the gate
+   stopped. These sizes also change the last stage, which the planted ``weak_driver`` patch
+   needs as it is.
+4. The best size of 2, with the first three stages at 1.2/2.4, 1.2/2.4 and 1.8/3.6 um, the
+   gates 1.2/3.6 um and the output inverter 3/9 um: 211 and 224 ps at this crossing, a 48.5%
+   duty and a 97.7% swing. The same size gives 410 ps at ss_cold. A first NMOS of 1.0 um or
+   a PMOS ratio of 1.9 gives 405 ps here, so the chain has no margin.
+5. Four stages tapered by 2.25 in place of six tapered by 1.5: the gate stops at both ss
+   ends.
+
+The crossing stays open. A driver with real margin at ss, 1.62 V, -40 C is needed, one
+that passes the flip's full-period pulse and loses no period after it. Sizing the present
+six-stage chain does not give one.
+
 Bias
 ----
 
