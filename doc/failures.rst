@@ -172,8 +172,14 @@ A scratch deck of the LO path alone (both buffers, the selector and the driver i
 ``cells/wireload.spice``, and ``pol`` through 100 ohm with 100 ps edges) shows the same loss.
 The longest gate pulse after the two flips is 438 and 232 ps at this crossing, 428 and
 222 ps at ss_cold, 223 and 201 ps at tt and 217 and 202 ps at ff_hot, where one LO period is
-208 ps. The loss is therefore there at ss_cold too, where ``step`` passes. Why it does
-there was not traced.
+208 ps. The loss is therefore there at ss_cold too, where ``step`` passes (89.64 to
+90.21 degrees at code 6, ``signoff sim signoff/wadrota.toml step --corner ss_cold --samples
+0``, commit 64b5363). The same deck there with the nodes saved holds the gate low for about
+430 ps after a flip from 1 to 0 too, with one short pulse inside. The output then moves
++1.1, +0.9 and -4.3 degrees at 0.6, 0.8 and 1.0 ns and steps correctly. There d0 is 1.850%
+and d1 2.141%, and the lock range is 5.22%, so r1 = 0.410 and its free-running drift is
+about -18.5 degrees per ns. ``step`` at tt steps 89.77 to 90.13 degrees at code 12 (same
+command, commit 64b5363).
 
 Each attempt was judged first on that LO-path deck. None was kept, and no file of the
 design was changed.
