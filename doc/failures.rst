@@ -181,13 +181,14 @@ and d1 2.141%, and the lock range is 5.22%, so r1 = 0.410 and its free-running d
 about -18.5 degrees per ns. ``step`` at tt steps 89.77 to 90.13 degrees at code 12 (same
 command, commit 64b5363).
 
-Each attempt was judged first on that LO-path deck. None was kept, and no file of the
-design was changed.
+The first attempt was judged on transmit runs and the others on that LO-path deck. None
+was kept, and no file of the design was changed.
 
 1. A larger r1. Code 20 at this crossing gives d0 = 1.179%, d1 = 1.679%, a lock range of
    5.60% and r1 = 0.300, and ``dir`` 1 still steps 89.5, -89.4 and so on (scratch transmit
-   runs at code 20). The forward push outweighs the margin of asin(r) below r = 0.3, so
-   the trim or a larger direction offset cannot close this crossing alone.
+   runs at code 20). The forward push outweighs the margin at r1 = 0.30, while ss_cold
+   passes at 0.41, so a trim or direction offset that closes this crossing alone needs r1
+   near 0.4 here, which was not tried.
 2. The first three stages (a first NMOS of 0.8 to 1.6 um, each PMOS 1.8 to 3.5 times its
    NMOS), both transmission gates and the buffer's output inverter 1 to 2 times wider, in
    55 sizes at this crossing. Most kept the 400 ps loss after one of the two flips or lost the
