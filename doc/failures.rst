@@ -204,10 +204,16 @@ was kept, and no file of the design was changed.
    a PMOS ratio of 1.9 gives 405 ps here, so the chain has no margin.
 5. Four stages tapered by 2.25 in place of six tapered by 1.5: the gate stops at both ss
    ends.
+6. A larger direction offset, tried on a scratch copy of the extracted netlist only. A
+   3 by 2.1 um cap_mim_m3_1 across the tank in the ``dir`` 1 runs at code 19 moves d1 to
+   2.050%, with a lock range of 5.62% and r1 = 0.365, and ``dir`` 1 then steps 89.5 to
+   90.2 degrees. The same offset in the bank would raise r1 at ss_cold from 0.41 to about
+   0.58, close to the 0.6 of ``model_r_max``, and that was not run.
 
 The crossing stays open. A driver with real margin at ss, 1.62 V, -40 C is needed, one
 that passes the flip's full-period pulse and loses no period after it. Sizing the present
-six-stage chain does not give one.
+six-stage chain does not give one. A larger direction offset closes this crossing on its
+own but leaves the driver's lost periods in place.
 
 Bias
 ----
