@@ -181,7 +181,7 @@ and d1 2.141%, and the lock range is 5.22%, so r1 = 0.410 and its free-running d
 about -18.5 degrees per ns. ``step`` at tt steps 89.77 to 90.13 degrees at code 12 (same
 command, commit 64b5363).
 
-The first attempt was judged on transmit runs and the others on that LO-path deck. None
+Attempts 1 and 6 were judged on transmit runs and the others on that LO-path deck. None
 was kept, and no file of the design was changed.
 
 1. A larger r1. Code 20 at this crossing gives d0 = 1.179%, d1 = 1.679%, a lock range of
