@@ -78,7 +78,7 @@ def bench_main(bench, measure, combine):
         print(f"{bench} at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
 
         # find the tank code at 27 C
-        code, upper, lower = trim.search(corner)
+        code, upper, lower = trim.shared_search(corner)
         print(f"  tank code {code}: {upper / 1e9:.4f} and {lower / 1e9:.4f} GHz free running", flush=True)
 
         # one enable-and-lock run a direction

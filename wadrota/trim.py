@@ -1,8 +1,15 @@
 """Tank-code search"""
 
+import fcntl
+import hashlib
+import json
+import os
+import shutil
+from pathlib import Path
+
 import numpy as np
 
-from . import sim
+from . import raw, sim
 from .errors import MeasurementError
 from .raw import read_raw
 
@@ -16,6 +23,7 @@ STOP_S = 32e-9
 MAX_STEP_S = 5e-12
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
+SEARCH_RECORDS = sim.ROOT / "build" / "trim_search"
 
 
 TUNE_BITS = (4, 3, 2, 1, 0)
@@ -137,3 +145,62 @@ def search(corner, log=print):
         code = neighbour
     upper, lower = measured[best]
     return best, upper, lower
+
+
+def search_key(corner):
+    """Hash of all that the search at this corner reads: its deck, the netlists, its own code and ngspice."""
+    digest = hashlib.sha256()
+    digest.update(core_deck(corner, 0, 0).replace(str(corner.workdir), "@RUN@").encode())
+
+    # netlists without their comment lines, which name the bench and corner
+    for path in [corner.header, corner.netlist] + [sim.ROOT / "cells" / name for name in sim.TOP_CELLS]:
+        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("*")]
+        digest.update("\n".join(lines).encode())
+    for module in (__file__, sim.__file__, raw.__file__):
+        digest.update(Path(module).read_bytes())
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise sim.SimulationError("ngspice is not on PATH")
+    status = os.stat(ngspice)
+    digest.update(f"{ngspice} {status.st_size} {status.st_mtime_ns}".encode())
+    return digest.hexdigest()[:32]
+
+
+def shared_search(corner, log=print, records=None):
+    """The search, run once for every bench run whose search would read the same inputs.
+
+    Every run of one process corner searches at 27 C and 1.8 V on the same netlist, so
+    the first run's result is kept under the hash of those inputs, and a run that finds
+    it reads it instead of simulating again. Runs that start together wait on one lock.
+    """
+    records = Path(records or SEARCH_RECORDS)
+    records.mkdir(parents=True, exist_ok=True)
+    key = search_key(corner.at(TRIM_TEMP, TRIM_VDD))
+    record = records / f"{key}.json"
+    with open(records / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+
+        # a result kept by an earlier run
+        if record.is_file():
+            try:
+                saved = json.loads(record.read_text())
+                lines, code, upper, lower = saved["log"], saved["code"], saved["upper"], saved["lower"]
+            except (ValueError, KeyError) as error:
+                raise MeasurementError(f"{record}: unreadable search record ({error})") from None
+            for line in lines:
+                log(line)
+            log(f"  search read from {record}, kept by an earlier run on the same inputs")
+            return code, upper, lower
+
+        # search, then keep the result
+        lines = []
+
+        def both(text):
+            lines.append(text)
+            log(text)
+
+        code, upper, lower = search(corner, both)
+        temporary = record.with_suffix(".tmp")
+        temporary.write_text(json.dumps({"log": lines, "code": code, "upper": upper, "lower": lower}))
+        temporary.replace(record)
+    return code, upper, lower
