@@ -576,10 +576,14 @@ limits in mind when you use them:
 - The LO is an ideal sine through 50 ohm, and every transient is noise-free.
 - Mismatch was run on the phase-step rows only (eight fixed-seed samples at tt).
 - At the crossings of the specification's ranges only the shortest bench of each block
-  was run (``make crossings``), not ``tx`` or ``evm``. At ss, 1.62 V, -40 C with low
-  resistance and capacitance the bias's Vgs loop has no gain and does not regulate.
+  was run (``make crossings``), not ``tx`` or ``evm``. At both crossings with low
+  resistance and capacitance and a 1.62 V supply (ss at -40 C and ff at 105 C) every other
+  flip with ``dir`` 1 turns the output the wrong way, so the phase steps are not met
+  there. At ss and 1.62 V the injection driver loses about two LO periods after each flip,
+  which the trimmed detuning of ``dir`` 1 at those crossings does not overcome.
 - The synthesized sequencer joins the ``tx`` run at tt and 27 C only. In ``evm`` it is
   co-simulated from its RTL, with a 300 ps clock-to-output delay.
-- Device stress is reported as peak voltages only. Ageing and electromigration were not
-  simulated.
+- Device stress is reported as peak voltages. Current density and wire resistance are
+  computed from the drawn geometry against the kit's ratings (``doc/design_review.rst``),
+  not simulated, and ageing was not simulated.
 - The spectrum comes from the model, not from a transistor run.

@@ -27,7 +27,7 @@ the extracted core with the LO path and the bias as schematics.
      - Serious
      - The bias runs its constant-gm pair in weak inversion, where the current is
        close to n Ut ln(8) / R, and adds a Vgs-over-res_high_po branch. The sum stays
-       within +1.5% and -2.1% of its 27 C value at every corner (table below).
+       within +4.5% and -4.8% of its 27 C value at every corner (table below).
      - ``bias`` bench (``itail_ua``) at every corner and temperature. ``pout`` and
        ``efficiency`` rows at both temperature ends.
    * - R2
@@ -161,8 +161,23 @@ the extracted core with the LO path and the bias as schematics.
        above ss_cold's 4.76 mA at -40 C. The other blocks still work at that crossing
        (steps of 89.5 to 90.2 degrees, bias start-up 16.1 ns).
      - Minor
-     - Not mended. The case stays as the ``bias_loop_margin`` row of ``make crossings``
-       and is listed in ``signoff/pending``.
+     - Mended by the wider Vgs diodes of S8: 20.5 dB and 69.1 degrees there.
+     - ``bias_loop_margin`` row of ``make crossings``.
+   * - D12
+     - At both crossings with low R and C (ss, 1.62 V, -40 C and ff, 1.62 V, 105 C) the
+       trim lands on code 19 and ``dir`` 1 steps about +89.5 and -89.5 degrees in turn.
+       At ss, 1.62 V the injection driver loses about two LO periods after each flip.
+       After a flip from ``pol`` 1 to 0 the gate stays low for about 430 ps, the tail is
+       off, and the tank's own ringing pushes the output forward against ``dir`` 1's
+       turn, which r1 of 0.18 there cannot overcome. ss_cold loses the same periods but
+       passes with r1 at 0.41. The injection gate in the transmit deck also rises in
+       74 ps there, past the 70 ps budget that ``lopath`` meets with its switch held.
+     - Serious
+     - Not mended. Sizing the six-stage driver found no margin, and a direction offset
+       1.4 steps larger closed the ss crossing in a scratch run but would bring r1 at
+       ss_cold near the 0.6 limit. A driver that passes the flip's full-period pulse and
+       loses no period after it is needed (``doc/failures.rst``). Both crossings and the
+       gate edge are listed in ``signoff/pending``.
      - ``make crossings``.
    * - D8
      - A lock called within 5 degrees of a 20 ns dwell's mean can still be settling by
@@ -279,10 +294,11 @@ the extracted core with the LO path and the bias as schematics.
        project rows ``model_r_max`` (at most 0.6), ``model_r_min`` (at least 0.15) and
        ``model_lock_range`` (at least 2%, the 1.2% drift and pushing budget over the
        largest r) hold them. The planted fault gives the injection driver's last stage a
-       quarter of its width. At tt it lowers the static lock range from 6.04% to 4.80%
-       and raises r from 0.37 to 0.46. At ss_cold the core does not start, so the
-       divider locks over no input range, the bench prints a lock range of zero and
-       ``model_lock_range`` fails.
+       quarter of its width. At tt it lowers the static lock range to 4.38% with r of
+       0.35 and 0.45, and the model no longer follows the flips, so the bench prints
+       the static figures and no model figure. At ss_cold the core does not start, so
+       the divider locks over no input range, the bench prints a lock range of zero and
+       ``model_lock_range`` fails (runs of commit 4e4d458 with the fault applied).
      - ``weak_driver`` fault in ``signoff/wadrota.toml``.
    * - P5
      - (a) The model runs bring CI over its budget. (b) A time-step comparison on EVM at
@@ -298,14 +314,217 @@ the extracted core with the LO path and the bias as schematics.
        crossings hold it to 90% of the supply.
      - (a) CI run time in the README. (b) Comparison below. (c) ``make crossings``.
 
+Review of the built specification (S1 to S8)
+--------------------------------------------
+
+The built specification met every row and was then reviewed for what SIGNOFF PASS does
+not judge: voltage across devices, current density, and the resistance that a
+capacitance-only extraction leaves out. Each case below gives the failing case on the
+design before the review (commit 7d84a68), the fix and what covers it now. The tables
+after it hold the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - An off bank plate was parked at ``vdd`` through a PMOS pull-up and rode the tank
+       swing to 2.83 V at ff, 1.98 V, -40 C, code 19, with its switch's gate at 0. Every
+       peak forward-biased the pull-up's drain junction, which loaded and clamped the
+       tank.
+     - Serious
+     - Off plates are parked at ``mid``, a res_high_po divider at half the supply,
+       through res_high_po park strings and a low-Vt PMOS whose well sits at ``mid``.
+       The on plates are held by the pull-downs at a low rail at 7.7% of ``vdd``, tapped
+       from the same divider, because through their MIMs they followed the tank's common
+       mode to 0.19 V below ``vss`` while the switch's gate sat at ``vdd``. ``tx`` prints
+       every terminal pair of every device tied to the tank, by group (table below).
+     - Rows ``stress_bank`` and ``stress_pull`` (2.0 V at every corner and temperature
+       end), ``tests/test_stress.py``, ``layout/bank_branches.py``.
+   * - S2
+     - The pair's drain-source voltage, which is also the other device's gate-source
+       voltage, reached 2.30 V at ff_hot, -40 C, and its gate-drain 2.16 V. The tail
+       current spans 4.35 mA (ss_cold, 105 C) to 5.97 mA (ff_hot, -40 C), and the swing
+       follows it.
+     - Serious
+     - Not mended. Five attempts on the tail and the bias are recorded in
+       ``doc/failures.rst``. Each either moved the limit to the hot end, or cost 1.3 dB
+       at ss_cold, 105 C, or lost the ``model_agreement`` row. The row stays open in
+       ``signoff/pending`` with its figure, and the datasheet states the stress.
+     - Row ``stress_pair``, open.
+   * - S3
+     - The tail reached a 0.8 um metal 3 ``vss`` line through a few vias, about 2.5 mA of
+       rating against up to 5.97 mA, and the 5.6 ohm from the ``vss`` pin to the tail's
+       source came off the tail's headroom.
+     - Serious
+     - ``vss`` arrives on a 6 um metal 5 feed and full via arrays down to the tail's
+       source band. The bias's reference unit moved into the core and sits on that
+       band, so the mirror is referred to the tail's own source. Every DC path is within
+       its rating at the design current (table below).
+     - ``layout/dc_paths.py``, ``tests/test_layout_figures.py``.
+   * - S4
+     - Each switch strip had metal 1 over its own plate's band only, so half of every
+       finger ran on local interconnect, for a branch Q of 24 to 40 as drawn.
+     - Serious
+     - Full-height metal 1 with contacts on every strip. The switches are nfet_01v8_lvt sized for a drawn Q of 40 or more with
+       their sources at the low rail, and the fixed MIM is 240 fF so that the wider
+       switches' off capacitance keeps the trim window.
+     - ``layout/bank_branches.py`` (table below).
+   * - S5
+     - The injection device's gates were contacted at one end through single cuts, about
+       20 to 24 ps of Rg Cg, and the pair's gate resistance shunted each tank side by
+       about 6.6 kohm against a tank of 720 ohm.
+     - Serious
+     - Injection device of ten 6 um fingers contacted at both ends, and pair gates fed
+       from both ends with two contacts a pad (figures below).
+     - ``layout/dc_paths.py``.
+   * - S6
+     - The injection bar's metal 3 end took a coordinate that the pair's gate loop had
+       overwritten, so the 4.8 GHz line ran on 17 um over the pair, 0.55 fF to ``outp``
+       and 0.43 fF to ``outn``.
+     - Serious
+     - The bar's coordinate is its own variable in ``layout/wadrota_core.py``. The extraction gives 0.071 fF from ``inj`` to ``outp`` and
+       0.120 fF to ``outn``.
+     - ``layout/balance.py`` on the extraction.
+   * - S7
+     - ``outn`` carried 4.5 fF more wiring than ``outp``.
+     - Minor
+     - The fixed MIM is two anti-parallel halves, the common-source strap runs between
+       the pair's drain straps, and the switch ends are mirrored. The extraction gives 104.29 fF of wiring on ``outp`` and 105.17 fF on
+       ``outn``, 0.88 fF apart.
+     - ``layout/balance.py``, ``tests/test_balance.py``.
+   * - S8
+     - At ss, 1.62 V, -40 C with low R and C the Vgs branch's follower sat in deep triode
+       under its two PMOS diodes, so the Vgs loop had -8.6 dB of gain and the tail ran at
+       6.09 mA.
+     - Serious
+     - The two diodes, the bleed and every copy on ``pvgs`` are four times
+       wider (two-finger 4.5/0.75 um diodes, 4.27 um output copies), which leaves the
+       follower 192 mV at that crossing. The loop there has 20.5 dB of gain and 69.1
+       degrees of margin, and the tail stays within 1.4% of its earlier value at every
+       corner. The sizes tried are in ``doc/failures.rst``.
+     - ``make crossings``, ``biasloop`` rows.
+
+Device stress (S1, S2)
+~~~~~~~~~~~~~~~~~~~~~~
+
+@STRESS@
+
+DC paths and resistance (S3, S5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 layout/dc_paths.py`` measures every DC path of the core from the layout
+script's own geometry (commit 504c5d8). It takes each width and cut count as drawn, the
+current ratings of the kit's ``sky130_fd_sc_hd__nom.tlef`` (quoted there at Tj 90 C) and the
+sheet and contact resistances of the kit's Magic tech file, and it fails on a kit file
+that lacks one it needs. The current is the tail's 5.47 mA from the ``bias`` bench at
+ff_hot, 105 C. The largest use is 83%, on the metal 1 of the pair's ``outp`` strips, and
+92% at 6.1 mA, which covers the 6.01 mA at ff_hot, -40 C.
+
+.. csv-table::
+   :header: "Path", "Element", "Size", "Current (mA)", "Rating (mA)", "Use"
+
+   "vss pin to tail source", "feed, metal 5", "6.00 um", "5.470", "61.020", "9%"
+   "vss pin to tail source", "via4 to metal 4", "12 cuts", "5.470", "29.880", "18%"
+   "vss pin to tail source", "metal 4 plate, each side", "3.10 um", "2.735", "21.080", "13%"
+   "vss pin to tail source", "via3 to the metal 3 pads                       1", "26 cuts", "5.470", "60.480", "9%"
+   "vss pin to tail source", "metal 3 pad, each side", "3.10 um", "2.735", "21.080", "13%"
+   "vss pin to tail source", "via2 to the source band                        1", "26 cuts", "5.470", "60.480", "9%"
+   "vss pin to tail source", "source band, metal 2, each side", "3.10 um", "2.735", "8.680", "32%"
+   "vss pin to tail source", "vss strip, metal 1", "0.26 um", "0.341", "0.728", "47%"
+   "vss pin to tail source", "vss strip, via1 to its band", "9 cuts", "0.497", "2.610", "19%"
+   "vss pin to tail source", "vss strip, mcon", "27 cuts", "0.497", "9.720", "5%"
+   "tail to injection switch", "tail strip, metal 1", "0.26 um", "0.177", "0.728", "24%"
+   "tail to injection switch", "tail strip, via1 to its band", "19 cuts", "0.497", "5.510", "9%"
+   "tail to injection switch", "tail strip, mcon", "27 cuts", "0.497", "9.720", "5%"
+   "tail to injection switch", "drain band, metal 2, each side", "6.20 um", "2.735", "17.360", "16%"
+   "tail to injection switch", "via2 to the risers, each side", "30 cuts", "2.735", "14.400", "19%"
+   "tail to injection switch", "riser, metal 3, each side", "0.80 um", "2.735", "5.440", "50%"
+   "tail to injection switch", "via2 to the switch's tail bands, each side", "16 cuts", "2.735", "7.680", "36%"
+   "tail to injection switch", "switch tail band, metal 2, each side", "1.73 um", "1.367", "4.858", "28%"
+   "injection switch", "tail strip, metal 1", "0.26 um", "0.213", "0.728", "29%"
+   "injection switch", "tail strip, via1 to its band", "5 cuts", "0.547", "1.450", "38%"
+   "injection switch", "tail strip, mcon", "16 cuts", "1.094", "5.760", "19%"
+   "injection switch", "cs strip, metal 1", "0.26 um", "0.389", "0.728", "53%"
+   "injection switch", "cs strip, via1 to its band", "5 cuts", "1.094", "1.450", "75%"
+   "injection switch", "cs strip, mcon", "16 cuts", "1.094", "5.760", "19%"
+   "common source", "switch cs band, metal 2, each side", "1.73 um", "2.735", "4.858", "56%"
+   "common source", "via2 to the cs risers, each side", "12 cuts", "2.735", "5.760", "47%"
+   "common source", "cs riser, metal 3, each side", "1.20 um", "2.735", "8.160", "34%"
+   "common source", "via2 to the pair's cs strap, each side", "9 cuts", "2.735", "4.320", "63%"
+   "common source", "pair cs strap, metal 2, each side", "1.33 um", "2.735", "3.724", "73%"
+   "pair to tank lines", "cs strip, metal 1", "0.26 um", "0.355", "0.728", "49%"
+   "pair to tank lines", "cs strip, via1 to its band", "4 cuts", "0.912", "1.160", "79%"
+   "pair to tank lines", "cs strip, mcon", "16 cuts", "0.912", "5.760", "16%"
+   "pair to tank lines", "outp strip, metal 1", "0.26 um", "0.602", "0.728", "83%"
+   "pair to tank lines", "outp strip, via1 to its band", "6 cuts", "0.912", "1.740", "52%"
+   "pair to tank lines", "outp strip, mcon", "16 cuts", "0.912", "5.760", "16%"
+   "pair to tank lines", "drain strap, metal 2, each side", "1.96 um", "2.735", "5.488", "50%"
+   "pair to tank lines", "tank tap via2, each side                       1", "40 cuts", "2.735", "67.200", "4%"
+   "pair to tank lines", "tank tap via3, each side                       1", "40 cuts", "2.735", "67.200", "4%"
+   "pair to tank lines", "tank tap via4, each side", "7 cuts", "2.735", "17.430", "16%"
+   "pair to tank lines", "tank line, metal 5, each side", "3.00 um", "2.735", "30.510", "9%"
+
+From the ``vss`` pin to the tail's source metal the path has 0.718 ohm (3.9 mV at
+5.47 mA) against a budget of 1 ohm, and the source contacts add 0.560 ohm. The bias's
+reference unit sits on the tail's source band, so that drop does not come off the tail's
+Vgs.
+
+The same script estimates the gate resistances. The injection device has ten 6 um
+fingers contacted at both ends: 28.7 ohm against its 105 fF of gate is 3.01 ps, and
+3.99 ps with the line from the ``inj`` pin, against a budget of 5 ps. Each pair side has
+three couples whose gate pads carry two licons each and are fed from both ends: 47.1 ohm
+with 60 fF of gate is a shunt of 26.0 kohm at 2.4 GHz, 36 times the tank's 720 ohm
+against a budget of 20.
+
+Bank branches (S1, S4)
+~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 layout/bank_branches.py`` counts the contacts and vias of each switch band as
+drawn and simulates each branch on and off at 2.4 GHz (tt, 1.8 V, 27 C) with the kit's
+devices, the park strings and PMOS to the divider's ``mid`` and the pull-downs to its low
+rail (commit 504c5d8). The channel is the kit model with 1 mV across the switch, its gate
+at 1.8 V and its source at the low rail. The wiring is one side's licons, mcons, metal 1,
+via1s, metal 2 strap, via2 drop and metal 3 stub. The off figures leave out wiring
+resistance and extracted wiring capacitance. Every branch is at a Q of 40 or more as
+drawn.
+
+.. csv-table::
+   :header: "Branch", "Switch", "MIM a side (um2)", "Channel (ohm)", "Wiring a side (ohm)", "On, drawn (ohm)", "C on (fF)", "Q on, drawn", "Q on, model only", "C off (fF)", "Q off"
+
+   "tune0", "5.8 um in 1", "9", "133.83", "13.69", "161.21", "9.92", "41.5", "53.5", "1.94", "4.5"
+   "tune1", "12.9 um in 3", "18", "60.70", "10.75", "82.20", "19.84", "40.7", "58.5", "3.29", "7.1"
+   "tune2", "27 um in 5", "36", "28.92", "5.82", "40.56", "39.69", "41.2", "61.2", "6.19", "12.9"
+   "tune3", "57.2 um in 11", "72", "13.66", "3.24", "20.14", "79.37", "41.5", "64.8", "12.21", "24.3"
+   "tune4", "120.7 um in 17", "144", "6.45", "1.89", "10.22", "158.75", "40.9", "68.7", "24.91", "42.5"
+   "dir", "36.05 um in 7", "49", "21.67", "4.87", "31.41", "51.12", "41.3", "63.4", "7.97", "16.5"
+
+Tank balance and the injection line (S6, S7)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 layout/balance.py`` reads the C-only extraction of the core (``signoff extract
+signoff/core.toml wadrota_core``, commit 504c5d8) and sums each net's wiring capacitance
+and its coupling to every other net. ``outp`` carries 104.29 fF and ``outn`` 105.17 fF, so
+``outn`` is 0.88 fF heavier against a budget of 1 fF. The coupling to ``inj`` is 0.071 fF
+from ``outp`` and 0.120 fF from ``outn``, against a budget of 0.2 fF. The common-source
+node couples 10.46 fF to ``outp`` and 10.47 fF to ``outn``.
+
 Tail current over temperature (R1)
 ----------------------------------
 
 ``itail_ua`` from the ``bias`` bench with the drawn tail device (22 fingers of 10 um) as
-its load, made by ``signoff sim signoff/wadrota.toml bias --corner X --at
-temp=-40,27,105`` on the schematic. The spread is wider than with the first build's 2 um
-tail fingers (+0.8% and -1.7%), because the bias's 2 um output unit and the 10 um tail
-fingers differ in their temperature slope, and it stays well inside the budget of 15%.
+its load, held at 0.3 V of drain and averaged over 280 to 300 ns after ``en``, made by
+``signoff sim signoff/wadrota.toml bias --corner X --at temp=-40,27,105`` on the
+schematic at commit 53a7e78, after the Vgs-branch fix of S8. The spread is wider than with
+the first build's 2 um tail fingers (+0.8% and -1.7%), because the bias's 2 um output
+unit and the 10 um tail fingers differ in their temperature slope, and it stays well
+inside the budget of 15%. Before the fix it was +4.4% and -5.2% at tt, +4.0% and -5.0% at
+ss_cold and +4.7% and -5.3% at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -316,20 +535,20 @@ fingers differ in their temperature slope, and it stays well inside the budget o
      - 105 C (uA)
      - Spread from 27 C
    * - tt
-     - 5280
-     - 5055
-     - 4792
-     - +4.4%, -5.2%
+     - 5262
+     - 5061
+     - 4823
+     - +4.0%, -4.7%
    * - ss_cold
-     - 4760
-     - 4579
-     - 4348
-     - +4.0%, -5.0%
+     - 4694
+     - 4546
+     - 4349
+     - +3.2%, -4.3%
    * - ff_hot
-     - 5966
-     - 5696
-     - 5396
-     - +4.7%, -5.3%
+     - 6005
+     - 5746
+     - 5471
+     - +4.5%, -4.8%
 
 LO path edges and power (R2)
 ----------------------------
@@ -526,9 +745,9 @@ Crossings (m2)
 ``make crossings`` runs the shortest bench of each block once at each crossing through
 ``crossings/crossings.toml``, which includes ``signoff/wadrota.toml`` and adds the
 crossings as corners and three rows that hold ``lopath`` to the injection-gate budget.
-The core is the extracted one in ``step``. The run on commit 35d072b took 4.6 minutes and
-13.5 CPU-minutes; ``lobuf`` and ``lopath`` were run again after the benches' copy of the
-injection switch was given the drawn finger count, and those figures are shown.
+The core is the extracted one in ``step``. The figures below come from the run on commit
+af72280, after the bias's Vgs-branch fix and the bank's low-Vt switches. The tail is
+``itail_ua`` of ``biasloop``.
 
 .. list-table::
    :header-rows: 1
@@ -544,57 +763,60 @@ injection switch was given the drawn finger count, and those figures are shown.
      - Gate rise, fall (ps)
      - Gate swing (%)
    * - ss, 1.62 V, 105 C, high R and C
-     - 7
-     - 89.71 to 90.07
+     - 6
+     - 89.66 to 90.06
      - 4.35
-     - 15.5
-     - 62.8
+     - 17.7
+     - 61.5
      - 0.31
      - 88.2
      - 45.1, 37.5
      - 106
    * - ff, 1.62 V, 105 C, low R and C
      - 19
-     - 89.82 to 90.05
-     - 5.04
-     - 12.2
-     - 61.0
+     - -89.61 to 90.05, missed
+     - 5.09
+     - 13.8
+     - 60.1
      - 0.30
      - 96.2
      - 38.6, 32.2
      - 106
    * - ff, 1.62 V, 105 C, high R and C
-     - 8
-     - 89.89 to 90.05
-     - 3.94
-     - 12.0
-     - 59.5
+     - 6
+     - 89.74 to 90.07
+     - 3.99
+     - 14.4
+     - 58.7
      - 0.29
      - 96.9
      - 38.6, 32.2
      - 106
    * - ss, 1.62 V, -40 C, low R and C
      - 19
-     - 89.50 to 90.25
+     - -89.23 to 90.22, missed
      - 6.09
-     - 16.1
-     - none, missed (D11)
+     - 17.1
+     - 69.1
      - 0.34
      - 83.8
      - 47.9, 29.3
      - 109
    * - ff, 1.98 V, 105 C, high R and C
-     - 8
-     - 89.86 to 90.12
-     - 4.22
-     - 6.9
-     - 57.3
+     - 6
+     - 89.81 to 90.14
+     - 4.30
+     - 10.4
+     - 56.6
      - 0.28
      - 97.8
      - 32.8, 29.2
      - 105
 
-The tank code follows the capacitance corner, not the transistors. Every row but the Vgs
-loop margin of D11 is met. At ff, 1.98 V, 105 C with high R and C the bias overshoots by
-2.0% after ``en``, against 1.4% at the locked corners; it is not a row, and ``tx`` was not
-run at the crossings.
+The Vgs loop now regulates at every crossing (S8), and every ``bias``, ``biasloop``,
+``lobuf`` and ``lopath`` row is met. The ``step_min`` row misses at both crossings with
+low R and C, where the trim lands on code 19. There ``dir`` 1 steps about +89.5 and -89.5
+degrees in turn, so every other flip turns the output the wrong way (D12). The
+``lopath`` edges are taken with the injection switch's drain and source held, and in the
+transmit deck at ss, 1.62 V, -40 C the gate rose in 74 ps and fell in 43 ps, past the 70 ps
+budget (D12).

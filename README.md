@@ -108,10 +108,10 @@ make noise        # output phase noise estimate at tt, ss_cold and ff_hot, outsi
 
 `make sim` runs the `tx` and `evm` benches at tt and 27 C, two at a time, prints every
 run's progress as it goes and then every figure, and writes
-`build/plots/constellation.png` and `build/plots/phase.png`. On commit 07c572a it took
-14.7 minutes and 22.6 CPU-minutes on 8 cores, and it printed its first progress lines
-within its first minute. The `tx` run takes most of it, because at tt and 27 C it carries
-the sequencer as kit cells.
+`build/plots/constellation.png` and `build/plots/phase.png`. On commit 07c572a, when the
+`tx` run at tt and 27 C still carried the sequencer as kit cells, it took 14.7 minutes and
+22.6 CPU-minutes on 8 cores and printed its first progress lines within its first minute.
+It was not timed again.
 
 The transmit benches (`tx`, `step` and `evm`) and `model` are Python commands. Each first
 searches the tank code at 27 C and the nominal 1.8 V on a core-only deck (core,
@@ -119,9 +119,18 @@ transformer, bias and load, with `inj` held high through a kit inverter and the 
 then runs each direction as its own enable-and-lock run at the corner and prints the
 worse figure of the two. Start-up comes from a seeded trrandom current beside the 50 ohm
 load, sized to its thermal noise. `tx` also prints each direction's detuning, the lock
-range fitted from the two locks' static phases, their ratio r, the pair's peak voltages
-and the core's average current over its quiescent current (`icore_ratio`). The
-measurement code is the `wadrota` package.
+range fitted from the two locks' static phases, their ratio r, the peak voltage across
+every terminal pair of every core device by group (`stress_pair_v`, `stress_inj_v`,
+`stress_tail_v`, `stress_bank_v`, `stress_pull_v`, `stress_dummy_v`, and the pair's
+junctions to the substrate as `stress_pair_bulk_v`), and the core's average current over
+its quiescent current (`icore_ratio`). The measurement code is the `wadrota` package.
+
+Every run of one process corner searches at the same temperature and supply on the same
+netlist, so the first run keeps its result in `build/trim_search/` under a hash of the
+search deck, the netlists without their comment lines, the search code and the ngspice
+binary. A later run with the same hash reads that result and prints the codes it
+measured, and runs that start together wait for the first. A mismatch sample has its own
+seed, so it searches again.
 
 ## Phase model
 
