@@ -245,26 +245,32 @@ on commit 372dbec). The other corners, and tt at -40 and 105 C, leave it out.
 ## Core layout
 
 `wadrota_core` and its bank are drawn by `layout/wadrota_core.py`, a klayout.db script.
-The core is 42.8 x 121.5 um and symmetric about one vertical axis. The pair, the low-Vt
+The core is 43.7 x 136.0 um and symmetric about one vertical axis. The pair, the low-Vt
 injection switch and the tail source sit in one p-tap ring, with the pair interdigitated
-in couples and a dummy at each end of every row. The fixed 11.5 um MIM sits above the
-ring. Below it each bank bit is a mirrored pair of MIM blocks whose switch and pull
-devices sit on the axis, with the direction offset at the bottom. The tank leaves at the
-top on two 3 um metal 5 lines, and every other port is a metal 3 line on the axis,
-labelled at the bottom edge.
+in couples and a dummy at each end of every row. `vss` arrives from the top on a 6 um
+metal 5 feed with full via arrays down to the tail's source band, where the bias's
+reference unit also sits. The two anti-parallel halves of the fixed MIM (11.5 x 5.0 um
+each) sit above the ring. Below it each bank bit is a mirrored pair of MIM blocks, the
+largest first, whose low-Vt switch and pull devices sit on the axis and whose park
+strings run under the blocks. The direction offset and the mid-supply divider, with its
+low-rail taps and MOS capacitor, are at the bottom. The tank leaves at the top on two
+3 um metal 5 lines, and every other port is a metal 3 line on the axis, labelled at the
+bottom edge.
 
 ![Drawn core](doc/core_layout.png)
 
 `signoff run signoff/core.toml` checks DRC in KLayout and Magic, LVS in netgen and the
-capacitance-only extraction (436 fF of wiring), and holds the trim window on the
-extracted core: at 27 C and 1.8 V the mean free-running frequency of the two directions
-must lie above 2.4 GHz at code 4 and below it at code 27. The margins are 7.95% at tt,
-3.38% at ss and 5.25% at ff (CI run of commit 56fe1f2). On the schematic core, which has
-no wiring at all, the ff margin is 0.0007%, so the code there would trim to 26 or 27
-(`signoff sim signoff/core.toml core --schematic`). A planted fault, a missing via in
-bit 2 of the bank, is caught by LVS. The extraction carries no wire resistance, and
-Magic counts metal 4 over a MIM's top plate as extra plate capacitance, so the extracted
-frequencies read about 1.5% low.
+capacitance-only extraction, and holds the trim window on the extracted core: at 27 C and
+1.8 V the mean free-running frequency of the two directions must lie above 2.4 GHz at
+code 4 and below it at code 27. The margins are @TRIM@. On the schematic core, which has
+no wiring at all, code 27 at ff lies 2.37% above 2.4 GHz, so there the schematic would trim
+above code 27 (`signoff sim signoff/core.toml core --schematic --corner ff`, commit
+350fbb4; listed in `signoff/pending`). A planted fault, a missing via in bit 2 of the
+bank, is caught by LVS. The extraction carries no wire resistance, and Magic counts
+metal 4 over a MIM's top plate as extra plate capacitance, so the extracted frequencies
+read about 1.5% low. `layout/dc_paths.py`, `layout/bank_branches.py` and
+`layout/balance.py` print the current density, resistance, gate resistance, bank branch
+Q and tank balance of the drawing, which `doc/design_review.rst` records.
 
 ## Crossings
 
@@ -274,11 +280,11 @@ through `crossings/crossings.toml`. That configuration includes `signoff/wadrota
 and adds the crossings as corners: ss at 1.62 V and 105 C with high R and C, ff at 1.62 V
 and 105 C with low and with high R and C, ss at 1.62 V and -40 C with low R and C, and ff
 at 1.98 V and 105 C with high R and C. It also holds the injection gate to its budget
-(edges of 70 ps or less, a swing of 90% of the supply or more). It takes about 5 minutes
-and 14 CPU-minutes on 8 cores and ends non-zero when a row misses. Every row is met but
-one: at ss, 1.62 V, -40 C with low R and C the bias's Vgs loop has no gain left to
-regulate with, which `signoff/pending` lists. The results are in
-`doc/design_review.rst`.
+(edges of 70 ps or less, a swing of 90% of the supply or more) and ends non-zero when a
+row misses. On commit af72280 every `bias`, `biasloop`, `lobuf` and `lopath` row was met
+at every crossing, and the Vgs loop regulates at all five. `step_min` misses at the two
+crossings with low R and C and 1.62 V, where `dir` 1 turns the wrong way on every other
+flip, which `signoff/pending` lists. The results are in `doc/design_review.rst`.
 
 ## Noise estimate
 
@@ -331,8 +337,9 @@ together.
 ## Documents
 
 - `doc/datasheet.rst`: the user guide and datasheet.
-- `doc/design_review.rst`: the review table of failing cases, with the tail current over
-  temperature, the LO path edges and power, the detuning against the lock range, the
+- `doc/design_review.rst`: the review table of failing cases, the review of the built
+  specification (S1 to S8) with the device stress, DC paths, gate resistance, bank
+  branches and tank balance, the tail current over temperature, the LO path edges and power, the detuning against the lock range, the
   time-step comparison and the crossings.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/noise.rst`: the output phase noise estimate for the datasheet, its method, figures
