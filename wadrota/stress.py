@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import dataclass
+
 import numpy as np
 
 from .errors import MeasurementError
