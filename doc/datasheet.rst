@@ -502,28 +502,92 @@ noise.
 Device stress
 -------------
 
-The pair's peak voltages were taken by ``tx`` over the locked part of each run, at ff_hot
-where the tail current and swing are largest (CI run of commit 56fe1f2).
+The SKY130 kit documents its 1.8 V devices for 0 to 1.95 V, and the design holds every
+thin-oxide device tied to the tank to 2.0 V across any two terminals: the 1.98 V top of
+the supply range plus the peak of the allowed ripple. ``tx`` takes the peak over the
+locked part of each run for every device of the core, in both directions, and prints the
+worst of each group. Gate to bulk is left out, because an off device holds its gate near
+its bulk and an on device's gate faces its channel. The figures come from the CI run of
+commit ebe8de6, on the extracted core.
 
-.. list-table::
+.. list-table:: Peak voltage across any two terminals (V)
    :header-rows: 1
 
-   * - Figure
+   * - Group
+     - tt, -40 C
+     - tt, 27 C
+     - tt, 105 C
+     - ss_cold, -40 C
+     - ss_cold, 105 C
      - ff_hot, -40 C
      - ff_hot, 105 C
-     - Budget
-   * - Peak drain-source voltage of the pair (``vds_peak_v``)
-     - 2.30 V
-     - 2.13 V
-     - 2.5 V
-   * - Peak gate-drain voltage of the pair (``vgd_peak_v``)
-     - 2.16 V
-     - 1.87 V
-     -
+   * - Pair, drain-source, gate-source and gate-drain (row ``stress_pair``, open)
+     - 2.009
+     - 1.958
+     - 1.908
+     - 1.700
+     - 1.587
+     - 2.379
+     - 2.234
+   * - Pair drains and sources to the substrate (no row)
+     - 2.795
+     - 2.746
+     - 2.692
+     - 2.432
+     - 2.314
+     - 3.178
+     - 3.039
+   * - Injection device (row ``stress_inj``)
+     - 1.333
+     - 1.331
+     - 1.329
+     - 1.155
+     - 1.159
+     - 1.598
+     - 1.558
+   * - Tail and its reference unit (row ``stress_tail``)
+     - 0.996
+     - 0.994
+     - 0.995
+     - 0.993
+     - 0.989
+     - 0.996
+     - 1.005
+   * - Bank and direction switches (row ``stress_bank``)
+     - 1.773
+     - 1.760
+     - 1.754
+     - 1.584
+     - 1.577
+     - 1.946
+     - 1.929
+   * - Plate pull-downs, park PMOS and divider devices (row ``stress_pull``)
+     - 1.773
+     - 1.760
+     - 1.754
+     - 1.584
+     - 1.577
+     - 1.946
+     - 1.929
+   * - Dummies (row ``stress_dummy``)
+     - 1.333
+     - 1.331
+     - 1.329
+     - 1.108
+     - 1.110
+     - 1.598
+     - 1.558
 
-Both exceed the 1.98 V top of the supply range for a short part of every cycle, as
-expected in an LC oscillator whose drains swing above the supply. The budget of 2.5 V
-is the design's own. Ageing under this stress was not simulated.
+Every group but the pair is within 2.0 V at every corner and temperature. The pair's
+drain-source voltage, which is also the other device's gate-source voltage, reaches
+2.38 V at ff_hot, -40 C, 2.23 V at ff_hot, 105 C and 2.01 V at tt, -40 C. Its swing
+follows the tail current, which is largest at ff_hot, -40 C (6.0 mA against 4.35 mA at
+ss_cold, 105 C), and the tank swings 2.22 V peak differential there. A swing held to
+2.0 V at that corner by a lower tail everywhere costs about 1.4 dB at ss_cold, 105 C, and
+the attempts at a swing that follows the corner are recorded in ``doc/failures.rst``.
+Keep this in mind if you run the macro at the fast corner and low temperature for long.
+The pair's drains sit at ``vddpa`` and swing above it, so their junctions to the
+substrate are reverse-biased by up to 3.18 V. No ageing was simulated.
 
 Plots
 -----
@@ -558,7 +622,7 @@ Each plot was drawn by a committed script from the run named in its caption.
 
 .. figure:: core_layout.png
 
-   The drawn core, 42.8 x 121.5 um (``make layout-plot``).
+   The drawn core, 43.7 x 136.0 um (``make layout-plot`` on commit ebe8de6).
 
 What was simulated
 ------------------

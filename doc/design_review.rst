@@ -413,7 +413,88 @@ after it hold the figures.
 Device stress (S1, S2)
 ~~~~~~~~~~~~~~~~~~~~~~
 
-@STRESS@
+``tx`` takes the peak of the voltage across each pair of terminals of every device of the
+core over the locked part of each run, in both directions, and prints the worst of each
+group. Gate to bulk is left out, because an off device holds its gate near its bulk and
+an on device's gate faces its channel. The figures below are the worse direction of each
+run in the CI run of commit ebe8de6, on the extracted core. The project rows hold every
+group but the pair's junctions to 2.0 V at -40 and 105 C of each corner.
+
+.. list-table:: Peak voltage across any two terminals (V)
+   :header-rows: 1
+
+   * - Group
+     - tt, -40 C
+     - tt, 27 C
+     - tt, 105 C
+     - ss_cold, -40 C
+     - ss_cold, 105 C
+     - ff_hot, -40 C
+     - ff_hot, 105 C
+   * - Pair, drain-source, gate-source and gate-drain (row ``stress_pair``, open)
+     - 2.009
+     - 1.958
+     - 1.908
+     - 1.700
+     - 1.587
+     - 2.379
+     - 2.234
+   * - Pair drains and sources to the substrate (no row)
+     - 2.795
+     - 2.746
+     - 2.692
+     - 2.432
+     - 2.314
+     - 3.178
+     - 3.039
+   * - Injection device (row ``stress_inj``)
+     - 1.333
+     - 1.331
+     - 1.329
+     - 1.155
+     - 1.159
+     - 1.598
+     - 1.558
+   * - Tail and its reference unit (row ``stress_tail``)
+     - 0.996
+     - 0.994
+     - 0.995
+     - 0.993
+     - 0.989
+     - 0.996
+     - 1.005
+   * - Bank and direction switches (row ``stress_bank``)
+     - 1.773
+     - 1.760
+     - 1.754
+     - 1.584
+     - 1.577
+     - 1.946
+     - 1.929
+   * - Plate pull-downs, park PMOS and divider devices (row ``stress_pull``)
+     - 1.773
+     - 1.760
+     - 1.754
+     - 1.584
+     - 1.577
+     - 1.946
+     - 1.929
+   * - Dummies (row ``stress_dummy``)
+     - 1.333
+     - 1.331
+     - 1.329
+     - 1.108
+     - 1.110
+     - 1.598
+     - 1.558
+
+Before the review the off bank plates reached 2.83 V and the on plates' gates 2.12 V at
+ff_hot, -40 C. The bank now peaks at 1.946 V there, from a switch's gate at ``vdd`` to its
+plate at the low rail. The pair exceeds 2.0 V at ff_hot at both ends and at tt, -40 C by
+9 mV, because its swing follows the tail current (S2). Its drains sit at ``vddpa`` and swing
+above it, so their junctions to the substrate see up to 3.18 V of reverse bias. No row
+holds it, and the 2.0 V budget of the terminal pairs of a thin-oxide device does not reach
+it without a thick-oxide pair, so it is listed in ``signoff/pending``.
 
 DC paths and resistance (S3, S5)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -262,7 +262,8 @@ bottom edge.
 `signoff run signoff/core.toml` checks DRC in KLayout and Magic, LVS in netgen and the
 capacitance-only extraction, and holds the trim window on the extracted core: at 27 C and
 1.8 V the mean free-running frequency of the two directions must lie above 2.4 GHz at
-code 4 and below it at code 27. The margins are @TRIM@. On the schematic core, which has
+code 4 and below it at code 27. The margins are 5.66% at tt, 1.21% at ss and 4.06% at ff (CI
+run of commit ebe8de6). On the schematic core, which has
 no wiring at all, code 27 at ff lies 2.37% above 2.4 GHz, so there the schematic would trim
 above code 27 (`signoff sim signoff/core.toml core --schematic --corner ff`, commit
 350fbb4; listed in `signoff/pending`). A planted fault, a missing via in bit 2 of the
