@@ -139,8 +139,8 @@ over temperature and supply. In simulation it is found on a core-only deck with 
 injection switch held on through a kit inverter and the LO off. The free-running
 frequency of each direction is measured at a few codes, and the code that puts 2.4 GHz
 midway between them is kept (``wadrota/trim.py``). One code step moves the frequency by
-about 0.9%, and a higher code lowers it. The search found code 7 at ss, 13 at tt and 19 at
-ff on the extracted core, and the trim window of the drawn core reaches from code 4 to
+about 0.9%, and a higher code lowers it. The search found code 6 at ss, 12 at tt and 19 at
+ff on the extracted core (CI run of commit ebe8de6), and the trim window of the drawn core reaches from code 4 to
 code 27 at every process corner. The macro has no pin that holds the injection switch
 on, so on a part the code must be found another way. A start-up search of the code is not
 part of this macro.
@@ -148,7 +148,7 @@ part of this macro.
 Performance
 -----------
 
-Every figure below was made by ``signoff run`` in the CI run of commit 56fe1f2 on a fresh
+Every figure below was made by ``signoff run`` in the CI run of commit ebe8de6 on a fresh
 clone, and each is the worst case over its corners: ``tt`` (1.8 V, 27 C), ``ss_cold``
 (ss, 1.62 V, high resistance and capacitance) and ``ff_hot`` (ff, 1.98 V, low resistance
 and capacitance). Output power, efficiency, lock, drift and slips are taken at -40 and
@@ -167,32 +167,32 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - Source
    * - Output power into 50 ohm
      - at least -3 dBm
-     - -1.23 dBm
+     - -0.81 dBm
      - ss_cold at 105 C
      - extracted
    * - Core efficiency
      - at least 12%
-     - 17.2%
+     - 19.5%
      - ss_cold at 105 C
      - extracted
    * - Output power at typical (stretch)
      - at least 0 dBm
-     - +1.86 dBm
+     - +2.19 dBm
      - tt
      - extracted
    * - Total supply power at typical
      - at most 15 mW
-     - 11.94 mW
+     - 11.90 mW
      - tt
      - extracted
    * - Lock after enable, bias start-up included
      - at most 100 ns
-     - 15.8 ns
+     - 17.5 ns
      - ss_cold at -40 C
      - extracted
    * - Phase drift over 400 ns
      - at most 5 deg
-     - 2.67 deg
+     - 2.84 deg
      - ss_cold at -40 C
      - extracted
    * - Cycle slips over 400 ns
@@ -202,27 +202,27 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - extracted
    * - Smallest phase step
      - at least 80 deg
-     - 89.63 deg
+     - 89.64 deg
      - ss_cold
      - extracted
    * - Largest phase step
      - at most 100 deg
-     - 90.23 deg
+     - 90.21 deg
      - ss_cold
      - extracted
    * - Smallest step, eight mismatch samples
      - at least 80 deg
-     - 88.59 deg
-     - tt, sample 5
+     - 88.55 deg
+     - tt, sample 8
      - extracted
    * - Largest step, eight mismatch samples
      - at most 100 deg
-     - 91.34 deg
+     - 91.31 deg
      - tt, sample 5
      - extracted
    * - EVM at 25 Msym/s, symbol ends
      - at most 10%
-     - 0.33%
+     - 0.47%
      - ss_cold
      - extracted
    * - Symbols sent wrong, typical and every corner
@@ -232,7 +232,7 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - extracted
    * - Bias start-up
      - at most 50 ns
-     - 17.1 ns
+     - 18.4 ns
      - ss_cold
      - schematic
    * - LO buffer phase margin
@@ -242,17 +242,17 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - schematic
    * - Bias Vgs loop phase margin
      - at least 45 deg
-     - 57.8 deg
+     - 57.2 deg
      - ff_hot
      - schematic
    * - Model EVM against transistor EVM
      - at most 2 points
-     - 1.15 points
+     - 2.34 points, missed
      - tt
      - model and extracted
    * - Model EVM, 127-symbol PRBS at 50 Msym/s (stretch)
      - at most 8%
-     - 0.00002%
+     - 0.00006%
      - ss_cold
      - model
    * - Sequencer testbench mismatches
@@ -292,38 +292,38 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - Source
    * - Constant-gm loop gain of the bias
      - below 1
-     - 0.33
+     - 0.330
      - ss_cold
      - schematic
    * - Larger detuning over the static lock range, r
      - at most 0.6
-     - 0.53
+     - 0.412
      - ss_cold
      - extracted
    * - Smaller detuning over the static lock range, r
      - at least 0.15
-     - 0.25
+     - 0.197
      - ff_hot
      - extracted
    * - Static lock range
      - at least 2%
-     - 5.53%
+     - 5.19%
      - ss_cold
      - extracted
    * - Trim window margin of the drawn core
      - at least 0%
-     - 3.38%
+     - 1.21%
      - ss
      - extracted
 
-At tt the output is +1.86 dBm with 22.3% core efficiency. Of the 11.94 mW, the core
-takes 6.9 mW from ``vddpa``, the LO path, bias and bank logic 5.0 mW from ``vdd``, and
-the idle sequencer 10 uW. The sequencer was simulated as kit cells in the ``tx`` run at tt
-and 27 C only, the run that the power row reads. Output power and efficiency at every
-corner and temperature end are in the plots below. The EVM at the symbol ends stays well
-under 1% at every corner, because each symbol has more than 20 ns to settle after its
-last flip. Sampled 2 ns after each symbol's last flip it is 13.1% at tt, 25.6% at ss_cold
-and 15.0% at ff_hot.
+At tt the output is +2.19 dBm with 24.4% core efficiency, and the total of 11.90 mW
+includes the idle sequencer's 10 uW, which a short kit-cell run of the sequencer alone
+gives at tt and 27 C. Output power and efficiency at every corner and temperature end are
+in the plots below. The EVM at the symbol ends stays well under 1% at every corner,
+because each symbol has more than 20 ns to settle after its last flip. Sampled 2 ns after
+each symbol's last flip it is 14.6% at tt, 38.4% at ss_cold and 21.0% at ff_hot, against
+13.1%, 25.6% and 15.0% in the CI run of commit 56fe1f2, so the flips now settle more
+slowly, most at ss_cold.
 
 Phase model
 -----------
@@ -355,10 +355,10 @@ no input range, so the bench prints a lock range of zero for it. The delay, tau,
 s and the model's own lock range are then fitted together by least squares to the
 envelope from 0.5 ns before to 8 ns after each flip, measured as the EVM code measures
 it. The model's lock range must lie within a factor of 1.5 of the static one. It comes
-out 21 to 26% higher, because the divider settles faster after a flip than the sine law
+out 19 to 33% higher (CI run of commit ebe8de6), because the divider settles faster after a flip than the sine law
 with the static lock range predicts.
 
-.. list-table:: Fitted parameters (``model`` bench, CI run of commit 56fe1f2)
+.. list-table:: Fitted parameters (``model`` bench, CI run of commit ebe8de6)
    :header-rows: 1
 
    * - Corner
@@ -374,41 +374,41 @@ with the static lock range predicts.
      - Share
      - Fit residual (deg)
    * - tt, 27 C
-     - 13
-     - 1.632
-     - 2.222
-     - 6.04
-     - 0.27
-     - 0.37
-     - 7.61
+     - 12
+     - 1.374
+     - 2.059
+     - 5.74
+     - 0.24
+     - 0.36
+     - 7.63
      - 323
-     - 395
-     - 0.236
-     - 1.26
+     - 408
+     - 0.224
+     - 1.42
    * - ss_cold, -40 C
-     - 7
-     - 2.930
-     - 1.584
-     - 5.53
-     - 0.53
-     - 0.29
-     - 6.85
-     - 595
-     - 508
-     - 0.269
-     - 4.01
+     - 6
+     - 1.850
+     - 2.141
+     - 5.19
+     - 0.36
+     - 0.41
+     - 6.16
+     - 574
+     - 617
+     - 0.284
+     - 4.26
    * - ff_hot, 105 C
      - 19
-     - 1.718
-     - 1.659
-     - 6.63
-     - 0.26
-     - 0.25
-     - 8.00
-     - 297
-     - 415
-     - 0.263
-     - 1.06
+     - 1.786
+     - 1.219
+     - 6.19
+     - 0.29
+     - 0.20
+     - 7.60
+     - 284
+     - 450
+     - 0.249
+     - 1.11
 
 The delay runs from the ``pol`` edge to the point where the model's lock point moves,
 so it holds the LO path's delay and up to one LO period of waiting for the next
@@ -421,7 +421,7 @@ within 1.94 degrees rms (7.6 peak) of the transistors with ``dir`` 0 and 1.21 de
 The transistors' envelope dips to about 0.7 of its locked value and recovers within about
 3 ns, and so does the model's.
 
-.. list-table:: Model against transistors at tt (``model`` bench, CI run of commit 56fe1f2)
+.. list-table:: Model against transistors at tt (``model`` bench, CI run of commit ebe8de6)
    :header-rows: 1
 
    * - EVM, 8-symbol pattern at 25 Msym/s
@@ -433,14 +433,18 @@ The transistors' envelope dips to about 0.7 of its locked value and recovers wit
      - 0.000%
      - 0.021%
      - 0.000%
-     - 0.019%
+     - 0.015%
    * - 2 ns after each symbol's last flip
-     - 15.24%
-     - 15.61%
-     - 12.00%
-     - 13.15%
+     - 17.60%
+     - 17.15%
+     - 12.75%
+     - 15.10%
 
-The larger gap, 1.15 points, is the figure held by ``model_agreement`` (at most 2). The
+The larger gap, 2.34 points with ``dir`` 1, misses ``model_agreement`` (at most 2),
+which ``signoff/pending`` lists. The transistors settle more slowly with ``dir`` 1 than
+one settling lock range fitted to both directions gives, so model figures that depend on
+the settling 2 ns after a flip read optimistic for ``dir`` 1. In the CI run of commit
+56fe1f2 the gap was 1.15 points. The
 transistor records here are driven by the same flip stream as the model. In the ``evm``
 bench the co-simulated sequencer adds about 0.45 ns of latency before each flip.
 

@@ -441,6 +441,19 @@ signoff/wadrota.toml model`` on a copy of commit 4e4d458 gave a lock range of 4.
 0.35 and 0.45 at tt, with no model, and a lock range of zero at ss_cold, where the core
 does not start, so ``model_lock_range`` goes from met to missed.
 
+**Model agreement lost at tt.** The CI run of commit ebe8de6 gave ``evm_gap_pp`` 2.34
+points at tt against the ``model_agreement`` limit of 2. Two nanoseconds after each
+symbol's last flip the transistors gave 17.15% with ``dir`` 0 and 15.10% with ``dir`` 1,
+and the fitted model 17.60% and 12.75%. The fit itself followed the block runs' flips to
+1.42 degrees rms, with a settling lock range of 7.63% against 5.74% from the static phases.
+The row was met in the CI run of commit 36aa55c, before the bank's low-Vt switches, low
+rail and 240 fF fixed MIM (code 12 at tt in place of 13, less tank loss) and the bias's
+Vgs-branch fix. The gap is all in ``dir`` 1, which settles more slowly on the transistors
+than one settling lock range fitted to both directions allows. The cause was not traced,
+because the one CI run at the end found it. The driver's lost LO periods after a flip
+(wrong-way steps, above) push ``dir`` 1 back and would slow exactly that direction, so
+they are the first thing to check. The row is open in ``signoff/pending``.
+
 Run time
 --------
 
@@ -479,3 +492,15 @@ one that the power row reads. The fixes: the lead-in of ``step``, ``evm`` and th
 15.8 ns after enable at ss_cold); the model's flip fit runs at looser integration
 tolerances, which left every fitted figure the same to five digits and took 14 s in place
 of 31; and the ``model`` bench runs its two transistor EVM records at once.
+
+**CI over its budget after the drawn core's safety repairs.** The CI run of commit ebe8de6
+took 82.0 minutes and 430.8 CPU-minutes on 8 cores against 30 minutes and 150
+CPU-minutes, with ``tx`` runs of 23.7 to 28.8 CPU-minutes each. Run side by side here,
+100 ns of the ``tx`` deck took 64.7 s on commit 7d84a68 and 74.6 s on commit 4e4d458 (park
+strings, divider, Kelvin unit and gates contacted at both ends), and the tank-code deck
+48.8 s against 39.9 s once the low-Vt switches added 20 fingers. Replacing the 56 park and
+divider segments of the extracted netlist with ideal resistors gave 72.2 s, so the strings
+themselves cost about 3%. The tank-code search now runs once for every bench run on the
+same inputs, which took ``step`` at ss_cold and ff_hot from about 8 to 3.9 CPU-minutes.
+The rest is open in ``signoff/pending``. Fewer, longer switch fingers and unit devices
+written with a multiplier in the bias would cut devices from every transient deck.
