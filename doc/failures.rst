@@ -501,6 +501,7 @@ strings, divider, Kelvin unit and gates contacted at both ends), and the tank-co
 48.8 s against 39.9 s once the low-Vt switches added 20 fingers. Replacing the 56 park and
 divider segments of the extracted netlist with ideal resistors gave 72.2 s, so the strings
 themselves cost about 3%. The tank-code search now runs once for every bench run on the
-same inputs, which took ``step`` at ss_cold and ff_hot from about 8 to 3.9 CPU-minutes.
+same inputs. ``step`` took 7.9 CPU-minutes at tt, where it searched, and 3.8 and 3.9 at
+ff_hot and ss_cold, where it read the search of another run.
 The rest is open in ``signoff/pending``. Fewer, longer switch fingers and unit devices
 written with a multiplier in the bias would cut devices from every transient deck.
