@@ -595,6 +595,19 @@ and its coupling to every other net. ``outp`` carries 104.29 fF and ``outn`` 105
 from ``outp`` and 0.120 fF from ``outn``, against a budget of 0.2 fF. The common-source
 node couples 10.46 fF to ``outp`` and 10.47 fF to ``outn``.
 
+Margins before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI runs of commits 56fe1f2 (the built specification) and ebe8de6 (after these
+repairs) compare as follows. Output power at ss_cold, 105 C rose from -1.23 to -0.81 dBm
+and efficiency from 17.2% to 19.5%, from the bank's higher Q. Lock at ss_cold, -40 C
+slowed from 15.8 to 17.5 ns, because the wider Vgs diodes load ``pvgs`` and the bias
+starts in 18.4 ns in place of 17.1. The mismatch steps stayed at 88.55 to 91.31 degrees
+against 88.59 to 91.34, and the EVM at the symbol ends rose from 0.33% to 0.47% at
+ss_cold. The model's gap to the transistors at tt rose from 1.15 to 2.34 points, past
+its limit of 2, and the EVM 2 ns after each symbol's last flip from 25.6% to 38.4% at
+ss_cold. Both are open (D12 and ``signoff/pending``).
+
 Tail current over temperature (R1)
 ----------------------------------
 
