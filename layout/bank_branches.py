@@ -30,7 +30,7 @@ def count(layout, cell, layer, box):
     return region.interacting(db.Region(db.DBox(*box).to_itype(layout.dbu))).count()
 
 
-def branch_wiring(core, switch, tune, ohm):
+def branch_wiring(switch, tune, ohm):
     """Resistance of the left plate's strips, strap and drop, from the band drawn on a scratch layout.
 
     The right plate is its mirror image. Local interconnect carries no lateral current,
@@ -85,7 +85,7 @@ def branch_wiring(core, switch, tune, ohm):
     return {"strips": strip_ohm, "strap": strap_ohm, "drop": ohm["via2"] / drops + stub}
 
 
-def branch_lines(core, name, switch, units, unit, level, vdd):
+def branch_lines(name, switch, units, unit, level, vdd):
     """One branch, driven differentially at 2.4 GHz, with its pull-downs and park devices."""
     width, fingers = switch
     finger = width / fingers
@@ -130,7 +130,7 @@ def divider_lines():
             + f"xdivb low 0 0 sky130_fd_pr__res_high_po_0p35 l={core.LOW_BODY}\n")
 
 
-def simulate(core, branches, corner, vdd, temp):
+def simulate(branches, corner, vdd, temp):
     """Channel resistance and admittance at 2.4 GHz of every branch, on and off, in one ngspice run."""
     lines = [f"* bank branches\n.lib \"{MODELS}\" {corner}\n.temp {temp}\n.option num_threads=1\n",
              f"vdd vdd 0 {vdd}\n", divider_lines()]
@@ -140,7 +140,7 @@ def simulate(core, branches, corner, vdd, temp):
         for level in (1, 0):
             name = f"{tune}_{'on' if level else 'off'}"
             names.append(name)
-            lines.append(branch_lines(core, name, switch, units, unit, level, vdd))
+            lines.append(branch_lines(name, switch, units, unit, level, vdd))
         control.append(f"print {TRIAL_VDS} / (-i(v{tune}_onch))\n")
     control.append(f"ac lin 1 {FREQUENCY} {FREQUENCY}\n")
     for name in names:
@@ -176,11 +176,11 @@ def main():
 
     # simulate every branch at once, then count what each band draws
     print(f"simulating every branch, on and off, at {args.corner}, {args.vdd:g} V, {args.temp:g} C", flush=True)
-    results = simulate(core, branches, args.corner, args.vdd, args.temp)
+    results = simulate(branches, args.corner, args.vdd, args.temp)
     rows = []
     for tune, switch, units, unit in branches:
         print(f"{tune}: counting the drawn contacts and vias", flush=True)
-        wiring = branch_wiring(core, switch, tune, ohm)
+        wiring = branch_wiring(switch, tune, ohm)
         channel, on, off = results[tune]
         side = wiring["strips"] + wiring["strap"] + wiring["drop"]
         series = channel + 2 * side

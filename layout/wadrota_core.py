@@ -567,9 +567,9 @@ def band_height(switch, units, unit):
     return snap(max(block, devices)), snap(block), finger
 
 
-def park_rows(top, count=PARK_SEGMENTS):
+def park_rows(top):
     """Centre lines of the park resistor's segments, top first."""
-    return [snap(top - k * PARK_PITCH) for k in range(count)]
+    return [snap(top - k * PARK_PITCH) for k in range(PARK_SEGMENTS)]
 
 
 PARK_HEAD = 2.08
