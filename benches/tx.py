@@ -5,13 +5,16 @@ import numpy as np
 from wadrota import adler, drift_and_slips, lock_time, logic, mean_product, power_figures, read_raw, sim, stress, transmit, trim, worst_of
 from wadrota.sequencer import KIT_CELL_PROBES, idle_deck, idle_power
 
-STOP_S = 510e-9
+# a lock up to 40 ns after enable still leaves the whole drift window; the slowest seen is 17.5 ns
+LOCK_ALLOWANCE_S = 40e-9
 DRIFT_SPAN_S = 400e-9
+STOP_S = transmit.ENABLE_S + LOCK_ALLOWANCE_S + DRIFT_SPAN_S
 PHASE_SPAN_S = 100e-9
 FREE_SETTLE_S = 40e-9
 FREE_STOP_S = 60e-9
 QUIESCENT_STOP_S = 100e-9
 QUIESCENT_SPAN_S = 20e-9
+TX_MAX_STEP_S = transmit.MAX_STEP_S
 SEQUENCER_CORNER = "tt"
 SEQUENCER_TEMP = 27.0
 
@@ -39,7 +42,9 @@ def core_devices(corner, code, direction):
 
 def measure(corner, code, direction):
     devices = core_devices(corner, code, direction)
-    waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", probes=stress.saved_vectors(devices))
+    waves, output = transmit.run(
+        corner, code, direction, [], STOP_S, "tx", probes=stress.saved_vectors(devices), max_step=TX_MAX_STEP_S
+    )
     time = waves.time
 
     # lock, then drift and slips over the next 400 ns
@@ -47,8 +52,10 @@ def measure(corner, code, direction):
     if np.isfinite(lock):
         drift = drift_and_slips(time, output, transmit.ENABLE_S + lock, DRIFT_SPAN_S, clip=True)
         if drift.span_s < DRIFT_SPAN_S:
-            print(f"  dir {direction}: late lock, drift taken over {drift.span_s * 1e9:.0f} ns only")
-        drift_deg, slips = drift.drift_deg, drift.slips
+            print(f"  dir {direction}: late lock, only {drift.span_s * 1e9:.0f} ns of the drift window recorded, so no drift figure")
+            drift_deg, slips = np.inf, np.inf
+        else:
+            drift_deg, slips = drift.drift_deg, drift.slips
     else:
         print(f"  dir {direction}: no lock, so no drift window")
         drift_deg, slips = np.inf, np.inf

@@ -14,14 +14,7 @@ xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 xref_p1 nref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ lvt for headroom at 1.62 V, -40 C
 xref_p2 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ mirror unit, L = 0.75 nearly halves the pref load of L = 1, L = 0.5 would raise the supply slope by half
 xref_n1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ W/L 20 puts 3.8 uA in weak inversion, L = 0.25 keeps nref fast
-xref_n2a pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ K = 8, eight separate units of xref_n1, two fingers halve the drain on pref
-xref_n2b pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2c pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2d pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2e pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2f pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2g pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
-xref_n2h pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ unit of K
+xref_n2 pref nref_gate deg vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=8 mult=8 $ K = 8, eight units of xref_n1, two fingers halve the drain on pref
 xref_r deg vss vss sky130_fd_pr__res_high_po_0p35 l=21.8 $ 22.7 kohm sets 3.6 uA at 27 C
 * During a supply ramp pref lags vdd, because its drain and overlap
 * capacitance to ground is charged through xref_p2, and the core runs high.
@@ -29,8 +22,7 @@ xref_r deg vss vss sky130_fd_pr__res_high_po_0p35 l=21.8 $ 22.7 kohm sets 3.6 uA
 xref_ramp vdd deg sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, cancels most of the lag at every corner
 
 * Vgs over resistor
-xvgs_pa drive pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core copy, two of them charge drive fast
-xvgs_pb drive pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core copy
+xvgs_p drive pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 m=2 mult=2 $ two core copies charge drive fast
 xvgs_n drive vgs_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low density for a falling Vgs, small gate keeps the vgs pole above the loop crossover
 xvgs_f pvgs drive vgs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, small gate so drive slews quickly
 xvgs_r vgs vss vss sky130_fd_pr__res_high_po_0p35 l=44.7 $ 45 kohm, 12 uA at 27 C
@@ -42,21 +34,13 @@ xvgs_comp vss drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29
 * The diodes set the follower's headroom, since pvgs sits one Vsg under vdd.
 * Units of 1.125 um dropped 1.01 V at ss, 1.62 V, -40 C with low R and left
 * xvgs_f in triode with no loop gain, so every device on pvgs is four times wider.
-xvgs_da pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.75 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ W/L 6 keeps xvgs_f 90 mV above Vdsat at ss, 1.62 V, -40 C, low R, two units so each copy carries half
-xvgs_db pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.75 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ second unit
+xvgs_d pvgs pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.75 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 m=2 mult=2 $ W/L 6 keeps xvgs_f 90 mV above Vdsat at ss, 1.62 V, -40 C, low R, two units so each copy carries half
 
 * summed output
 * Four core copies and five near-half copies of the Vgs branch put a third of the
 * output on the constant-gm term, which cancels the temperature slope of both.
-xout_ra nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight 4
-xout_rb nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight
-xout_rc nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight
-xout_rd nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ core weight
-xout_va nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 $ Vgs weight 2.37, 5% under the diodes, whose smaller Vds would otherwise add 2.6% to the tail at tt
-xout_vb nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 $ Vgs weight
-xout_vc nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 $ Vgs weight
-xout_vd nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 $ Vgs weight
-xout_ve nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 $ Vgs weight
+xout_r nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=0.75 nf=1 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 m=4 mult=4 $ core weight 4
+xout_v nbias pvgs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.27 l=0.75 nf=2 ad=0.61915 as=1.2383 pd=4.85 ps=9.7 m=5 mult=5 $ Vgs weight 2.37, 5% under the diodes, whose smaller Vds would otherwise add 2.6% to the tail at tt
 
 * output charge boost
 * The boost is a current, not a switch. What the detector copies deliver

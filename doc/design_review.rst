@@ -243,7 +243,7 @@ the extracted core with the LO path and the bias as schematics.
        transient settling.
      - Serious
      - The ``biasloop`` deck breaks the Vgs loop at the gate of ``xvgs_n`` and the
-       constant-gm loop at the gates of ``xref_n2a`` to ``xref_n2h`` with Tian probes
+       constant-gm loop at the gate of ``xref_n2`` (eight units) with Tian probes
        inside ``wadrota_bias_loop``, which ``wadrota_bias`` closes. The Vgs loop first
        showed 41 degrees at ff, -40 C. A gate capacitor on ``drive`` gives 57.8 degrees
        or more, and the constant-gm loop's gain is 0.28 to 0.33 (CI).

@@ -4,7 +4,7 @@ import pytest
 
 from wadrota import MeasurementError, sim, trim
 
-HEADER = "* tt temp=27\n.option seed=1\n.temp 27\n.param vdd=1.8\n"
+HEADER = "* tt temp=27\n.param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n.param vdd=1.8\n"
 
 
 @pytest.fixture
@@ -47,13 +47,30 @@ def test_other_temperature_of_the_corner_shares_the_search(corner, searches, tmp
     assert len(searches) == 1
 
 
-def test_changed_netlist_or_seed_searches_again(corner, searches, tmp_path):
+def test_changed_netlist_searches_again(corner, searches, tmp_path):
     trim.shared_search(corner, lambda text: None, tmp_path / "records")
     corner.netlist.write_text(corner.netlist.read_text() + ".param extra=1\n")
     trim.shared_search(corner, lambda text: None, tmp_path / "records")
-    corner.header.write_text(HEADER.replace("seed=1", "seed=2"))
+    assert len(searches) == 2
+
+
+def test_mismatch_sample_takes_the_nominal_search(corner, searches, tmp_path):
     trim.shared_search(corner, lambda text: None, tmp_path / "records")
-    assert len(searches) == 3
+    sample = corner.workdir / "sample"
+    sample.mkdir()
+    header = sample / "header.spice"
+    header.write_text(HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").replace("seed=1", "seed=3"))
+    netlist = sample / "cells.spice"
+    netlist.write_text(corner.netlist.read_text())
+    trim.shared_search(sim.Corner("tt", 1.8, 27.0, header, netlist, sample), lambda text: None, tmp_path / "records")
+    assert len(searches) == 1
+    assert "MC_MM_SWITCH=0" in (sample / "header_27C_1.8V_nominal.spice").read_text()
+
+
+def test_header_without_mismatch_switch_fails(corner, searches, tmp_path):
+    corner.header.write_text(HEADER.replace(".param MC_MM_SWITCH=0\n", ""))
+    with pytest.raises(MeasurementError, match="MC_MM_SWITCH"):
+        trim.shared_search(corner, lambda text: None, tmp_path / "records")
 
 
 def test_comments_alone_do_not_search_again(corner, searches, tmp_path):

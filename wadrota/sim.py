@@ -8,14 +8,20 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from .errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which in the EVM
+# deck's co-simulation bridges took 68% more time points than the same deck without
+# them. xtrtol keeps every transmit deck on the one time-step control.
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa
+set xtrtol=7
 """
 
 # ngspice's own errors, and a co-simulation that failed to load, which ngspice survives
@@ -26,6 +32,7 @@ FAILURE = re.compile(
 BOLTZMANN = 1.380649e-23
 LOAD_OHM = 50.0
 F_LO = 4.8e9
+NOISE_SEED = 1
 
 
 class SimulationError(MeasurementError):
@@ -73,6 +80,21 @@ class Corner:
         header.write_text(text)
         return Corner(f"{self.name}@{temp:g}C", vdd, temp, header, self.netlist, self.workdir)
 
+    def without_mismatch(self):
+        """The same corner with the mismatch of a sampled run switched off.
+
+        The seed line is set to one value as well, so a sample and the nominal run give
+        the same header text once nothing random is left in it.
+        """
+        text = self.header.read_text()
+        if not re.search(r"^\.param MC_MM_SWITCH=", text, re.M):
+            raise SimulationError(f"{self.header}: no MC_MM_SWITCH line to replace")
+        text = re.sub(r"^\.param MC_MM_SWITCH=.*$", ".param MC_MM_SWITCH=0", text, flags=re.M)
+        text = re.sub(r"^(\.option.*\bseed=)\d+", r"\g<1>1", text, flags=re.M)
+        header = self.header.with_name(self.header.stem + "_nominal.spice")
+        header.write_text(text)
+        return Corner(f"{self.name} nominal", self.vdd, self.temp, header, self.netlist, self.workdir)
+
 
 def kit_cell(name):
     """The SPICE text of one sky130_fd_sc_hd cell, taken from the kit."""
@@ -86,17 +108,22 @@ def kit_cell(name):
     return match.group(0) + "\n"
 
 
-def noise_source(name, plus, minus, temp_c, step_s=100e-12):
-    """Seeded white current source with the thermal noise of the 50 ohm load.
+def noise_source(name, plus, minus, temp_c, stop_s, step_s=100e-12, seed=NOISE_SEED):
+    """Current source with the thermal noise of the 50 ohm load from 0 to stop_s, then none.
 
-    trrandom holds each value for step_s, so its band is 1/(2 step_s) and its sigma
-    is sqrt(4kT/R) over that band. A 100 ps hold gives a 5 GHz band, which covers the
-    output and the LO. Every new value is a breakpoint, so a shorter hold costs time
-    steps: 50 ps took 23% more points in a tx run at tt for the same output power.
+    The values are drawn every step_s from a fixed seed and joined by straight lines, so
+    the band is about 1/(2 step_s) and the deck is the same whatever seed ngspice gets.
+    A 100 ps step gives a 5 GHz band, which covers the output and the LO. The noise only
+    starts the oscillation: every value is a breakpoint, and in a locked transmit run
+    they cost 17% of the Newton iterations for no change in the figures.
     """
     density = math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) / LOAD_OHM)
     sigma = density * math.sqrt(1 / (2 * step_s))
-    return f"{name} {plus} {minus} dc 0 trrandom(1 {step_s:.4g} 0 {sigma:.4g})\n"
+    count = int(round(stop_s / step_s))
+    values = np.random.default_rng(seed).normal(0.0, sigma, count + 1)
+    values[-1] = 0.0
+    points = " ".join(f"{number * step_s:.6g} {value:.4g}" for number, value in enumerate(values))
+    return f"{name} {plus} {minus} pwl({points})\n"
 
 
 def driven_pin(node, points, vdd):
@@ -127,11 +154,11 @@ def edges(times, start_level, edge_s=100e-12):
     return points
 
 
-def load_and_supplies(corner):
-    """The 50 ohm load with its start-up noise, and the two supplies at the corner's voltage."""
+def load_and_supplies(corner, noise_stop_s):
+    """The 50 ohm load with its start-up noise up to noise_stop_s, and the two supplies at the corner's voltage."""
     return (
         f"rload rf_p rf_n {LOAD_OHM}\n"
-        + noise_source("inoise", "rf_p", "rf_n", corner.temp)
+        + noise_source("inoise", "rf_p", "rf_n", corner.temp, noise_stop_s)
         + f"vdd vdd 0 {corner.vdd}\nvddpa vddpa 0 {corner.vdd}\n"
     )
 

@@ -10,6 +10,8 @@ from .raw import read_raw
 
 ENABLE_S = 10e-9
 FIRST_SYMBOL_S = 50e-9
+# start-up noise ends well after the slowest lock seen, 27.5 ns at ss_cold
+NOISE_STOP_S = 40e-9
 LO_PEAK_V = 0.3
 # 10 ps held output power within 0.05 dB, steps within 0.03 deg and the early-sample EVM
 # within 0.41 points of 5 ps runs at tt and at ss, 1.62 V, 105 C, for 38% fewer points
@@ -17,7 +19,7 @@ MAX_STEP_S = 10e-12
 SAVED = ("v(rf_p)", "v(rf_n)", "v(vddpa)", "i(vddpa)", "v(vdd)", "i(vdd)")
 
 
-def deck(corner, code, direction, flips, stop, title, driver=None, probes=()):
+def deck(corner, code, direction, flips, stop, title, driver=None, probes=(), max_step=MAX_STEP_S):
     """Deck of the whole transmitter: LO through 50 ohm, pins through 100 ohm, 50 ohm load.
 
     pol follows the flip stream `flips` through 100 ohm, or else `driver`, deck text
@@ -30,7 +32,7 @@ def deck(corner, code, direction, flips, stop, title, driver=None, probes=()):
 
     # transmitter, load and supplies
     lines.append(f"xtx vdd vddpa 0 lo_p lo_n en dir {trim.TUNE_PORTS} pol rf_p rf_n wadrota_tx\n")
-    lines.append(sim.load_and_supplies(corner))
+    lines.append(sim.load_and_supplies(corner, min(NOISE_STOP_S, stop)))
 
     # differential LO, 0.3 V peak per side open circuit, through 50 ohm
     lines.append(f"vlo_p lo_p_src 0 sin(0 {LO_PEAK_V} {sim.F_LO:.6g} 0 0 0)\nrlo_p lo_p_src lo_p 50\n")
@@ -46,7 +48,7 @@ def deck(corner, code, direction, flips, stop, title, driver=None, probes=()):
 
     saved = saved_vectors(probes)
     lines.append(".save " + " ".join(saved) + "\n")
-    lines.append(f".tran 2p {stop:.6g} 0 {MAX_STEP_S:.4g}\n")
+    lines.append(f".tran 2p {stop:.6g} 0 {max_step:.4g}\n")
     lines.append(".control\nrun\nwrite @RAW@ " + " ".join(saved) + "\n.endc\n.end\n")
     return "".join(lines)
 
@@ -55,10 +57,10 @@ def saved_vectors(probes):
     return tuple(dict.fromkeys(SAVED + tuple(probes)))
 
 
-def run(corner, code, direction, flips, stop, title, driver=None, probes=()):
+def run(corner, code, direction, flips, stop, title, driver=None, probes=(), max_step=MAX_STEP_S):
     """Run one enable-and-lock record; return its waveforms and the differential output."""
     stem = f"{title}_d{direction}"
-    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, driver, probes))
+    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, driver, probes, max_step))
     required = ("time",) + saved_vectors(probes)
     waves = read_raw(raw, required=required)
     return waves, waves.differential("v(rf_p)", "v(rf_n)")

@@ -55,7 +55,7 @@ def core_deck(corner, code, direction, stop=STOP_S):
     lines.append("xhold 0 0 0 vdd vdd inj sky130_fd_sc_hd__inv_1\n")
 
     # load, start-up noise and supplies
-    lines.append(sim.load_and_supplies(corner))
+    lines.append(sim.load_and_supplies(corner, stop))
 
     # static pins and enable
     lines.append(tune_pins(code, vdd))
@@ -93,16 +93,22 @@ def free_frequency(corner, code, direction, settle=SETTLE_S, stop=STOP_S, stem="
     return (rising.size - 1) / (crossings[-1] - crossings[0])
 
 
+def trim_point(corner):
+    """Where the code is set: 27 C, 1.8 V and no mismatch, at the corner's own process."""
+    return corner.at(TRIM_TEMP, TRIM_VDD).without_mismatch()
+
+
 def search(corner, log=print):
     """Code that puts the output frequency midway between the two directions' free-running ones.
 
     The code is set once for each process corner, as a production trim would be, so the
     search runs at 27 C and the nominal 1.8 V whatever the corner's own temperature and
-    supply. Tank capacitance is close to linear in the code, so 1/f^2 is too, and each
+    supply, and a mismatch sample takes the code of its process corner's nominal
+    circuit. Tank capacitance is close to linear in the code, so 1/f^2 is too, and each
     new code is predicted from the codes measured so far. The search ends once two
     neighbouring codes bracket 2.4 GHz, and keeps the nearer of the two.
     """
-    corner = corner.at(TRIM_TEMP, TRIM_VDD)
+    corner = trim_point(corner)
     measured = {}
 
     def midpoint(code):
@@ -175,7 +181,7 @@ def shared_search(corner, log=print, records=None):
     """
     records = Path(records or SEARCH_RECORDS)
     records.mkdir(parents=True, exist_ok=True)
-    key = search_key(corner.at(TRIM_TEMP, TRIM_VDD))
+    key = search_key(trim_point(corner))
     record = records / f"{key}.json"
     with open(records / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
