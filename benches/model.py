@@ -120,7 +120,7 @@ def combine(corner, code, runs):
     figures = ratios(span)
     print(f"  lock range {100 * span:.3f}%, r {figures['r0']:.3f} and {figures['r1']:.3f}", flush=True)
 
-    # delay, envelope and the lock range of the settling, from the flips. Flips that the
+    # delay, envelope and each direction's lock range of the settling, from the flips. Flips that the
     # model's equations do not follow leave the static figures standing, measured on the
     # transistors, and the rows that need a model without a figure.
     try:
@@ -131,7 +131,7 @@ def combine(corner, code, runs):
         return figures
     print(
         f"  flips: delay {fit.delay_s * 1e12:.0f} ps, envelope {fit.tau_s * 1e12:.0f} ps, share {fit.share:.3f}, "
-        f"lock range {100 * fit.lock_range:.3f}%, residual {fit.residual_deg:.2f} deg",
+        f"lock ranges {100 * fit.lock_range0:.3f}% and {100 * fit.lock_range1:.3f}%, residual {fit.residual_deg:.2f} deg",
         flush=True,
     )
     figures.update(
@@ -140,13 +140,16 @@ def combine(corner, code, runs):
             "tau_ps": fit.tau_s * 1e12,
             "share": fit.share,
             "fit_residual_deg": fit.residual_deg,
-            "model_lock_range_pct": 100 * fit.lock_range,
+            "model_lock_range0_pct": 100 * fit.lock_range0,
+            "model_lock_range1_pct": 100 * fit.lock_range1,
             "settle_ratio": ratio,
         }
     )
 
     # the model with this run's parameters
-    parameters = model.Parameters(detuning0, detuning1, fit.lock_range, fit.delay_s, fit.tau_s, fit.share)
+    parameters = model.Parameters(
+        detuning0, detuning1, fit.lock_range0, fit.lock_range1, fit.delay_s, fit.tau_s, fit.share
+    )
     compiled = model.compile_model(corner.workdir, parameters)
     pattern = {}
     prbs = []

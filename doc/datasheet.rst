@@ -337,8 +337,8 @@ the divider,
 
     d(theta)/dt = 2 pi f0 (d - L sin(2 (theta - theta_lock)))
 
-where d is the selected direction's detuning (positive with ``dir`` 0), L the output lock
-range, and theta_lock the injection's lock point, which each flip moves by 90 degrees
+where d is the selected direction's detuning (positive with ``dir`` 0), L the selected
+direction's output lock range, and theta_lock the injection's lock point, which each flip moves by 90 degrees
 after the injection path's delay. The amplitude lags the target 1 - s + s cos(2 (theta -
 theta_lock)) with the envelope time constant tau, where s is the share of the output that
 the injection sets. A flip therefore dips the envelope but never steps it.
@@ -352,9 +352,12 @@ the project rows ``model_r_max`` and ``model_r_min`` hold to 0.15 to 0.6. The ro
 ``model_lock_range`` holds the static lock range to at least 2%, the 1.2% budget for
 drift and supply pushing over the largest r. A divider that gives no output locks over
 no input range, so the bench prints a lock range of zero for it. The delay, tau,
-s and the model's own lock range are then fitted together by least squares to the
-envelope from 0.5 ns before to 8 ns after each flip, measured as the EVM code measures
-it. The model's lock range must lie within a factor of 1.5 of the static one. It comes
+s and the model's own lock range for each direction are then fitted together by least
+squares to the envelope from 0.5 ns before to 8 ns after each flip, measured as the EVM
+code measures it. The direction offset switches part of the tank, and one lock range for
+both directions left the model's settling 2.3 points of EVM too fast with ``dir`` 1 at tt
+(doc/failures.rst). Each of the model's lock ranges must lie within a factor of 1.5 of
+the static one. It comes
 out 19 to 33% higher (CI run of commit ebe8de6), because the divider settles faster after a flip than the sine law
 with the static lock range predicts.
 

@@ -454,6 +454,15 @@ because the one CI run at the end found it. The driver's lost LO periods after a
 (wrong-way steps, above) push ``dir`` 1 back and would slow exactly that direction, so
 they are the first thing to check. The row is open in ``signoff/pending``.
 
+A second attempt gave each direction its own lock range, since the direction offset
+switches part of the tank. Fitted to the block runs of ``model`` at tt (commit 3f48451,
+``signoff sim signoff/wadrota.toml model --corner tt``), the flips settle as 8.17% with
+``dir`` 0 and 6.75% with ``dir`` 1, against one 7.62% for both, with a residual of 1.25 in
+place of 1.40 degrees. The model then gives 15.61% and 15.22% two nanoseconds after each
+symbol's last flip, against 17.17% and 15.05% on the transistors of the same run, a gap of
+1.56 points in place of 2.27 (a scratch fit on that run's records). The model now carries
+the two lock ranges, and the CI figure is under Results in the README.
+
 Run time
 --------
 
@@ -505,3 +514,35 @@ same inputs. ``step`` took 7.9 CPU-minutes at tt, where it searched, and 3.8 and
 ff_hot and ss_cold, where it read the search of another run.
 The rest is open in ``signoff/pending``. Fewer, longer switch fingers and unit devices
 written with a multiplier in the bias would cut devices from every transient deck.
+
+That commit then did not land: CI, on a 2-core machine, stopped at its 7200 s limit, and
+the ``evm`` run at tt had not finished after its 45 minutes. The cost was traced on one
+``tx`` deck at tt run for 30 ns beside three others (``.options acct``). Device loading
+took 76% of the time at 3.65 Newton iterations a time point. Magic extracts every finger
+as its own MOSFET, so the core had 120 where the schematic has 39 groups of identical
+devices on the same nets. ``layout/merge_parallel.py`` now merges each group of the
+extraction into one device with ``m`` and the kit's ``mult`` set to its count, keeping the
+junction area and perimeter of every net, and the benches simulate that netlist (186
+devices into 53, MIM units included). The 30 ns deck took 30.5 s in place of 46 s, and over
+40 to 60 ns its output amplitude moved by 0.006 dB and its phase by 0.08 degrees. The
+bias's units written with a multiplier took it to 28 s. The start-up noise's breakpoints
+every 100 ps cost 17% of the Newton iterations, so the noise now stops at 40 ns, after the
+slowest lock. In the EVM deck, ngspice cut trtol from 7 to 1 because of the co-simulation's
+XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), which gave 68% more time
+points than the same deck without them, and ``set xtrtol=7`` keeps it on the time-step
+control of every other transient. Mismatch samples now take the code of the nominal
+circuit, as the specification sets the code once for each process corner, so they share
+its search. ``tx`` stops 450 ns after the start in place of 510 ns, which still leaves the
+whole 400 ns drift window after a lock of up to 40 ns. On commit 3f48451 ``tx`` at tt and
+27 C took 8.0 CPU-minutes in place of 27.0, each mismatch sample of ``step`` 1.8 to 2.1
+in place of 8.7 to 11.1, and ``evm`` at tt 7.6 in place of 27.3 (``signoff sim`` of each
+bench at tt, several at once).
+
+Two other savings were tried and dropped. ``.options bypass=1`` moved the pair's stress at
+tt from 1.957 to 2.001 V and the drift from 2.58 to 3.11 degrees, and saved no CPU time in
+a run beside five others. A 15 ps step for ``tx`` took 32% fewer time points but raised the
+drift at tt from 2.58 to 3.82 degrees, so ``tx`` keeps 10 ps. On the present circuit 10 ps
+gives 2.182 dBm, 2.58 degrees of drift and 1.957 V of pair stress at tt against 2.199 dBm,
+2.46 degrees and 1.957 V with 5 ps, and -0.813 dBm and 2.32 degrees at ss, 1.62 V, 105 C
+with high R and C against -0.795 dBm and 1.91 degrees (``tx`` runs of copies of commit
+3f48451 with the step changed).

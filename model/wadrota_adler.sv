@@ -5,7 +5,8 @@ module wadrota_adler #(
     parameter real F_OUT = 2.4e9,
     parameter real DETUNING0 = 0.0163,
     parameter real DETUNING1 = 0.0222,
-    parameter real LOCK_RANGE = 0.0604,
+    parameter real LOCK_RANGE0 = 0.0604,
+    parameter real LOCK_RANGE1 = 0.0604,
     parameter real DELAY_PS = 200.0,
     parameter real TAU_PS = 550.0,
     parameter real SHARE = 0.12,
@@ -20,6 +21,7 @@ module wadrota_adler #(
 
     real lock_point;
     real detuning;
+    real lock_range;
     real adler;
     logic pol_late;
     logic pol_known = 1'b0;
@@ -27,10 +29,14 @@ module wadrota_adler #(
     // injection path delay from pol to the tail
     assign #(DELAY_PS) pol_late = pol;
 
+    // The direction offset switches part of the tank, and the flips of the two
+    // directions settle as two different lock ranges, so each keeps its own.
+
     // start in the lock of the selected direction, and relock when dir changes
     function automatic void relock();
         detuning = dir ? -DETUNING1 : DETUNING0;
-        phase = lock_point + 0.5 * $asin(detuning / LOCK_RANGE);
+        lock_range = dir ? LOCK_RANGE1 : LOCK_RANGE0;
+        phase = lock_point + 0.5 * $asin(detuning / lock_range);
         amplitude = 1.0 - SHARE + SHARE * $cos(2.0 * (phase - lock_point));
     endfunction
 
@@ -50,8 +56,9 @@ module wadrota_adler #(
     // Adler's equation for the divider, and the envelope's lag
     always #(STEP_PS) begin
         detuning = dir ? -DETUNING1 : DETUNING0;
+        lock_range = dir ? LOCK_RANGE1 : LOCK_RANGE0;
         adler = 2.0 * (phase - lock_point);
-        phase = phase + 2.0 * PI * F_OUT * STEP_PS * 1e-12 * (detuning - LOCK_RANGE * $sin(adler));
+        phase = phase + 2.0 * PI * F_OUT * STEP_PS * 1e-12 * (detuning - lock_range * $sin(adler));
         amplitude = amplitude + STEP_PS / TAU_PS * (1.0 - SHARE + SHARE * $cos(adler) - amplitude);
     end
 endmodule

@@ -5,7 +5,9 @@ import pytest
 
 from wadrota import PATTERN, MeasurementError, lock_evm, model, symbol_schedule
 
-TRUE = model.Parameters(0.0163, 0.0222, 0.0604, 0.23e-9, 0.45e-9, 0.15)
+TRUE = model.Parameters(0.0163, 0.0222, 0.0680, 0.0604, 0.23e-9, 0.45e-9, 0.15)
+# the single lock range that static phases would give, between the two
+STATIC = 0.0640
 FLIPS = (30e-9, 40e-9)
 STOP = 50e-9
 
@@ -52,35 +54,36 @@ def test_flip_never_steps_the_envelope(compiled):
 
 
 def test_fit_reads_back_the_parameters(records):
-    print("fitting delay, envelope, share and lock range to the model's own flips")
-    fit = model.fit_flips(records, TRUE.detuning0, TRUE.detuning1, TRUE.lock_range)
+    print("fitting delay, envelope, share and both lock ranges to the model's own flips")
+    fit = model.fit_flips(records, TRUE.detuning0, TRUE.detuning1, STATIC)
     print(fit)
     assert fit.delay_s == pytest.approx(TRUE.delay_s, rel=0.05)
     assert fit.tau_s == pytest.approx(TRUE.tau_s, rel=0.05)
     assert fit.share == pytest.approx(TRUE.share, rel=0.05)
-    assert fit.lock_range == pytest.approx(TRUE.lock_range, rel=0.03)
+    assert fit.lock_range0 == pytest.approx(TRUE.lock_range0, rel=0.03)
+    assert fit.lock_range1 == pytest.approx(TRUE.lock_range1, rel=0.03)
     assert fit.residual_deg < 1.0
-    assert model.check_settling(fit, TRUE.lock_range) == pytest.approx(1.0, abs=0.03)
+    assert model.check_settling(fit, STATIC) == pytest.approx(TRUE.lock_range0 / STATIC, rel=0.03)
 
 
 def test_twice_the_lock_range_fails_the_settling_check(records):
     print("fit from a static lock range twice the true one")
-    fit = model.fit_flips(records, TRUE.detuning0, TRUE.detuning1, 2 * TRUE.lock_range)
+    fit = model.fit_flips(records, TRUE.detuning0, TRUE.detuning1, 2 * STATIC)
     with pytest.raises(MeasurementError, match="settling"):
-        model.check_settling(fit, 2 * TRUE.lock_range)
+        model.check_settling(fit, 2 * STATIC)
 
 
 def test_swapped_directions_do_not_fit(records):
     print("fit with each record given the other direction")
     swapped = [(1 - direction, time, values, flips) for direction, time, values, flips in records]
     with pytest.raises(MeasurementError, match="does not follow"):
-        model.fit_flips(swapped, TRUE.detuning0, TRUE.detuning1, TRUE.lock_range)
+        model.fit_flips(swapped, TRUE.detuning0, TRUE.detuning1, STATIC)
 
 
 def test_record_without_the_lock_before_its_flips_is_refused(records):
     direction, time, values, _ = records[0]
     with pytest.raises(MeasurementError, match="does not cover"):
-        model.fit_flips([(direction, time, values, (5e-9,))], TRUE.detuning0, TRUE.detuning1, TRUE.lock_range)
+        model.fit_flips([(direction, time, values, (5e-9,))], TRUE.detuning0, TRUE.detuning1, STATIC)
 
 
 def test_missing_record_is_refused(tmp_path):
@@ -126,14 +129,14 @@ def test_prbs7_has_its_period_and_balance():
 
 def test_parameters_outside_the_lock_are_refused():
     with pytest.raises(MeasurementError, match="outside the lock range"):
-        model.Parameters(0.07, 0.02, 0.06, 0.2e-9, 0.5e-9, 0.1).check()
+        model.Parameters(0.07, 0.02, 0.06, 0.06, 0.2e-9, 0.5e-9, 0.1).check()
 
 
 def test_parameters_are_read_back(tmp_path):
     path = tmp_path / "parameters.txt"
     path.write_text(TRUE.text())
     read = model.Parameters.read(path)
-    for name in ("detuning0", "detuning1", "lock_range", "delay_s", "tau_s", "share"):
+    for name in ("detuning0", "detuning1", "lock_range0", "lock_range1", "delay_s", "tau_s", "share"):
         assert getattr(read, name) == pytest.approx(getattr(TRUE, name), rel=1e-8)
 
 

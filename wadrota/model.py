@@ -36,11 +36,12 @@ MAX_RESIDUAL_DEG = 10.0
 
 @dataclass(frozen=True)
 class Parameters:
-    """Fitted parameters of the phase model, each direction's detuning as a positive fraction."""
+    """Fitted parameters of the phase model, each direction's detuning and lock range as a positive fraction."""
 
     detuning0: float
     detuning1: float
-    lock_range: float
+    lock_range0: float
+    lock_range1: float
     delay_s: float
     tau_s: float
     share: float
@@ -48,8 +49,11 @@ class Parameters:
     def signed_detuning(self, direction):
         return direction_sign(direction) * (self.detuning0 if direction == 0 else self.detuning1)
 
+    def lock_range(self, direction):
+        return self.lock_range0 if direction == 0 else self.lock_range1
+
     def ratios(self):
-        return self.detuning0 / self.lock_range, self.detuning1 / self.lock_range
+        return self.detuning0 / self.lock_range0, self.detuning1 / self.lock_range1
 
     def overrides(self):
         """Values for the model's parameters, as Icarus takes them."""
@@ -57,7 +61,8 @@ class Parameters:
             "F_OUT": F_OUT,
             "DETUNING0": self.detuning0,
             "DETUNING1": self.detuning1,
-            "LOCK_RANGE": self.lock_range,
+            "LOCK_RANGE0": self.lock_range0,
+            "LOCK_RANGE1": self.lock_range1,
             "DELAY_PS": self.delay_s * 1e12,
             "TAU_PS": self.tau_s * 1e12,
             "SHARE": self.share,
@@ -92,7 +97,7 @@ class Parameters:
         values = [getattr(self, field.name) for field in fields(self)]
         if not all(math.isfinite(value) for value in values):
             raise MeasurementError(f"model parameters are not all finite: {self}")
-        if min(self.detuning0, self.detuning1, self.lock_range, self.tau_s) <= 0:
+        if min(self.detuning0, self.detuning1, self.lock_range0, self.lock_range1, self.tau_s) <= 0:
             raise MeasurementError(f"detunings, lock range and envelope time constant must be positive: {self}")
         if max(self.ratios()) >= 1:
             raise MeasurementError(f"a detuning is outside the lock range, so the model has no lock: {self}")
@@ -107,7 +112,8 @@ class FlipFit:
     tau_s: float
     share: float
     residual_deg: float
-    lock_range: float
+    lock_range0: float
+    lock_range1: float
 
 
 def lock_offset(detuning, lock_range):
@@ -118,12 +124,12 @@ def lock_offset(detuning, lock_range):
 def trajectory(parameters, direction, flip_times, start, stop, step=CARRIER_STEP):
     """Phase and amplitude of the model's equations, from its lock at start, on a grid of `step`.
 
-    d(theta)/dt = 2 pi f0 (d - L sin(2 (theta - theta_lock))), each flip moving theta_lock
+    d(theta)/dt = 2 pi f0 (d - L sin(2 (theta - theta_lock))), with the direction's own d and L, each flip moving theta_lock
     by a quadrant after the injection path's delay, and the amplitude lagging its target
     1 - s + s cos(2 (theta - theta_lock)) with the envelope's time constant.
     """
     detuning = parameters.signed_detuning(direction)
-    span = parameters.lock_range
+    span = parameters.lock_range(direction)
     omega = 2 * np.pi * F_OUT
 
     def rates(_, state, lock_point):
@@ -179,7 +185,7 @@ def flip_envelope(parameters, direction, flip_times, samples, reference, base_ph
     time, phase, amplitude = trajectory(parameters, direction, flip_times, start, samples[-1] + 1e-10)
 
     # Put the model's lock where the record's is, since the envelope's image term depends on it
-    phase = phase + base_phase - lock_offset(parameters.signed_detuning(direction), parameters.lock_range)
+    phase = phase + base_phase - lock_offset(parameters.signed_detuning(direction), parameters.lock_range(direction))
     grid, values = carrier(time, phase, amplitude)
     return normalised(grid, values, samples, reference)[0]
 
@@ -192,7 +198,7 @@ def flip_samples(flip_times):
 
 
 def fit_flips(records, detuning0, detuning1, lock_range):
-    """Injection delay, envelope time constant, injection share and lock range from flip records.
+    """Injection delay, envelope time constant, injection share and each direction's lock range from flip records.
 
     records holds (direction, time, output, flip_times) of locked runs, each with at least
     REFERENCE_SPAN of lock before its first flip. Every record's envelope around its flips,
@@ -213,42 +219,50 @@ def fit_flips(records, detuning0, detuning1, lock_range):
         measured, base = normalised(time, output, samples, reference)
         prepared.append((direction, flip_times, samples, reference, measured, np.angle(base)))
 
-    def residuals(delay, tau, share, span):
-        parameters = Parameters(detuning0, detuning1, span, delay, tau, share)
+    def residuals(delay, tau, share, span0, span1):
+        parameters = Parameters(detuning0, detuning1, span0, span1, delay, tau, share)
         errors = []
         for direction, flip_times, samples, reference, measured, base_phase in prepared:
             error = flip_envelope(parameters, direction, flip_times, samples, reference, base_phase) - measured
             errors.extend([error.real, error.imag])
         return np.concatenate(errors)
 
-    # Fit delay, time constant, share and lock range together
+    # Fit delay, time constant, share and both lock ranges together
+    directions = {direction for direction, *_ in prepared}
+    if directions != {0, 1}:
+        raise MeasurementError(f"flip records of both directions are needed, not of {sorted(directions)}")
     widest = max(detuning0, detuning1)
+    start = max(lock_range, 1.1 * widest)
     fit = least_squares(
-        lambda x: residuals(x[0] * 1e-9, x[1] * 1e-9, x[2], x[3]),
-        x0=[0.2, 0.5, 0.1, max(lock_range, 1.1 * widest)],
-        bounds=([0.0, 0.05, 0.0, 1.001 * widest], [1.5, 3.0, 1.0, 1.0]),
-        x_scale=[0.1, 0.2, 0.05, 0.01],
+        lambda x: residuals(x[0] * 1e-9, x[1] * 1e-9, x[2], x[3], x[4]),
+        x0=[0.2, 0.5, 0.1, start, start],
+        bounds=([0.0, 0.05, 0.0, 1.001 * detuning0, 1.001 * detuning1], [1.5, 3.0, 1.0, 1.0, 1.0]),
+        x_scale=[0.1, 0.2, 0.05, 0.01, 0.01],
     )
-    delay, tau, share, span = fit.x[0] * 1e-9, fit.x[1] * 1e-9, fit.x[2], fit.x[3]
+    delay, tau, share, span0, span1 = fit.x[0] * 1e-9, fit.x[1] * 1e-9, fit.x[2], fit.x[3], fit.x[4]
     residual_deg = math.degrees(math.sqrt(np.mean(fit.fun**2)))
     if residual_deg > MAX_RESIDUAL_DEG:
         raise MeasurementError(
             f"the model does not follow the flips: {residual_deg:.1f} deg rms after the fit "
             f"(delay {delay * 1e12:.0f} ps, envelope {tau * 1e12:.0f} ps, share {share:.3f}, "
-            f"lock range {100 * span:.2f}%)"
+            f"lock ranges {100 * span0:.2f}% and {100 * span1:.2f}%)"
         )
-    return FlipFit(float(delay), float(tau), float(share), residual_deg, float(span))
+    return FlipFit(float(delay), float(tau), float(share), residual_deg, float(span0), float(span1))
 
 
 def check_settling(fit, lock_range):
-    """Refuse a lock range from the settling of the flips that the static phases do not bear out."""
-    ratio = fit.lock_range / lock_range
-    if not 1 / SETTLE_AGREEMENT <= ratio <= SETTLE_AGREEMENT:
-        raise MeasurementError(
-            f"lock range {100 * lock_range:.2f}% from the static phases, {100 * fit.lock_range:.2f}% "
-            f"from the settling of the flips: they differ by more than a factor of {SETTLE_AGREEMENT}"
-        )
-    return ratio
+    """Refuse lock ranges from the settling of the flips that the static phases do not bear out.
+
+    Returns the settling lock range over the static one that lies further from 1.
+    """
+    ratios = [span / lock_range for span in (fit.lock_range0, fit.lock_range1)]
+    for direction, ratio in enumerate(ratios):
+        if not 1 / SETTLE_AGREEMENT <= ratio <= SETTLE_AGREEMENT:
+            raise MeasurementError(
+                f"lock range {100 * lock_range:.2f}% from the static phases, {100 * ratio * lock_range:.2f}% "
+                f"from the settling of dir {direction}'s flips: they differ by more than a factor of {SETTLE_AGREEMENT}"
+            )
+    return max(ratios, key=lambda ratio: abs(math.log(ratio)))
 
 
 def prbs7(count, seed=0x7F):

@@ -123,8 +123,10 @@ The transmit benches (`tx`, `step` and `evm`) and `model` are Python commands. E
 searches the tank code at 27 C and the nominal 1.8 V on a core-only deck (core,
 transformer, bias and load, with `inj` held high through a kit inverter and the LO off),
 then runs each direction as its own enable-and-lock run at the corner and prints the
-worse figure of the two. Start-up comes from a seeded trrandom current beside the 50 ohm
-load, sized to its thermal noise. `tx` also prints each direction's detuning, the lock
+worse figure of the two. Start-up comes from a current beside the 50 ohm load, sized to
+its thermal noise and drawn from a fixed seed, which stops 40 ns after the start in the
+transmit decks. The core is the extracted netlist with its parallel fingers merged
+(`make extracted`, which runs `signoff extract` and `layout/merge_parallel.py`). `tx` also prints each direction's detuning, the lock
 range fitted from the two locks' static phases, their ratio r, the peak voltage across
 every terminal pair of every core device by group (`stress_pair_v`, `stress_inj_v`,
 `stress_tail_v`, `stress_bank_v`, `stress_pull_v`, `stress_dummy_v`, and the pair's
@@ -135,14 +137,16 @@ Every run of one process corner searches at the same temperature and supply on t
 netlist, so the first run keeps its result in `build/trim_search/` under a hash of the
 search deck, the netlists without their comment lines, the search code and the ngspice
 binary. A later run with the same hash reads that result and prints the codes it
-measured, and runs that start together wait for the first. A mismatch sample has its own
-seed, so it searches again.
+measured, and runs that start together wait for the first. A mismatch sample takes the
+code of its process corner's nominal circuit, so it reads the same search.
 
 ## Phase model
 
 `model/wadrota_adler.sv` is a real-number model of the output phase on Adler's equation
 for the divider, d(theta)/dt = 2 pi f0 (d - L sin(2 (theta - theta_lock))), run in Icarus
-with a fixed 1 ps step. Each flip moves theta_lock by 90 degrees after the injection
+with a fixed 1 ps step. Each direction has its own detuning d and lock range L, because
+the direction offset switches part of the tank and the two directions' flips settle
+differently. Each flip moves theta_lock by 90 degrees after the injection
 path's delay, and the amplitude lags its target 1 - s + s cos(2 (theta - theta_lock))
 with the envelope's time constant, so a flip dips the envelope and never steps it.
 
@@ -150,8 +154,8 @@ The `model` bench fits it at every corner from its own block runs: the free-runn
 frequency of each direction at the trimmed code (d), two locked runs with two flips each
 (the static lock range from the two locks' phase difference, which gives r = d/L), and a
 least-squares fit of the delay, envelope time constant, injection share and the model's
-own lock range to the envelope around the flips (`wadrota/model.py`). The model's lock
-range must lie within a factor of 1.5 of the static one. The bench then runs the model on
+own lock range for each direction to the envelope around the flips (`wadrota/model.py`).
+Each of the model's lock ranges must lie within a factor of 1.5 of the static one. The bench then runs the model on
 the 8-symbol pattern and on a 127-symbol PRBS at 50 Msym/s, and at tt compares the
 model's EVM with its own transistor run of the same flip stream, at the symbol ends and
 2 ns after each symbol's last flip (`evm_gap_pp`, the larger gap). The project rows
