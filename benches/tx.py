@@ -14,7 +14,6 @@ FREE_SETTLE_S = 40e-9
 FREE_STOP_S = 60e-9
 QUIESCENT_STOP_S = 100e-9
 QUIESCENT_SPAN_S = 20e-9
-TX_MAX_STEP_S = transmit.MAX_STEP_S
 SEQUENCER_CORNER = "tt"
 SEQUENCER_TEMP = 27.0
 
@@ -42,9 +41,7 @@ def core_devices(corner, code, direction):
 
 def measure(corner, code, direction):
     devices = core_devices(corner, code, direction)
-    waves, output = transmit.run(
-        corner, code, direction, [], STOP_S, "tx", probes=stress.saved_vectors(devices), max_step=TX_MAX_STEP_S
-    )
+    waves, output = transmit.run(corner, code, direction, [], STOP_S, "tx", probes=stress.saved_vectors(devices))
     time = waves.time
 
     # lock, then drift and slips over the next 400 ns

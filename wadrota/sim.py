@@ -114,8 +114,8 @@ def noise_source(name, plus, minus, temp_c, stop_s, step_s=100e-12, seed=NOISE_S
     The values are drawn every step_s from a fixed seed and joined by straight lines, so
     the band is about 1/(2 step_s) and the deck is the same whatever seed ngspice gets.
     A 100 ps step gives a 5 GHz band, which covers the output and the LO. The noise only
-    starts the oscillation: every value is a breakpoint, and in a locked transmit run
-    they cost 17% of the Newton iterations for no change in the figures.
+    starts the oscillation, and every value is a breakpoint: run for the whole of a
+    locked transmit deck they cost 17% of its Newton iterations.
     """
     density = math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) / LOAD_OHM)
     sigma = density * math.sqrt(1 / (2 * step_s))

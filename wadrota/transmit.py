@@ -19,7 +19,7 @@ MAX_STEP_S = 10e-12
 SAVED = ("v(rf_p)", "v(rf_n)", "v(vddpa)", "i(vddpa)", "v(vdd)", "i(vdd)")
 
 
-def deck(corner, code, direction, flips, stop, title, driver=None, probes=(), max_step=MAX_STEP_S):
+def deck(corner, code, direction, flips, stop, title, driver=None, probes=()):
     """Deck of the whole transmitter: LO through 50 ohm, pins through 100 ohm, 50 ohm load.
 
     pol follows the flip stream `flips` through 100 ohm, or else `driver`, deck text
@@ -48,7 +48,7 @@ def deck(corner, code, direction, flips, stop, title, driver=None, probes=(), ma
 
     saved = saved_vectors(probes)
     lines.append(".save " + " ".join(saved) + "\n")
-    lines.append(f".tran 2p {stop:.6g} 0 {max_step:.4g}\n")
+    lines.append(f".tran 2p {stop:.6g} 0 {MAX_STEP_S:.4g}\n")
     lines.append(".control\nrun\nwrite @RAW@ " + " ".join(saved) + "\n.endc\n.end\n")
     return "".join(lines)
 
@@ -57,10 +57,10 @@ def saved_vectors(probes):
     return tuple(dict.fromkeys(SAVED + tuple(probes)))
 
 
-def run(corner, code, direction, flips, stop, title, driver=None, probes=(), max_step=MAX_STEP_S):
+def run(corner, code, direction, flips, stop, title, driver=None, probes=()):
     """Run one enable-and-lock record; return its waveforms and the differential output."""
     stem = f"{title}_d{direction}"
-    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, driver, probes, max_step))
+    raw = sim.run(corner, stem, deck(corner, code, direction, flips, stop, title, driver, probes))
     required = ("time",) + saved_vectors(probes)
     waves = read_raw(raw, required=required)
     return waves, waves.differential("v(rf_p)", "v(rf_n)")
