@@ -80,6 +80,11 @@ def test_swapped_directions_do_not_fit(records):
         model.fit_flips(swapped, TRUE.detuning0, TRUE.detuning1, STATIC)
 
 
+def test_fit_cut_short_is_refused(records):
+    with pytest.raises(MeasurementError, match="no fit within 1 evaluations"):
+        model.fit_flips(records, TRUE.detuning0, TRUE.detuning1, STATIC, max_evaluations=1)
+
+
 def test_record_without_the_lock_before_its_flips_is_refused(records):
     direction, time, values, _ = records[0]
     with pytest.raises(MeasurementError, match="does not cover"):

@@ -32,6 +32,9 @@ REFERENCE_SPAN = 10e-9
 # Lock range from settling against the static one, and the worst fit kept
 SETTLE_AGREEMENT = 1.5
 MAX_RESIDUAL_DEG = 10.0
+# The corners' fits converge within 6 to 19 evaluations. A driver too weak to lock
+# cleanly wandered for 5 CPU-minutes before it failed, so the search is cut short.
+MAX_FIT_EVALUATIONS = 60
 
 
 @dataclass(frozen=True)
@@ -197,7 +200,7 @@ def flip_samples(flip_times):
     return samples, reference
 
 
-def fit_flips(records, detuning0, detuning1, lock_range):
+def fit_flips(records, detuning0, detuning1, lock_range, max_evaluations=MAX_FIT_EVALUATIONS):
     """Injection delay, envelope time constant, injection share and each direction's lock range from flip records.
 
     records holds (direction, time, output, flip_times) of locked runs, each with at least
@@ -238,9 +241,15 @@ def fit_flips(records, detuning0, detuning1, lock_range):
         x0=[0.2, 0.5, 0.1, start, start],
         bounds=([0.0, 0.05, 0.0, 1.001 * detuning0, 1.001 * detuning1], [1.5, 3.0, 1.0, 1.0, 1.0]),
         x_scale=[0.1, 0.2, 0.05, 0.01, 0.01],
+        max_nfev=max_evaluations,
     )
     delay, tau, share, span0, span1 = fit.x[0] * 1e-9, fit.x[1] * 1e-9, fit.x[2], fit.x[3], fit.x[4]
     residual_deg = math.degrees(math.sqrt(np.mean(fit.fun**2)))
+    if fit.status == 0:
+        raise MeasurementError(
+            f"the model does not follow the flips: no fit within {max_evaluations} evaluations "
+            f"({residual_deg:.1f} deg rms at the last)"
+        )
     if residual_deg > MAX_RESIDUAL_DEG:
         raise MeasurementError(
             f"the model does not follow the flips: {residual_deg:.1f} deg rms after the fit "
