@@ -140,7 +140,7 @@ injection switch held on through a kit inverter and the LO off. The free-running
 frequency of each direction is measured at a few codes, and the code that puts 2.4 GHz
 midway between them is kept (``wadrota/trim.py``). One code step moves the frequency by
 about 0.9%, and a higher code lowers it. The search found code 6 at ss, 12 at tt and 19 at
-ff on the extracted core (CI run of commit ebe8de6), and the trim window of the drawn core reaches from code 4 to
+ff on the extracted core (CI run of commit bfb5d27), and the trim window of the drawn core reaches from code 4 to
 code 27 at every process corner. The macro has no pin that holds the injection switch
 on, so on a part the code must be found another way. A start-up search of the code is not
 part of this macro.
@@ -148,7 +148,7 @@ part of this macro.
 Performance
 -----------
 
-Every figure below was made by ``signoff run`` in the CI run of commit ebe8de6 on a fresh
+Every figure below was made by ``signoff run`` in the CI run of commit bfb5d27 on a fresh
 clone, and each is the worst case over its corners: ``tt`` (1.8 V, 27 C), ``ss_cold``
 (ss, 1.62 V, high resistance and capacitance) and ``ff_hot`` (ff, 1.98 V, low resistance
 and capacitance). Output power, efficiency, lock, drift and slips are taken at -40 and
@@ -177,7 +177,7 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - extracted
    * - Output power at typical (stretch)
      - at least 0 dBm
-     - +2.19 dBm
+     - +2.18 dBm
      - tt
      - extracted
    * - Total supply power at typical
@@ -187,13 +187,13 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - extracted
    * - Lock after enable, bias start-up included
      - at most 100 ns
-     - 17.5 ns
+     - 17.9 ns
      - ss_cold at -40 C
      - extracted
    * - Phase drift over 400 ns
      - at most 5 deg
-     - 2.84 deg
-     - ss_cold at -40 C
+     - 2.77 deg
+     - tt at 105 C
      - extracted
    * - Cycle slips over 400 ns
      - 0
@@ -202,27 +202,27 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - extracted
    * - Smallest phase step
      - at least 80 deg
-     - 89.64 deg
+     - 89.53 deg
      - ss_cold
      - extracted
    * - Largest phase step
      - at most 100 deg
-     - 90.21 deg
+     - 90.32 deg
      - ss_cold
      - extracted
    * - Smallest step, eight mismatch samples
      - at least 80 deg
-     - 88.55 deg
-     - tt, sample 8
+     - 88.60 deg
+     - tt, sample 5
      - extracted
    * - Largest step, eight mismatch samples
      - at most 100 deg
      - 91.31 deg
-     - tt, sample 5
+     - tt, sample 8
      - extracted
    * - EVM at 25 Msym/s, symbol ends
      - at most 10%
-     - 0.47%
+     - 0.033%
      - ss_cold
      - extracted
    * - Symbols sent wrong, typical and every corner
@@ -247,12 +247,12 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - schematic
    * - Model EVM against transistor EVM
      - at most 2 points
-     - 2.34 points, missed
+     - 1.57 points
      - tt
      - model and extracted
    * - Model EVM, 127-symbol PRBS at 50 Msym/s (stretch)
      - at most 8%
-     - 0.00006%
+     - 0.00008%
      - ss_cold
      - model
    * - Sequencer testbench mismatches
@@ -297,17 +297,17 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - schematic
    * - Larger detuning over the static lock range, r
      - at most 0.6
-     - 0.412
+     - 0.410
      - ss_cold
      - extracted
    * - Smaller detuning over the static lock range, r
      - at least 0.15
-     - 0.197
+     - 0.198
      - ff_hot
      - extracted
    * - Static lock range
      - at least 2%
-     - 5.19%
+     - 5.20%
      - ss_cold
      - extracted
    * - Trim window margin of the drawn core
@@ -316,12 +316,12 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - ss
      - extracted
 
-At tt the output is +2.19 dBm with 24.4% core efficiency, and the total of 11.90 mW
+At tt the output is +2.18 dBm with 24.4% core efficiency, and the total of 11.90 mW
 includes the idle sequencer's 10 uW, which a short kit-cell run of the sequencer alone
 gives at tt and 27 C. Output power and efficiency at every corner and temperature end are
 in the plots below. The EVM at the symbol ends stays well under 1% at every corner,
 because each symbol has more than 20 ns to settle after its last flip. Sampled 2 ns after
-each symbol's last flip it is 14.6% at tt, 38.4% at ss_cold and 21.0% at ff_hot, against
+each symbol's last flip it is 15.2% at tt, 39.7% at ss_cold and 19.8% at ff_hot, against
 13.1%, 25.6% and 15.0% in the CI run of commit 56fe1f2, so the flips now settle more
 slowly, most at ss_cold.
 
@@ -357,11 +357,11 @@ squares to the envelope from 0.5 ns before to 8 ns after each flip, measured as 
 code measures it. The direction offset switches part of the tank, and one lock range for
 both directions left the model's settling 2.3 points of EVM too fast with ``dir`` 1 at tt
 (doc/failures.rst). Each of the model's lock ranges must lie within a factor of 1.5 of
-the static one. It comes
-out 19 to 33% higher (CI run of commit ebe8de6), because the divider settles faster after a flip than the sine law
-with the static lock range predicts.
+the static one. They come out 13 to 42% higher (CI run of commit bfb5d27), because the
+divider settles faster after a flip than the sine law with the static lock range
+predicts.
 
-.. list-table:: Fitted parameters (``model`` bench, CI run of commit ebe8de6)
+.. list-table:: Fitted parameters (``model`` bench, CI run of commit bfb5d27)
    :header-rows: 1
 
    * - Corner
@@ -371,7 +371,8 @@ with the static lock range predicts.
      - L static (%)
      - r0
      - r1
-     - L model (%)
+     - L0 model (%)
+     - L1 model (%)
      - Delay (ps)
      - tau (ps)
      - Share
@@ -379,39 +380,42 @@ with the static lock range predicts.
    * - tt, 27 C
      - 12
      - 1.374
-     - 2.059
+     - 2.058
      - 5.74
      - 0.24
      - 0.36
-     - 7.63
-     - 323
-     - 408
-     - 0.224
-     - 1.42
+     - 8.17
+     - 6.75
+     - 316
+     - 418
+     - 0.228
+     - 1.25
    * - ss_cold, -40 C
      - 6
-     - 1.850
-     - 2.141
-     - 5.19
+     - 1.855
+     - 2.135
+     - 5.20
      - 0.36
      - 0.41
-     - 6.16
-     - 574
-     - 617
-     - 0.284
-     - 4.26
+     - 5.87
+     - 6.99
+     - 586
+     - 559
+     - 0.279
+     - 4.04
    * - ff_hot, 105 C
      - 19
-     - 1.786
-     - 1.219
-     - 6.19
+     - 1.783
+     - 1.222
+     - 6.18
      - 0.29
      - 0.20
-     - 7.60
-     - 284
-     - 450
-     - 0.249
-     - 1.11
+     - 7.85
+     - 7.46
+     - 289
+     - 442
+     - 0.248
+     - 1.08
 
 The delay runs from the ``pol`` edge to the point where the model's lock point moves,
 so it holds the LO path's delay and up to one LO period of waiting for the next
@@ -419,12 +423,13 @@ injection pulse. At ss_cold the slower path gives the longest delay and the wors
 
 Before the spectrum was drawn, one flip of each direction on the model was compared with
 the transistors (``doc/flip.png``, below). Over the first flip at tt the model's phase is
-within 1.94 degrees rms (7.6 peak) of the transistors with ``dir`` 0 and 1.21 degrees rms
-(3.4 peak) with ``dir`` 1, and its envelope within 0.022 and 0.019 of the locked value.
+within 2.19 degrees rms (7.45 peak) of the transistors with ``dir`` 0 and 0.75 degrees
+rms (2.08 peak) with ``dir`` 1, and its envelope within 0.024 and 0.016 of the locked
+value (``make spectrum`` on the CI run of commit bfb5d27).
 The transistors' envelope dips to about 0.7 of its locked value and recovers within about
 3 ns, and so does the model's.
 
-.. list-table:: Model against transistors at tt (``model`` bench, CI run of commit ebe8de6)
+.. list-table:: Model against transistors at tt (``model`` bench, CI run of commit bfb5d27)
    :header-rows: 1
 
    * - EVM, 8-symbol pattern at 25 Msym/s
@@ -434,25 +439,23 @@ The transistors' envelope dips to about 0.7 of its locked value and recovers wit
      - Transistors, ``dir`` 1
    * - At the symbol ends
      - 0.000%
-     - 0.021%
+     - 0.019%
      - 0.000%
-     - 0.015%
+     - 0.017%
    * - 2 ns after each symbol's last flip
-     - 17.60%
-     - 17.15%
-     - 12.75%
-     - 15.10%
+     - 15.61%
+     - 17.17%
+     - 15.22%
+     - 15.05%
 
-The larger gap, 2.34 points with ``dir`` 1, misses ``model_agreement`` (at most 2),
-which ``signoff/pending`` lists. The transistors settle more slowly with ``dir`` 1 than
-one settling lock range fitted to both directions gives, so model figures that depend on
-the settling 2 ns after a flip read optimistic for ``dir`` 1. In the CI run of commit
-56fe1f2 the gap was 1.15 points. The
-transistor records here are driven by the same flip stream as the model. In the ``evm``
-bench the co-simulated sequencer adds about 0.45 ns of latency before each flip.
+The larger gap, 1.57 points with ``dir`` 0, meets ``model_agreement`` (at most 2). With one
+settling lock range for both directions the gap was 2.27 points with ``dir`` 1 in the same
+run's records (``doc/failures.rst``). In the CI run of commit 56fe1f2 it was 1.15 points.
+The transistor records here are driven by the same flip stream as the model. In the
+``evm`` bench the co-simulated sequencer adds about 0.5 ns of latency before each flip.
 
 Over a 127-symbol PRBS at 50 Msym/s the model's EVM at the symbol ends is at most
-0.00002% with no symbol wrong, because every symbol leaves at least 10 ns after its last
+0.00008% with no symbol wrong, because every symbol leaves at least 10 ns after its last
 flip. The model is noise-free, so this says only that the settling fits in the symbol.
 The spectrum over a PRBS at 25 Msym/s (below) holds 99% of its power in 269 MHz with
 flips 2.5 or 5 ns apart and in 299 MHz with flips 10 ns apart, so at the 200 MHz clock the
@@ -515,7 +518,7 @@ the supply range plus the peak of the allowed ripple. ``tx`` takes the peak over
 locked part of each run for every device of the core, in both directions, and prints the
 worst of each group. Gate to bulk is left out, because an off device holds its gate near
 its bulk and an on device's gate faces its channel. The figures come from the CI run of
-commit ebe8de6, on the extracted core.
+commit bfb5d27, on the extracted core.
 
 .. list-table:: Peak voltage across any two terminals (V)
    :header-rows: 1
@@ -529,15 +532,15 @@ commit ebe8de6, on the extracted core.
      - ff_hot, -40 C
      - ff_hot, 105 C
    * - Pair, drain-source, gate-source and gate-drain (row ``stress_pair``, open)
-     - 2.009
-     - 1.958
-     - 1.908
-     - 1.700
-     - 1.587
-     - 2.379
-     - 2.234
+     - 2.008
+     - 1.957
+     - 1.907
+     - 1.698
+     - 1.588
+     - 2.382
+     - 2.233
    * - Pair drains and sources to the substrate (no row)
-     - 2.795
+     - 2.796
      - 2.746
      - 2.692
      - 2.432
@@ -547,43 +550,43 @@ commit ebe8de6, on the extracted core.
    * - Injection device (row ``stress_inj``)
      - 1.333
      - 1.331
-     - 1.329
-     - 1.155
-     - 1.159
+     - 1.330
+     - 1.154
+     - 1.158
      - 1.598
-     - 1.558
+     - 1.559
    * - Tail and its reference unit (row ``stress_tail``)
      - 0.996
      - 0.994
      - 0.995
-     - 0.993
+     - 0.992
      - 0.989
      - 0.996
      - 1.005
    * - Bank and direction switches (row ``stress_bank``)
      - 1.773
-     - 1.760
+     - 1.761
      - 1.754
-     - 1.584
-     - 1.577
-     - 1.946
-     - 1.929
+     - 1.585
+     - 1.578
+     - 1.948
+     - 1.930
    * - Plate pull-downs, park PMOS and divider devices (row ``stress_pull``)
      - 1.773
-     - 1.760
+     - 1.761
      - 1.754
-     - 1.584
-     - 1.577
-     - 1.946
-     - 1.929
+     - 1.585
+     - 1.578
+     - 1.948
+     - 1.930
    * - Dummies (row ``stress_dummy``)
      - 1.333
      - 1.331
-     - 1.329
-     - 1.108
-     - 1.110
+     - 1.330
+     - 1.107
+     - 1.109
      - 1.598
-     - 1.558
+     - 1.559
 
 Every group but the pair is within 2.0 V at every corner and temperature. The pair's
 drain-source voltage, which is also the other device's gate-source voltage, reaches
@@ -613,14 +616,14 @@ Each plot was drawn by a committed script from the run named in its caption.
 .. figure:: power.png
 
    Output power and core efficiency at each corner and temperature end, against their
-   limits (``make corner-plot`` from the CI run of commit 56fe1f2). The ss_cold and
+   limits (``make corner-plot`` from the CI run of commit bfb5d27). The ss_cold and
    ff_hot points are taken at that corner's process, supply and passives.
 
 .. figure:: flip.png
 
    One flip of each direction on the transistors and on the fitted model, phase and
    envelope (``make spectrum`` from the ``model`` run at tt of the CI run of commit
-   56fe1f2).
+   bfb5d27).
 
 .. figure:: spectrum.png
 

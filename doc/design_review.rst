@@ -278,7 +278,7 @@ the extracted core with the LO path and the bias as schematics.
        output cycle, so the spectrum would show the model and not the circuit.
      - Serious
      - ``model/wadrota_adler.sv`` integrates d(theta)/dt = 2 pi f0 (d - L sin(2 (theta -
-       theta_lock))) in 1 ps steps, and the amplitude lags its target 1 - s + s cos(2
+       theta_lock))) in 1 ps steps, with each direction's own d and L, and the amplitude lags its target 1 - s + s cos(2
        (theta - theta_lock)) with the envelope time constant, so a flip never steps it.
        The pure cosine target drove the envelope through zero (``doc/failures.rst``), so
        the target carries the injection share s, fitted to the dip of the flips. One
@@ -417,7 +417,7 @@ Device stress (S1, S2)
 core over the locked part of each run, in both directions, and prints the worst of each
 group. Gate to bulk is left out, because an off device holds its gate near its bulk and
 an on device's gate faces its channel. The figures below are the worse direction of each
-run in the CI run of commit ebe8de6, on the extracted core. The project rows hold every
+run in the CI run of commit bfb5d27, on the extracted core. The project rows hold every
 group but the pair's junctions to 2.0 V at -40 and 105 C of each corner.
 
 .. list-table:: Peak voltage across any two terminals (V)
@@ -432,15 +432,15 @@ group but the pair's junctions to 2.0 V at -40 and 105 C of each corner.
      - ff_hot, -40 C
      - ff_hot, 105 C
    * - Pair, drain-source, gate-source and gate-drain (row ``stress_pair``, open)
-     - 2.009
-     - 1.958
-     - 1.908
-     - 1.700
-     - 1.587
-     - 2.379
-     - 2.234
+     - 2.008
+     - 1.957
+     - 1.907
+     - 1.698
+     - 1.588
+     - 2.382
+     - 2.233
    * - Pair drains and sources to the substrate (no row)
-     - 2.795
+     - 2.796
      - 2.746
      - 2.692
      - 2.432
@@ -450,43 +450,43 @@ group but the pair's junctions to 2.0 V at -40 and 105 C of each corner.
    * - Injection device (row ``stress_inj``)
      - 1.333
      - 1.331
-     - 1.329
-     - 1.155
-     - 1.159
+     - 1.330
+     - 1.154
+     - 1.158
      - 1.598
-     - 1.558
+     - 1.559
    * - Tail and its reference unit (row ``stress_tail``)
      - 0.996
      - 0.994
      - 0.995
-     - 0.993
+     - 0.992
      - 0.989
      - 0.996
      - 1.005
    * - Bank and direction switches (row ``stress_bank``)
      - 1.773
-     - 1.760
+     - 1.761
      - 1.754
-     - 1.584
-     - 1.577
-     - 1.946
-     - 1.929
+     - 1.585
+     - 1.578
+     - 1.948
+     - 1.930
    * - Plate pull-downs, park PMOS and divider devices (row ``stress_pull``)
      - 1.773
-     - 1.760
+     - 1.761
      - 1.754
-     - 1.584
-     - 1.577
-     - 1.946
-     - 1.929
+     - 1.585
+     - 1.578
+     - 1.948
+     - 1.930
    * - Dummies (row ``stress_dummy``)
      - 1.333
      - 1.331
-     - 1.329
-     - 1.108
-     - 1.110
+     - 1.330
+     - 1.107
+     - 1.109
      - 1.598
-     - 1.558
+     - 1.559
 
 Before the review the off bank plates reached 2.83 V and the on plates' gates 2.12 V at
 ff_hot, -40 C. The bank now peaks at 1.946 V there, from a switch's gate at ``vdd`` to its
@@ -606,7 +606,11 @@ starts in 18.4 ns in place of 17.1. The mismatch steps stayed at 88.55 to 91.31 
 against 88.59 to 91.34, and the EVM at the symbol ends rose from 0.33% to 0.47% at
 ss_cold. The model's gap to the transistors at tt rose from 1.15 to 2.34 points, past
 its limit of 2, and the EVM 2 ns after each symbol's last flip from 25.6% to 38.4% at
-ss_cold. Both are open (D12 and ``signoff/pending``).
+ss_cold. Both were open (D12 and ``signoff/pending``). In the CI run of commit bfb5d27
+the model carries a lock range for each direction and its gap is 1.57 points, within
+the limit. The benches of that run simulate the extracted core with its parallel fingers
+merged and stop the start-up noise at 40 ns, which moved no row by more than 0.4 ns of
+lock or 0.12 degrees of step, and the EVM at the symbol ends at ss_cold is 0.033%.
 
 Tail current over temperature (R1)
 ----------------------------------

@@ -527,16 +527,21 @@ devices into 53, MIM units included). The 30 ns deck took 30.5 s in place of 46 
 40 to 60 ns its output amplitude moved by 0.006 dB and its phase by 0.08 degrees. The
 bias's units written with a multiplier took it to 28 s. The start-up noise's breakpoints
 every 100 ps cost 17% of the Newton iterations, so the noise now stops at 40 ns, after the
-slowest lock. In the EVM deck, ngspice cut trtol from 7 to 1 because of the co-simulation's
-XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), which gave 68% more time
-points than the same deck without them, and ``set xtrtol=7`` keeps it on the time-step
-control of every other transient. Mismatch samples now take the code of the nominal
+slowest lock. Mismatch samples now take the code of the nominal
 circuit, as the specification sets the code once for each process corner, so they share
 its search. ``tx`` stops 450 ns after the start in place of 510 ns, which still leaves the
 whole 400 ns drift window after a lock of up to 40 ns. On commit 3f48451 ``tx`` at tt and
 27 C took 8.0 CPU-minutes in place of 27.0, each mismatch sample of ``step`` 1.8 to 2.1
-in place of 8.7 to 11.1, and ``evm`` at tt 7.6 in place of 27.3 (``signoff sim`` of each
-bench at tt, several at once).
+in place of 8.7 to 11.1 (``signoff sim`` of each bench at tt, several at once).
+
+In the EVM deck ngspice cuts trtol from 7 to 1, because of the co-simulation's XSPICE
+devices ("Reducing trtol to 1 for xspice 'A' devices"), and that gave 68% more time
+points than the same deck without them. ``set xtrtol=7`` halved the ``evm`` run at tt
+(7.6 CPU-minutes against 15.9), but it moved the EVM at the symbol ends at ss_cold from
+0.139% to 0.025% with ``dir`` 0 and the EVM 2 ns after the last flip by up to 1.1 points
+(38.58% against 39.68%), more than the 0.5 points that the architecture allows a time-step
+change (``evm`` runs at tt and ss_cold on copies of commit 3f48451 with and without it).
+The EVM deck keeps ngspice's trtol of 1.
 
 Two other savings were tried and dropped. ``.options bypass=1`` moved the pair's stress at
 tt from 1.957 to 2.001 V and the drift from 2.58 to 3.11 degrees, and saved no CPU time in

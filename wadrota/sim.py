@@ -14,14 +14,10 @@ from .errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which in the EVM
-# deck's co-simulation bridges took 68% more time points than the same deck without
-# them. xtrtol keeps every transmit deck on the one time-step control.
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa
-set xtrtol=7
 """
 
 # ngspice's own errors, and a co-simulation that failed to load, which ngspice survives

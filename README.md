@@ -37,14 +37,15 @@ noise estimate and device stress, is `doc/datasheet.rst`.
 ## Results
 
 Every figure below was made by `signoff run signoff/wadrota.toml` (and, for the trim
-window, `signoff/core.toml`) in the CI run of commit ebe8de6 on a fresh clone with an
-empty HOME. `signoff/core.toml` gave SIGNOFF PASS. `signoff/wadrota.toml` missed two rows,
-`model_agreement` and the project row `stress_pair`, which `signoff/pending` lists, so it
-is not signed off. The source column says what was simulated. "Extracted" means that the
-run simulated the extracted netlist of the drawn core, tank-code search included, with
-the LO path and the bias as their schematics. The sign-off tool labels these rows "on
-the schematic" because those blocks are not drawn; its cell netlist for each run begins
-with `wadrota_core, extracted by Magic`. Each row lists the worst case over its corners:
+window, `signoff/core.toml`) in the CI run of commit bfb5d27 on a fresh clone with an
+empty HOME, held to 2 cores. `signoff/core.toml` gave SIGNOFF PASS. `signoff/wadrota.toml`
+missed one row, the project row `stress_pair`, which `signoff/pending` lists, so it gave
+SIGNOFF OPEN and is not signed off. The source column says what was simulated.
+"Extracted" means that the run simulated the extracted netlist of the drawn core, with
+its parallel fingers merged and tank-code search included, with the LO path and the bias
+as their schematics. The sign-off tool labels these rows "on the schematic" because those
+blocks are not drawn; its cell netlist for each run begins with `wadrota_core, extracted
+by the project`. Each row lists the worst case over its corners:
 `tt` (1.8 V, 27 C), `ss_cold` (ss, 1.62 V, -40 C, high R and C) and `ff_hot` (ff, 1.98 V,
 105 C, low R and C), with the output-power, efficiency, lock and stress rows taken at -40
 and 105 C of each corner and the step rows also over eight fixed-seed mismatch samples at
@@ -54,32 +55,32 @@ tt.
 |---|---|---|---|---|---|
 | Output power into 50 ohm | at least -3 dBm | -0.81 dBm | ss_cold at 105 C | extracted | met |
 | Core efficiency | at least 12% | 19.5% | ss_cold at 105 C | extracted | met |
-| Output power at typical (stretch) | at least 0 dBm | 2.19 dBm | tt | extracted | met |
+| Output power at typical (stretch) | at least 0 dBm | 2.18 dBm | tt | extracted | met |
 | Total supply power at typical | at most 15 mW | 11.90 mW | tt | extracted, sequencer from its own kit-cell run | met |
-| Lock after enable | at most 100 ns | 17.5 ns | ss_cold at -40 C | extracted | met |
-| Phase drift over 400 ns | at most 5 deg | 2.84 deg | ss_cold at -40 C | extracted | met |
+| Lock after enable | at most 100 ns | 17.9 ns | ss_cold at -40 C | extracted | met |
+| Phase drift over 400 ns | at most 5 deg | 2.77 deg | tt at 105 C | extracted | met |
 | Cycle slips over 400 ns | 0 | 0 | all | extracted | met |
-| Smallest phase step | at least 80 deg | 89.64 deg | ss_cold | extracted | met |
-| Largest phase step | at most 100 deg | 90.21 deg | ss_cold | extracted | met |
-| Smallest step, mismatch | at least 80 deg | 88.55 deg | tt sample 8 | extracted | met |
-| Largest step, mismatch | at most 100 deg | 91.31 deg | tt sample 5 | extracted | met |
-| EVM at 25 Msym/s | at most 10% | 0.47% | ss_cold | extracted, sequencer co-simulated | met |
+| Smallest phase step | at least 80 deg | 89.53 deg | ss_cold | extracted | met |
+| Largest phase step | at most 100 deg | 90.32 deg | ss_cold | extracted | met |
+| Smallest step, mismatch | at least 80 deg | 88.60 deg | tt sample 5 | extracted | met |
+| Largest step, mismatch | at most 100 deg | 91.31 deg | tt sample 8 | extracted | met |
+| EVM at 25 Msym/s | at most 10% | 0.033% | ss_cold | extracted, sequencer co-simulated | met |
 | Symbol errors, typical | 0 | 0 | tt | extracted, sequencer co-simulated | met |
 | Symbol errors, every corner | 0 | 0 | all | extracted, sequencer co-simulated | met |
 | Bias start-up | at most 50 ns | 18.4 ns | ss_cold | schematic | met |
 | LO buffer phase margin | at least 45 deg | 84.8 deg | ss_cold | schematic | met |
 | Bias Vgs loop phase margin | at least 45 deg | 57.2 deg | ff_hot | schematic | met |
-| Model against transistor EVM | at most 2 points | 2.34 points | tt | model and extracted | missed, pending |
-| Model EVM over a 127-symbol PRBS at 50 Msym/s (stretch) | at most 8% | 0.00006% | ss_cold | model | met |
+| Model against transistor EVM | at most 2 points | 1.57 points | tt | model and extracted | met |
+| Model EVM over a 127-symbol PRBS at 50 Msym/s (stretch) | at most 8% | 0.00008% | ss_cold | model | met |
 | Sequencer testbench mismatches | 0 | 0 | Icarus | RTL | met |
 | Sequencer unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
 | Sequencer setup slack, 5% derate | at least 0 ns | 0.013 ns | slow library corner | routed | met |
 | Sequencer hold slack, 5% derate | at least 0 ns | 0.302 ns | fast library corner | routed | met |
 | Sequencer routing, DRC and antenna violations | 0 | 0 | | routed | met |
 | Bias constant-gm loop gain (project row) | below 1 | 0.330 | ss_cold | schematic | met |
-| Larger detuning over the static lock range (project row) | at most 0.6 | 0.412 | ss_cold | extracted | met |
-| Smaller detuning over the static lock range (project row) | at least 0.15 | 0.197 | ff_hot | extracted | met |
-| Static lock range (project row) | at least 2% | 5.19% | ss_cold | extracted | met |
+| Larger detuning over the static lock range (project row) | at most 0.6 | 0.410 | ss_cold | extracted | met |
+| Smaller detuning over the static lock range (project row) | at least 0.15 | 0.198 | ff_hot | extracted | met |
+| Static lock range (project row) | at least 2% | 5.20% | ss_cold | extracted | met |
 | Pair stress, any two terminals (project row) | at most 2.0 V | 2.38 V | ff_hot at -40 C | extracted | missed, pending |
 | Injection device stress (project row) | at most 2.0 V | 1.60 V | ff_hot at -40 C | extracted | met |
 | Tail stress (project row) | at most 2.0 V | 1.01 V | ff_hot at 105 C | extracted | met |
@@ -91,7 +92,7 @@ tt.
 The three planted faults of `signoff/wadrota.toml` (no start-up path in the bias, a
 quarter-width last driver stage, a sequencer that stops every burst at two flips) and
 the layout fault of `signoff/core.toml` (a missing via in the bank) were each caught in
-that run. At tt the output is +2.19 dBm, and the total supply power is 11.90 mW with
+that run. At tt the output is +2.18 dBm, and the total supply power is 11.90 mW with
 the idle sequencer's 10 uW. The tank code found at 27 C is 12 at tt, 6 at ss and 19 at ff
 on the extracted core. `signoff/pending`, which CI prints, lists what is still open.
 
@@ -170,7 +171,7 @@ input range, the bench prints a lock range of zero and `model_lock_range` fails.
 (`build/plots/flip.png`) and the model's spectrum over a PRBS at 25 Msym/s for flip
 spacings of 2.5, 5 and 10 ns (`build/plots/spectrum.png`), from the `model` run at tt
 of a `make test` (or name another with `MODEL_RUN=`). The fitted figures and both plots,
-from the CI run of commit 56fe1f2, are in the datasheet.
+from the CI run of commit bfb5d27, are in the datasheet.
 
 ## Sequencer
 
@@ -273,7 +274,7 @@ bottom edge.
 capacitance-only extraction, and holds the trim window on the extracted core: at 27 C and
 1.8 V the mean free-running frequency of the two directions must lie above 2.4 GHz at
 code 4 and below it at code 27. The margins are 5.66% at tt, 1.21% at ss and 4.06% at ff (CI
-run of commit ebe8de6). On the schematic core, which has
+run of commit bfb5d27). On the schematic core, which has
 no wiring at all, code 27 at ff lies 2.37% above 2.4 GHz, so there the schematic would trim
 above code 27 (`signoff sim signoff/core.toml core --schematic --corner ff`, commit
 350fbb4; listed in `signoff/pending`). A planted fault, a missing via in bit 2 of the
@@ -322,32 +323,33 @@ reader, GPL-3.0). No Debian package is needed beyond the tools above.
 
 ## CI run time
 
-CI runs the pytest suite, draws the core and runs `signoff run` on `signoff/core.toml` and
-`signoff/wadrota.toml`. The CI run of commit ebe8de6 took 82.0 minutes on 8 cores from a
-fresh clone with an empty HOME, and 430.8 CPU-minutes in all (25604 s user, 244 s
-system), against a budget of 30 minutes and 150 CPU-minutes, so CI is over its budget
-(listed in `signoff/pending`). The CI run of commit 56fe1f2 took 24.5 minutes and 127.3
-CPU-minutes. The transmit and model benches print their own CPU time (`cpu_min`, the
-bench and its ngspice runs). The deck benches are one ngspice run each.
+CI runs the pytest suite, draws and extracts the core and runs `signoff run` on
+`signoff/core.toml` and `signoff/wadrota.toml`. It must finish within 120 minutes on a
+2-core machine, and the architecture holds it to 150 CPU-minutes. The CI run of commit
+bfb5d27 on a fresh clone with an empty HOME, held to 2 cores with `taskset`, took 68.1
+minutes and 108.4 CPU-minutes in all (6408 s user, 95 s system). 8_CORE_RUN The transmit
+and model benches print their own CPU time (`cpu_min`, the bench and its ngspice runs).
+The deck benches are one ngspice run each.
 
 | Bench | Runs | CPU minutes each | CPU minutes in all |
 |---|---|---|---|
-| `tx` | 7 | 23.7 to 28.8 | 187.0 |
-| `step` | 11 | 3.8 and 3.9 with a shared search, 7.9 to 11.1 with its own | 95.4 |
-| `evm` | 3 | 22.8 to 27.3 | 76.3 |
-| `model` | 3 | 6.9, 7.1 and 24.3 at tt | 38.2 |
-| `flow` | 1 | 4.5 | 4.5 |
-| pytest, layout, faults, `core` and the short benches | | | about 29 |
+| `tx` | 7 | 4.2 to 7.6 | 39.9 |
+| `step` | 11 | 0.9 to 1.4 | 12.1 |
+| `evm` | 3 | 4.3 to 5.0 | 13.9 |
+| `model` | 3 | 2.3, 2.5 and 6.7 at tt | 11.4 |
+| `model` under the planted weak driver | 3 | 2.8 to 7.6 | 17.5 |
+| `flow` | 1 | 3.4 | 3.4 |
+| pytest, layout, extraction, `core`, the other faults and the short benches | | | about 10 |
 
-Two things raised it. The drawn core now has res_high_po park strings, a mid-supply
-divider with its low rail, 44 low-Vt switch fingers where there were 24, a Kelvin unit and
-gates contacted at both ends, each extracted as devices and nodes. Run side by side on
-this machine, 100 ns of the `tx` deck took 64.7 s on commit 7d84a68 and 74.6 s on commit
-4e4d458, and the tank-code deck 39.9 s on commit 4e4d458 and 48.8 s with the low-Vt
-switches. And the deck of commit 7d84a68 ran here more slowly than the CI run of commit
-56fe1f2 implies: at that rate its two 510 ns transmit decks alone take 11 CPU-minutes,
-against 6.9 to 7.5 for a whole `tx` run then, so part of the rise is the machine. The shared search
-(under Using it) saved its runs at every corner but the mismatch samples.
+The previous landing attempt, commit ebe8de6, took 430.8 CPU-minutes and did not finish
+within CI's 120 minutes. Four changes brought it down, and `doc/failures.rst` gives each
+with its measurement: the benches simulate the extracted core with its parallel fingers
+merged (53 devices in place of 186), the bias's units are written with a multiplier, the
+start-up noise stops at 40 ns, and mismatch samples take the nominal circuit's tank
+code, so they share its search. `tx` also stops at 450 ns in place of 510 ns. In the weak-driver
+fault the flip fit wandered for five CPU-minutes at tt and at ff_hot before it failed, so
+the fit now stops after 60 evaluations (commit 179af79), where the corners' fits take 6 to
+19.
 
 ## Documents
 
