@@ -140,7 +140,7 @@ injection switch held on through a kit inverter and the LO off. The free-running
 frequency of each direction is measured at a few codes, and the code that puts 2.4 GHz
 midway between them is kept (``wadrota/trim.py``). One code step moves the frequency by
 about 0.9%, and a higher code lowers it. The search found code 6 at ss, 12 at tt and 19 at
-ff on the extracted core (CI run of commit bfb5d27), and the trim window of the drawn core reaches from code 4 to
+ff on the extracted core (CI run of commit f79c8fe), and the trim window of the drawn core reaches from code 4 to
 code 27 at every process corner. The macro has no pin that holds the injection switch
 on, so on a part the code must be found another way. A start-up search of the code is not
 part of this macro.
@@ -148,7 +148,7 @@ part of this macro.
 Performance
 -----------
 
-Every figure below was made by ``signoff run`` in the CI run of commit bfb5d27 on a fresh
+Every figure below was made by ``signoff run`` in the CI run of commit f79c8fe on a fresh
 clone, and each is the worst case over its corners: ``tt`` (1.8 V, 27 C), ``ss_cold``
 (ss, 1.62 V, high resistance and capacitance) and ``ff_hot`` (ff, 1.98 V, low resistance
 and capacitance). Output power, efficiency, lock, drift and slips are taken at -40 and
@@ -222,7 +222,7 @@ core, tank-code search included, with the LO path and the bias as schematics.
      - extracted
    * - EVM at 25 Msym/s, symbol ends
      - at most 10%
-     - 0.033%
+     - 0.141%
      - ss_cold
      - extracted
    * - Symbols sent wrong, typical and every corner
@@ -321,7 +321,7 @@ includes the idle sequencer's 10 uW, which a short kit-cell run of the sequencer
 gives at tt and 27 C. Output power and efficiency at every corner and temperature end are
 in the plots below. The EVM at the symbol ends stays well under 1% at every corner,
 because each symbol has more than 20 ns to settle after its last flip. Sampled 2 ns after
-each symbol's last flip it is 15.2% at tt, 39.7% at ss_cold and 19.8% at ff_hot, against
+each symbol's last flip it is 14.6% at tt, 38.6% at ss_cold and 20.9% at ff_hot, against
 13.1%, 25.6% and 15.0% in the CI run of commit 56fe1f2, so the flips now settle more
 slowly, most at ss_cold.
 
@@ -357,11 +357,11 @@ squares to the envelope from 0.5 ns before to 8 ns after each flip, measured as 
 code measures it. The direction offset switches part of the tank, and one lock range for
 both directions left the model's settling 2.3 points of EVM too fast with ``dir`` 1 at tt
 (doc/failures.rst). Each of the model's lock ranges must lie within a factor of 1.5 of
-the static one. They come out 13 to 42% higher (CI run of commit bfb5d27), because the
+the static one. They come out 13 to 42% higher (CI run of commit f79c8fe), because the
 divider settles faster after a flip than the sine law with the static lock range
 predicts.
 
-.. list-table:: Fitted parameters (``model`` bench, CI run of commit bfb5d27)
+.. list-table:: Fitted parameters (``model`` bench, CI run of commit f79c8fe)
    :header-rows: 1
 
    * - Corner
@@ -429,7 +429,7 @@ value (``make spectrum`` on the CI run of commit bfb5d27).
 The transistors' envelope dips to about 0.7 of its locked value and recovers within about
 3 ns, and so does the model's.
 
-.. list-table:: Model against transistors at tt (``model`` bench, CI run of commit bfb5d27)
+.. list-table:: Model against transistors at tt (``model`` bench, CI run of commit f79c8fe)
    :header-rows: 1
 
    * - EVM, 8-symbol pattern at 25 Msym/s
@@ -518,7 +518,7 @@ the supply range plus the peak of the allowed ripple. ``tx`` takes the peak over
 locked part of each run for every device of the core, in both directions, and prints the
 worst of each group. Gate to bulk is left out, because an off device holds its gate near
 its bulk and an on device's gate faces its channel. The figures come from the CI run of
-commit bfb5d27, on the extracted core.
+commit f79c8fe, on the extracted core.
 
 .. list-table:: Peak voltage across any two terminals (V)
    :header-rows: 1
@@ -643,8 +643,10 @@ limits in mind when you use them:
 
 - The core is extracted with capacitance only. Wire and switch resistance are not
   simulated, and Magic counts metal 4 over a MIM's top plate as extra plate capacitance,
-  so extracted frequencies read about 1.5% low. The LO path and the bias are schematics
-  with estimated wire loads.
+  so extracted frequencies read about 1.5% low. Each group of identical fingers on the
+  same nets is simulated as one device with a multiplier, which moved a 20 ns stretch of
+  the transmit output by 0.006 dB and 0.08 degrees against the finger-by-finger netlist.
+  The LO path and the bias are schematics with estimated wire loads.
 - The transformer is a lumped model (8 nH centre-tapped primary, 1 nH secondary, Q of 12,
   coupling 0.7) and is not drawn. No package, bond wire or ESD structure is modelled.
 - The LO is an ideal sine through 50 ohm, and every transient is noise-free.

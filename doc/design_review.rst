@@ -59,8 +59,8 @@ the extracted core with the LO path and the bias as schematics.
      - A start-up noise source across the tank would be an ideal element inside the
        top level.
      - Minor
-     - A seeded trrandom current sits beside the 50 ohm load, sized to its thermal
-       noise.
+     - A current beside the 50 ohm load, sized to its thermal noise and drawn from a
+       fixed seed, which stops at 40 ns in the transmit decks.
      - ``tx``, ``step`` and ``evm`` decks.
    * - m4
      - Total power left out the sequencer.
@@ -417,7 +417,7 @@ Device stress (S1, S2)
 core over the locked part of each run, in both directions, and prints the worst of each
 group. Gate to bulk is left out, because an off device holds its gate near its bulk and
 an on device's gate faces its channel. The figures below are the worse direction of each
-run in the CI run of commit bfb5d27, on the extracted core. The project rows hold every
+run in the CI run of commit f79c8fe, on the extracted core. The project rows hold every
 group but the pair's junctions to 2.0 V at -40 and 105 C of each corner.
 
 .. list-table:: Peak voltage across any two terminals (V)
@@ -606,11 +606,14 @@ starts in 18.4 ns in place of 17.1. The mismatch steps stayed at 88.55 to 91.31 
 against 88.59 to 91.34, and the EVM at the symbol ends rose from 0.33% to 0.47% at
 ss_cold. The model's gap to the transistors at tt rose from 1.15 to 2.34 points, past
 its limit of 2, and the EVM 2 ns after each symbol's last flip from 25.6% to 38.4% at
-ss_cold. Both were open (D12 and ``signoff/pending``). In the CI run of commit bfb5d27
-the model carries a lock range for each direction and its gap is 1.57 points, within
-the limit. The benches of that run simulate the extracted core with its parallel fingers
-merged and stop the start-up noise at 40 ns, which moved no row by more than 0.4 ns of
-lock or 0.12 degrees of step, and the EVM at the symbol ends at ss_cold is 0.033%.
+ss_cold. Both were open (D12 and ``signoff/pending``). In the CI run of commit f79c8fe
+the model carries a lock range for each direction and its gap is 1.57 points, within the
+limit. That run's benches simulate the extracted core with its parallel fingers merged and
+stop the start-up noise at 40 ns. Against the run of commit ebe8de6, lock at ss_cold,
+-40 C moved from 17.5 to 17.9 ns, the steps at ss_cold from 89.64 to 90.21 to 89.53 to
+90.32 degrees, the worst drift from 2.84 to 2.77 degrees, and the EVM at the symbol ends
+at ss_cold fell from 0.47% to 0.14%, whose cause was not traced. Output power and
+efficiency at ss_cold, 105 C stayed at -0.81 dBm and 19.5%.
 
 Tail current over temperature (R1)
 ----------------------------------

@@ -537,10 +537,12 @@ in place of 8.7 to 11.1 (``signoff sim`` of each bench at tt, several at once).
 In the EVM deck ngspice cuts trtol from 7 to 1, because of the co-simulation's XSPICE
 devices ("Reducing trtol to 1 for xspice 'A' devices"), and that gave 68% more time
 points than the same deck without them. ``set xtrtol=7`` halved the ``evm`` run at tt
-(7.6 CPU-minutes against 15.9), but it moved the EVM at the symbol ends at ss_cold from
-0.139% to 0.025% with ``dir`` 0 and the EVM 2 ns after the last flip by up to 1.1 points
-(38.58% against 39.68%), more than the 0.5 points that the architecture allows a time-step
-change (``evm`` runs at tt and ss_cold on copies of commit 3f48451 with and without it).
+(7.6 CPU-minutes against 15.9), but at ss_cold it moved the EVM at the symbol ends from
+0.141% to 0.033% and the EVM 2 ns after the last flip by up to 1.1 points (39.68% against
+38.58% with ``dir`` 0), more than the 0.5 points that the architecture allows a time-step
+change. The figures with it come from ``evm`` at tt on commit 3f48451 and at ss_cold in
+the CI run of commit bfb5d27, those without it from ``evm`` at tt and ss_cold on a copy of
+commit 3f48451 with the setting taken out.
 The EVM deck keeps ngspice's trtol of 1.
 
 Two other savings were tried and dropped. ``.options bypass=1`` moved the pair's stress at
@@ -551,3 +553,11 @@ gives 2.182 dBm, 2.58 degrees of drift and 1.957 V of pair stress at tt against 
 2.46 degrees and 1.957 V with 5 ps, and -0.813 dBm and 2.32 degrees at ss, 1.62 V, 105 C
 with high R and C against -0.795 dBm and 1.91 degrees (``tx`` runs of copies of commit
 3f48451 with the step changed).
+
+With these changes, and the flip fit cut short after 60 evaluations, the CI run of commit
+f79c8fe on a fresh clone held to 2 cores took 47.7 minutes and 79.6 CPU-minutes. The CI
+run of commit bfb5d27, before the fit limit, took 68.1 minutes and 108.4 CPU-minutes, and
+its seven ``tx`` runs alone 39.9 CPU-minutes against 26.8 for the same runs in the later
+one, so this machine's speed varies by about half between runs. On 8 cores the CI run of
+commit f79c8fe took 22.8 minutes and 103.5 CPU-minutes, within the budget of 30 minutes
+and 150 CPU-minutes.

@@ -37,7 +37,7 @@ noise estimate and device stress, is `doc/datasheet.rst`.
 ## Results
 
 Every figure below was made by `signoff run signoff/wadrota.toml` (and, for the trim
-window, `signoff/core.toml`) in the CI run of commit bfb5d27 on a fresh clone with an
+window, `signoff/core.toml`) in the CI run of commit f79c8fe on a fresh clone with an
 empty HOME, held to 2 cores. `signoff/core.toml` gave SIGNOFF PASS. `signoff/wadrota.toml`
 missed one row, the project row `stress_pair`, which `signoff/pending` lists, so it gave
 SIGNOFF OPEN and is not signed off. The source column says what was simulated.
@@ -64,7 +64,7 @@ tt.
 | Largest phase step | at most 100 deg | 90.32 deg | ss_cold | extracted | met |
 | Smallest step, mismatch | at least 80 deg | 88.60 deg | tt sample 5 | extracted | met |
 | Largest step, mismatch | at most 100 deg | 91.31 deg | tt sample 8 | extracted | met |
-| EVM at 25 Msym/s | at most 10% | 0.033% | ss_cold | extracted, sequencer co-simulated | met |
+| EVM at 25 Msym/s | at most 10% | 0.141% | ss_cold | extracted, sequencer co-simulated | met |
 | Symbol errors, typical | 0 | 0 | tt | extracted, sequencer co-simulated | met |
 | Symbol errors, every corner | 0 | 0 | all | extracted, sequencer co-simulated | met |
 | Bias start-up | at most 50 ns | 18.4 ns | ss_cold | schematic | met |
@@ -98,13 +98,14 @@ on the extracted core. `signoff/pending`, which CI prints, lists what is still o
 
 ## Using it
 
-You build nothing before simulating but the core layout, which the make targets draw
-first.
+You build nothing before simulating but the core layout and its extraction, which the
+make targets make first.
 
 ```
 make sim          # typical transmit at 27 C and its EVM record, progress printed, plots in build/plots
-make test         # what CI runs: pytest, the core layout, then both sign-off configurations
+make test         # what CI runs: pytest, the core layout and its extraction, then both sign-off configurations
 make layout       # draw the core: build/layout/wadrota_core.gds
+make extracted    # extract the core and merge its parallel fingers: build/extracted/wadrota_core_merged.spice
 make layout-plot  # redraw doc/core_layout.png from the layout
 make flow         # sequencer through the stock OpenROAD flow, figures printed
 make spectrum     # one flip against the model, and the model's spectrum, from a make test run
@@ -170,8 +171,9 @@ input range, the bench prints a lock range of zero and `model_lock_range` fails.
 `make spectrum` draws one flip of each direction on the transistors against the model
 (`build/plots/flip.png`) and the model's spectrum over a PRBS at 25 Msym/s for flip
 spacings of 2.5, 5 and 10 ns (`build/plots/spectrum.png`), from the `model` run at tt
-of a `make test` (or name another with `MODEL_RUN=`). The fitted figures and both plots,
-from the CI run of commit bfb5d27, are in the datasheet.
+of a `make test` (or name another with `MODEL_RUN=`). The fitted figures (CI run of commit
+f79c8fe) and both plots (CI run of commit bfb5d27, whose model figures are the same) are in
+the datasheet.
 
 ## Sequencer
 
@@ -274,7 +276,7 @@ bottom edge.
 capacitance-only extraction, and holds the trim window on the extracted core: at 27 C and
 1.8 V the mean free-running frequency of the two directions must lie above 2.4 GHz at
 code 4 and below it at code 27. The margins are 5.66% at tt, 1.21% at ss and 4.06% at ff (CI
-run of commit bfb5d27). On the schematic core, which has
+run of commit f79c8fe). On the schematic core, which has
 no wiring at all, code 27 at ff lies 2.37% above 2.4 GHz, so there the schematic would trim
 above code 27 (`signoff sim signoff/core.toml core --schematic --corner ff`, commit
 350fbb4; listed in `signoff/pending`). A planted fault, a missing via in bit 2 of the
@@ -326,30 +328,33 @@ reader, GPL-3.0). No Debian package is needed beyond the tools above.
 CI runs the pytest suite, draws and extracts the core and runs `signoff run` on
 `signoff/core.toml` and `signoff/wadrota.toml`. It must finish within 120 minutes on a
 2-core machine, and the architecture holds it to 150 CPU-minutes. The CI run of commit
-bfb5d27 on a fresh clone with an empty HOME, held to 2 cores with `taskset`, took 68.1
-minutes and 108.4 CPU-minutes in all (6408 s user, 95 s system). 8_CORE_RUN The transmit
+f79c8fe on a fresh clone with an empty HOME, held to 2 cores with `taskset`, took 47.7
+minutes and 79.6 CPU-minutes in all (4713 s user, 66 s system). On all 8 cores of this machine the same commit took 22.8
+minutes and 103.5 CPU-minutes (6117 s user, 90 s system), with the same figures. The transmit
 and model benches print their own CPU time (`cpu_min`, the bench and its ngspice runs).
 The deck benches are one ngspice run each.
 
 | Bench | Runs | CPU minutes each | CPU minutes in all |
 |---|---|---|---|
-| `tx` | 7 | 4.2 to 7.6 | 39.9 |
-| `step` | 11 | 0.9 to 1.4 | 12.1 |
-| `evm` | 3 | 4.3 to 5.0 | 13.9 |
-| `model` | 3 | 2.3, 2.5 and 6.7 at tt | 11.4 |
-| `model` under the planted weak driver | 3 | 2.8 to 7.6 | 17.5 |
-| `flow` | 1 | 3.4 | 3.4 |
-| pytest, layout, extraction, `core`, the other faults and the short benches | | | about 10 |
+| `tx` | 7 | 3.2 to 4.5 | 26.8 |
+| `step` | 11 | 0.6 to 1.0 | 8.1 |
+| `evm` | 3 | 4.4 to 6.5 | 16.7 |
+| `model` | 3 | 1.7, 1.7 and 4.9 at tt | 8.4 |
+| `model` under the planted weak driver | 3 | 2.0 to 3.4 | 8.5 |
+| `flow` | 1 | 2.5 | 2.5 |
+| pytest, layout, extraction, `core`, the other faults and the short benches | | | about 9 |
 
-The previous landing attempt, commit ebe8de6, took 430.8 CPU-minutes and did not finish
-within CI's 120 minutes. Four changes brought it down, and `doc/failures.rst` gives each
-with its measurement: the benches simulate the extracted core with its parallel fingers
-merged (53 devices in place of 186), the bias's units are written with a multiplier, the
-start-up noise stops at 40 ns, and mismatch samples take the nominal circuit's tank
-code, so they share its search. `tx` also stops at 450 ns in place of 510 ns. In the weak-driver
-fault the flip fit wandered for five CPU-minutes at tt and at ff_hot before it failed, so
-the fit now stops after 60 evaluations (commit 179af79), where the corners' fits take 6 to
-19.
+The same `tx` runs took 39.9 CPU-minutes in the CI run of commit bfb5d27 on this machine
+(68.1 minutes and 108.4 CPU-minutes in all, also on 2 cores), so its speed varies by
+about half from one run to the next. The previous landing attempt,
+commit ebe8de6, took 430.8 CPU-minutes and did not finish within CI's 120 minutes. Four
+changes brought it down, and `doc/failures.rst` gives each with its measurement: the
+benches simulate the extracted core with its parallel fingers merged (53 devices in
+place of 186), the bias's units are written with a multiplier, the start-up noise stops
+at 40 ns, and mismatch samples take the nominal circuit's tank code, so they share its
+search. `tx` also stops at 450 ns in place of 510 ns. In the weak-driver fault the flip
+fit wandered for five CPU-minutes at tt and at ff_hot before it failed, so the fit now
+stops after 60 evaluations, where the corners' fits take 6 to 19.
 
 ## Documents
 
