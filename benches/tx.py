@@ -5,7 +5,7 @@ import numpy as np
 from wadrota import adler, drift_and_slips, lock_time, logic, mean_product, power_figures, read_raw, sim, stress, transmit, trim, worst_of
 from wadrota.sequencer import KIT_CELL_PROBES, idle_deck, idle_power
 
-# a lock up to 40 ns after enable still leaves the whole drift window; the slowest seen is 17.5 ns
+# a lock up to 40 ns after enable still leaves the whole drift window; the slowest seen is 17.9 ns
 LOCK_ALLOWANCE_S = 40e-9
 DRIFT_SPAN_S = 400e-9
 STOP_S = transmit.ENABLE_S + LOCK_ALLOWANCE_S + DRIFT_SPAN_S

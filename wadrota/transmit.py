@@ -10,7 +10,7 @@ from .raw import read_raw
 
 ENABLE_S = 10e-9
 FIRST_SYMBOL_S = 50e-9
-# start-up noise ends well after the slowest lock seen, 27.5 ns at ss_cold
+# start-up noise ends well after the slowest lock seen, 27.9 ns at ss_cold
 NOISE_STOP_S = 40e-9
 LO_PEAK_V = 0.3
 # 10 ps held output power within 0.05 dB, steps within 0.03 deg and the early-sample EVM
